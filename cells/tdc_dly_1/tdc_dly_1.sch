@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 0 -50 0 50 {lab=A}
+N -80 0 0 0 {lab=A}
+N 40 -20 40 20 {lab=mid}
+N 40 0 160 0 {lab=mid}
+N 160 -50 160 50 {lab=mid}
+N 200 -20 200 20 {lab=X}
+N 200 0 280 0 {lab=X}
+N 40 -120 40 -80 {lab=VDD}
+N 40 -50 60 -50 {lab=VDD}
+N 60 -120 60 -50 {lab=VDD}
+N 200 -120 200 -80 {lab=VDD}
+N 200 -50 220 -50 {lab=VDD}
+N 220 -120 220 -50 {lab=VDD}
+N -80 -120 220 -120 {lab=VDD}
+N 40 80 40 120 {lab=VSS}
+N 40 50 60 50 {lab=VSS}
+N 60 50 60 120 {lab=VSS}
+N 200 80 200 120 {lab=VSS}
+N 200 50 220 50 {lab=VSS}
+N 220 50 220 120 {lab=VSS}
+N -80 120 220 120 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -50 0 0 {name=MP1
+l="tcleval([timecell_size MP1 l])"
+w="tcleval([timecell_size MP1 w])"
+ng="tcleval([timecell_size MP1 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 50 0 0 {name=MN1
+l="tcleval([timecell_size MN1 l])"
+w="tcleval([timecell_size MN1 w])"
+ng="tcleval([timecell_size MN1 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -50 0 0 {name=MP2
+l="tcleval([timecell_size MP2 l])"
+w="tcleval([timecell_size MP2 w])"
+ng="tcleval([timecell_size MP2 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 50 0 0 {name=MN2
+l="tcleval([timecell_size MN2 l])"
+w="tcleval([timecell_size MN2 w])"
+ng="tcleval([timecell_size MN2 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_wire.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {ipin.sym} -80 0 0 0 {name=p1 lab=A}
+C {opin.sym} 280 0 0 0 {name=p2 lab=X}
+C {iopin.sym} -80 -120 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -80 120 0 1 {name=p4 lab=VSS}

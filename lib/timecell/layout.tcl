@@ -1,0 +1,127 @@
+namespace eval timecell::layout {}
+
+proc timecell::layout::run {args} {
+    set options [timecell::options $args {sizes "" build build}]
+    if {[llength [dict get $options args]] != 1} {
+        timecell::fail "usage: timecell layout CELL \[-sizes FILE\] \[-build DIR\]"
+    }
+    set cell [lindex [dict get $options args] 0]
+    set result [make $cell [dict get $options sizes] [timecell::build_root $options]]
+    puts [format "wrote %s (%.2f x %.2f um, %.2f um2)" [dict get $result gds] \
+        [dict get $result width] [dict get $result height] [dict get $result area]]
+}
+
+# Draws BUILD/layout/CELL.mag, .gds and .lef from cells/CELL/layout.tcl and the sizes.
+proc timecell::layout::make {cell sizesFile build} {
+    set folder [timecell::require_cell $cell]
+    set script [file join $folder layout.tcl]
+    if {![file isfile $script]} {
+        timecell::fail "layout script $script is missing"
+    }
+    set sizesFile [timecell::netlist::sizes_file $cell $sizesFile]
+    set sizes [timecell::sizes::read $sizesFile]
+    set magic [timecell::require_tool magic]
+    set rcfile [file join [timecell::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file isfile $rcfile]} {
+        timecell::fail "the kit's magicrc is missing: $rcfile"
+    }
+    foreach part {tech/row.tcl rules/guard.tcl lib/magic/cell.tcl} {
+        if {![file isfile [timecell::path $part]]} {
+            timecell::fail "$part is missing"
+        }
+    }
+
+    set out [file join $build layout]
+    set work [file join $out $cell.work]
+    file delete -force $work
+    file mkdir $work
+    foreach suffix {mag gds lef} {
+        file delete -force [file join $out $cell.$suffix]
+    }
+
+    set driver [file join $work driver.tcl]
+    set status [file join $work status]
+    set values [list @SIZES@ [list $sizes] @STATUS@ [list $status] @CELL@ $cell \
+        @ROW@ [list [timecell::path tech row.tcl]] @GUARD@ [list [timecell::path rules guard.tcl]] \
+        @PROCS@ [list [timecell::path lib magic cell.tcl]] @SCRIPT@ [list $script]]
+    timecell::write_file $driver [string map $values {
+set sizes @SIZES@
+set status @STATUS@
+if {[catch {
+    source @ROW@
+    source @GUARD@
+    source @PROCS@
+    source @SCRIPT@
+    tc::finish
+    save @CELL@
+    gds write @CELL@.gds
+    lef write @CELL@.lef
+} message]} {
+    set channel [open $status w]
+    puts $channel "error: $message"
+    close $channel
+} else {
+    set channel [open $status w]
+    puts $channel ok
+    close $channel
+}
+quit -noprompt
+}]
+
+    set here [pwd]
+    cd $work
+    try {
+        timecell::execute [file join $work magic.log] $magic -dnull -noconsole -rcfile $rcfile $driver
+    } finally {
+        cd $here
+    }
+    if {![file isfile $status]} {
+        timecell::fail "Magic ended without finishing $cell, see [file join $work magic.log]"
+    }
+    set word [string trim [timecell::read_file $status]]
+    if {$word ne "ok"} {
+        timecell::fail "layout of $cell: [string range $word 7 end] (see [file join $work magic.log])"
+    }
+
+    foreach suffix {mag gds lef} {
+        set made [file join $work $cell.$suffix]
+        if {![file isfile $made] || [file size $made] == 0} {
+            timecell::fail "Magic wrote no $cell.$suffix, see [file join $work magic.log]"
+        }
+    }
+    set abstract [read_abstract [file join $work $cell.lef] $cell]
+    foreach suffix {mag gds lef} {
+        file rename -force [file join $work $cell.$suffix] [file join $out $cell.$suffix]
+    }
+    dict set abstract gds [file join $out $cell.gds]
+    return $abstract
+}
+
+# Size and pins of a cell's LEF abstract; fails on a size off the site grid.
+proc timecell::layout::read_abstract {lef cell} {
+    if {![file isfile $lef]} {
+        timecell::fail "abstract $lef is missing"
+    }
+    set text [timecell::read_file $lef]
+    if {![regexp "MACRO\\s+$cell\\s" $text]} {
+        timecell::fail "abstract $lef has no MACRO $cell"
+    }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        timecell::fail "abstract $lef has no SIZE"
+    }
+    timecell::load_rules
+    set sites [expr {$width / $::row::site}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        timecell::fail "abstract $lef is $width um wide, not a whole number of sites"
+    }
+    if {abs($height - $::row::height) > 1e-6} {
+        timecell::fail "abstract $lef is $height um high, not the row's $::row::height um"
+    }
+    set pins [regexp -all -inline {PIN\s+(\S+)} $text]
+    set names {}
+    foreach {match name} $pins {
+        lappend names $name
+    }
+    return [dict create width $width height $height sites [expr {round($sites)}] \
+        area [expr {$width * $height}] pins $names lef $lef]
+}

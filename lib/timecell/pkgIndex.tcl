@@ -1,0 +1,6 @@
+package ifneeded timecell 0.1 [list apply {{dir} {
+    foreach name {timecell sizes netlist layout check guard plan} {
+        source [file join $dir $name.tcl]
+    }
+    package provide timecell 0.1
+}} $dir]

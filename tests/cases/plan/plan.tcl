@@ -1,0 +1,31 @@
+cell tdc_dly_1 {
+    stage central
+    about "delay stage, configured in the library list"
+}
+cell dco_stage_1 {
+    stage central
+    about "trimmed stage, configured as a cell table"
+}
+cell pfd_1 {
+    stage second
+    about "phase-frequency detector, not built"
+}
+
+fault open_ring {
+    fails "guard deck run"
+    about "configured fault"
+}
+fault swapped_trim_lvs {
+    fails lvs
+    about "fault not configured"
+}
+
+row tdc_dly_mismatch {
+    about "bench tdc_dly_1 is configured"
+}
+row tdc_dly_area {
+    about "layout figure of a configured cell"
+}
+row dco_trim_monotonic {
+    about "bench dco_stage_1 is not configured"
+}

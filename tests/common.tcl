@@ -1,0 +1,40 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set projectRoot [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $projectRoot lib]
+package require timecell
+set ::timecell::root $projectRoot
+
+# Scratch folder for one test file, under build/tests.
+proc scratch {name} {
+    set folder [file join $::projectRoot build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Runs bin/timecell; returns {exitcode output}.
+proc timecell_cli {args} {
+    set status [catch {
+        exec tclsh [file join $::projectRoot bin timecell] {*}$args 2>@1
+    } output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
+    }
+    return [list $code $output]
+}
+
+# Calls a timecell procedure and returns the message of the TIMECELL error it raises, or "no error".
+proc expect_fail {args} {
+    if {[catch {uplevel 1 $args} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "TIMECELL"} {
+            return $message
+        }
+        return "internal: $message"
+    }
+    return "no error"
+}

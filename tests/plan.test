@@ -1,0 +1,350 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cases [file join $projectRoot tests cases plan]
+set work [scratch plan]
+set realConfig [file join $projectRoot signoff timecell.toml]
+testConstraint realConfig [file isfile $realConfig]
+testConstraint tomllib [expr {
+    [info exists env(PYTHON_EXE)]
+    && ![catch {exec $env(PYTHON_EXE) -c "import tomllib" 2>@1}]
+}]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc write {name text} {
+    set path [file join $::work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Problems of the check on the case files, with any of them replaced.
+proc problems {args} {
+    set files [dict merge [list \
+        pending [case pending] \
+        inventory [case plan.tcl] \
+        config [case timecell.toml] \
+        limits [case timecell.limits.toml]] $args]
+    set result [timecell::plan::check [dict get $files pending] [dict get $files inventory] \
+        [dict get $files config] [dict get $files limits]]
+    return [dict get $result problems]
+}
+
+proc case_text {name} {
+    return [timecell::read_file [case $name]]
+}
+
+# CLEAN CASE
+
+test plan-clean-1 {the case rows agree with the inventory and the configuration} -body {
+    set result [timecell::plan::check [case pending] [case plan.tcl] [case timecell.toml] \
+        [case timecell.limits.toml]]
+    list [dict get $result problems] [dict get $result built] [dict get $result pending]
+} -result {{} 5 3}
+
+test plan-clean-2 {timecell plan passes and prints its summary on one line} -body {
+    timecell_cli plan -pending [case pending] -inventory [case plan.tcl] \
+        -config [case timecell.toml] -limits [case timecell.limits.toml]
+} -result {0 {plan: 8 items, 5 built, 3 pending (cells 1, faults 1, rows 1); other rows in tests/cases/plan/pending: 1}}
+
+# PLAN ROWS
+
+test plan-stale-1 {a row for a built cell is stale, named with its line} -body {
+    problems pending [case pending.stale]
+} -result {{tests/cases/plan/pending.stale line 5: stale row plan:cell:tdc_dly_1: tdc_dly_1 is built (a configured cell); remove the row}}
+
+test plan-stale-2 {timecell plan fails on a stale row and prints it} -body {
+    lassign [timecell_cli plan -pending [case pending.stale] -inventory [case plan.tcl] \
+        -config [case timecell.toml] -limits [case timecell.limits.toml]] code output
+    list $code [string match "*stale row plan:cell:tdc_dly_1:*" $output] \
+        [string match "*timecell: plan: 1 problem in the plan rows*" $output]
+} -result {1 1 1}
+
+test plan-stale-3 {a row for a configured fault or bench is stale too} -body {
+    set pending [write pending.built "[case_text pending]plan:fault:open_ring   the fault is listed\nplan:row:tdc_dly_mismatch   the row is listed\n"]
+    problems pending $pending
+} -match glob -result {{*line 7: stale row plan:fault:open_ring: open_ring is built (a \[\[fault\]\] is named open_ring); remove the row} {*line 8: stale row plan:row:tdc_dly_mismatch: tdc_dly_mismatch is built (\[\[bench\]\] tdc_dly_1 is configured); remove the row}}
+
+test plan-missing-1 {an item not built needs a row} -body {
+    problems pending [case pending.missing]
+} -result {{tests/cases/plan/pending.missing: missing row plan:cell:pfd_1: pfd_1 is not built (not in [library] cells nor a [[cell]] of tests/cases/plan/timecell.toml); add the row with its reason}}
+
+test plan-missing-2 {an area row follows its cell, a bench row its bench} -body {
+    set config [write no_tdc.toml [string map {{"tdc_dly_1",   # the line's stage} {}} [case_text timecell.toml]]]
+    problems config $config
+} -match glob -result {{*missing row plan:cell:tdc_dly_1: tdc_dly_1 is not built*} {*missing row plan:row:tdc_dly_area: tdc_dly_area is not built (its figure needs cell tdc_dly_1, which is not configured)*}}
+
+test plan-garbled-1 {a key of bad form fails, named with its line} -body {
+    problems pending [case pending.garbled]
+} -result {{tests/cases/plan/pending.garbled line 4: bad key 'plan/cell/pfd_1': the form is NAME:CHECK or NAME:CHECK:ITEM} {tests/cases/plan/pending.garbled: missing row plan:cell:pfd_1: pfd_1 is not built (not in [library] cells nor a [[cell]] of tests/cases/plan/timecell.toml); add the row with its reason}}
+
+test plan-garbled-2 {a reason of two words fails} -body {
+    lindex [problems pending [case pending.noreason]] 0
+} -result {tests/cases/plan/pending.noreason line 4: plan:cell:pfd_1 needs its reason, three words or more, on the same line}
+
+test plan-garbled-3 {a row with no reason at all fails} -body {
+    set pending [write pending.bare "plan:cell:pfd_1\nplan:fault:swapped_trim_lvs  comes with the layout\nplan:row:dco_trim_monotonic  no bench yet here\n"]
+    lindex [problems pending $pending] 0
+} -match glob -result {*pending.bare line 1: plan:cell:pfd_1 needs its reason, three words or more, on the same line}
+
+test plan-garbled-4 {a key with an empty part fails} -body {
+    set pending [write pending.empty "[case_text pending]timecell::lvs  a key with no check\n"]
+    problems pending $pending
+} -match glob -result {{*line 7: bad key 'timecell::lvs': the form is NAME:CHECK or NAME:CHECK:ITEM}}
+
+test plan-kind-1 {a plan row of another kind fails} -body {
+    problems pending [case pending.kind]
+} -result {{tests/cases/plan/pending.kind line 7: plan:block:tdc16: unknown plan kind 'block' (cell, fault or row)}}
+
+test plan-duplicate-1 {a key listed twice fails, naming both lines} -body {
+    problems pending [case pending.duplicate]
+} -result {{tests/cases/plan/pending.duplicate line 7: duplicate key plan:cell:pfd_1, first on line 4}}
+
+test plan-unknown-1 {a plan row for an item outside the inventory fails} -body {
+    problems pending [case pending.unknown]
+} -result {{tests/cases/plan/pending.unknown line 7: plan:cell:nand_gr_2 names no cell of the inventory tests/cases/plan/plan.tcl}}
+
+test plan-unknown-2 {a plan row names one item, not a pattern} -body {
+    problems pending [case pending.wildcard]
+} -result {{tests/cases/plan/pending.wildcard line 7: plan:cell:*: a plan row names one item, as in plan:cell:NAME}}
+
+test plan-unknown-3 {a plan row with no item fails} -body {
+    set pending [write pending.noitem "[case_text pending]plan:cell  a row with no item\n"]
+    problems pending $pending
+} -match glob -result {{*line 7: plan:cell: a plan row names one item, as in plan:cell:NAME}}
+
+# INVENTORY AGAINST THE LIMITS
+
+test plan-limits-1 {a spec row of the limits file missing from the inventory fails} -body {
+    problems limits [case timecell.limits.extra.toml]
+} -result {{limits tests/cases/plan/timecell.limits.extra.toml: spec row tdc_dly_energy is missing from the inventory tests/cases/plan/plan.tcl}}
+
+test plan-limits-2 {an inventory row with no spec row fails} -body {
+    set inventory [write extra_row.tcl "[case_text plan.tcl]\nrow dco_trim_step \{\n    about \"no such spec row\"\n\}\n"]
+    set pending [write pending.step "[case_text pending]plan:row:dco_trim_step  no spec row for it\n"]
+    problems inventory $inventory pending $pending
+} -match glob -result {{inventory *extra_row.tcl: row dco_trim_step is no \[\[spec\]\] of tests/cases/plan/timecell.limits.toml or tests/cases/plan/timecell.toml}}
+
+test plan-limits-3 {a spec row defined twice fails} -body {
+    set limits [write twice.limits.toml "[case_text timecell.limits.toml]\n\[\[spec\]\]\nname = \"tdc_dly_area\"\nfigure = \"tdc_dly_1.width_um\"\n"]
+    expect_fail problems limits $limits
+} -match glob -result {limits *twice.limits.toml: spec row tdc_dly_area is defined twice}
+
+test plan-limits-4 {a figure that is not BENCH.NAME fails} -body {
+    set limits [write figure.limits.toml [string map {tdc_dly_1.area_um2 {$top.area_um2}} [case_text timecell.limits.toml]]]
+    expect_fail problems limits $limits
+} -match glob -result {limits *figure.limits.toml: spec row tdc_dly_area: cannot read figure '$top.area_um2' as BENCH.NAME}
+
+# MISSING AND GARBLED FILES
+
+test plan-files-1 {a missing configuration fails} -body {
+    expect_fail problems config [file join $work none.toml]
+} -result {config build/tests/plan/none.toml is missing}
+
+test plan-files-2 {a missing configuration fails the command} -body {
+    timecell_cli plan -pending [case pending] -inventory [case plan.tcl] \
+        -config [file join $work none.toml] -limits [case timecell.limits.toml]
+} -match glob -result {1 {timecell: config build/tests/plan/none.toml is missing*}}
+
+test plan-files-3 {a missing limits file fails} -body {
+    expect_fail problems limits [file join $work none.limits.toml]
+} -match glob -result {limits *none.limits.toml is missing}
+
+test plan-files-4 {a missing inventory fails} -body {
+    expect_fail problems inventory [file join $work none.tcl]
+} -match glob -result {inventory *none.tcl is missing}
+
+test plan-files-5 {a missing pending list fails} -body {
+    expect_fail problems pending [file join $work none]
+} -match glob -result {pending list *none is missing (an empty file stands for nothing pending)}
+
+test plan-files-6 {an unclosed cell list fails with its line} -body {
+    set config [write open.toml [string map {"\]\nlayout" "\nlayout"} [case_text timecell.toml]]]
+    expect_fail problems config $config
+} -result {config build/tests/plan/open.toml line 11: an array is not closed}
+
+test plan-files-7 {a cell list that is no array of strings fails} -body {
+    set config [write string.toml "\[library\]\ncells = \"tdc_dly_1 inv_gr_4\"\n"]
+    expect_fail problems config $config
+} -match glob -result {config *string.toml: library.cells must be an array of strings}
+
+test plan-files-8 {a key defined twice fails} -body {
+    set config [write twice.toml "\[library\]\ncells = \[\"tdc_dly_1\"\]\ncells = \[\"inv_gr_4\"\]\n"]
+    expect_fail problems config $config
+} -match glob -result {config *twice.toml line 3: key cells is defined twice}
+
+test plan-files-9 {a bench with no name fails} -body {
+    set config [write bench.toml "\[\[bench\]\]\ndeck = \"benches/tdc_dly_1.sp\"\n"]
+    expect_fail problems config $config
+} -match glob -result {config *bench.toml: \[\[bench\]\] number 1 has no name}
+
+test plan-files-10 {a garbled limits file fails with its line} -body {
+    set limits [write garbled.limits.toml "\[\[spec\]\]\nname = \"tdc_dly_mismatch\nfigure = \"tdc_dly_1.mismatch_pct\"\n"]
+    expect_fail problems limits $limits
+} -match glob -result {limits *garbled.limits.toml line 2: a string is not closed on its line}
+
+test plan-files-11 {an empty pending list stands for nothing pending} -body {
+    set pending [write pending.none ""]
+    problems pending $pending
+} -match glob -result {{*missing row plan:cell:pfd_1:*} {*missing row plan:fault:swapped_trim_lvs:*} {*missing row plan:row:dco_trim_monotonic:*}}
+
+# CONFIGURATION READER
+
+test plan-config-1 {a cell list spanning lines, with comments and a trailing comma} -body {
+    set config [timecell::plan::toml::read [case timecell.toml] config]
+    timecell::plan::string_array $config {library cells} config
+} -result {tdc_dly_1 inv_gr_4}
+
+test plan-config-2 {the same list on one line gives the same result} -body {
+    set text [case_text timecell.toml]
+    regsub {cells = \[[^\]]*\]} $text {cells = ["tdc_dly_1", "inv_gr_4"]} text
+    set config [write oneline.toml $text]
+    set spanning [timecell::plan::check [case pending] [case plan.tcl] [case timecell.toml] [case timecell.limits.toml]]
+    set oneline [timecell::plan::check [case pending] [case plan.tcl] $config [case timecell.limits.toml]]
+    list [dict get $oneline problems] [dict get $oneline built] [dict get $spanning built]
+} -result {{} 5 5}
+
+test plan-config-3 {table headers inside a multi-line string configure nothing} -body {
+    set config [write quoted.toml "[case_text timecell.toml]\n\[\[fault\]\]\nname = \"swapped_trim_lvs_spare\"\ncommand = \"\"\"\n\[\[bench\]\]\nname = \"dco_stage_1\"\n\"\"\"\n"]
+    problems config $config
+} -result {}
+
+test plan-config-4 {a fault table without a name configures no fault} -body {
+    set config [timecell::plan::toml::read [case timecell.toml] config]
+    timecell::plan::table_strings $config fault name config 0
+} -result {open_ring}
+
+test plan-config-5 {inline tables, dotted keys and literal strings are read} -body {
+    set config [write inline.toml "spice.options = \"reltol=1e-4\"\nspice.init = \[\"set num_threads=1\", 'option x=1'\]\n\[\[cell\]\]\nname = 'pfd_1'\nbias = {VDD = \"vdd\", levels.A = \[0.9, 1.2\]}\n"]
+    set document [timecell::plan::toml::read $config config]
+    list [timecell::plan::table_strings $document cell name config 1] \
+        [dict get $document [list cell [timecell::plan::toml::index 0] bias levels A]] \
+        [timecell::plan::string_array $document {spice init} config]
+} -result {pfd_1 {value {array {{float 0.9} {float 1.2}}}} {{set num_threads=1} {option x=1}}}
+
+test plan-config-6 {the reader agrees with Python's tomllib on the case configuration} -constraints tomllib -body {
+    set python {
+import sys, tomllib
+document = tomllib.load(open(sys.argv[1], "rb"))
+print(" ".join(document["library"]["cells"] + [c["name"] for c in document.get("cell", [])]))
+print(" ".join(b["name"] for b in document.get("bench", [])))
+print(" ".join(f["name"] for f in document.get("fault", []) if "name" in f))
+}
+    set expected [split [string trim [exec $env(PYTHON_EXE) -c $python [case timecell.toml]]] \n]
+    set document [timecell::plan::toml::read [case timecell.toml] config]
+    set found [list \
+        [join [concat [timecell::plan::string_array $document {library cells} config] \
+            [timecell::plan::table_strings $document cell name config 1]]] \
+        [join [timecell::plan::table_strings $document bench name config 1]] \
+        [join [timecell::plan::table_strings $document fault name config 0]]]
+    expr {$found eq $expected ? "agree" : "differ: $found against $expected"}
+} -result agree
+
+# INVENTORY READER
+
+test plan-inventory-1 {the inventory reads as a flat list of triples} -body {
+    set inventory [timecell::plan::read_inventory [case plan.tcl]]
+    list [llength $inventory] [lrange $inventory 0 1] [dict get [lindex $inventory 2] stage]
+} -result {24 {cell tdc_dly_1} central}
+
+test plan-inventory-2 {the inventory cannot run other commands} -body {
+    set inventory [write exec.tcl "cell tdc_dly_1 {stage central about \"delay stage\"}\n\nexec touch [file join $work touched]\n"]
+    list [expect_fail timecell::plan::read_inventory $inventory] [file exists [file join $work touched]]
+} -match glob -result {{inventory *exec.tcl line 3: invalid command name "exec"} 0}
+
+test plan-inventory-9 {a command may run over lines, and an error names its first line} -body {
+    set inventory [write lines.tcl "cell tdc_dly_1 \\\n    {stage central about \"delay stage\"}\n\nrow dco_trim_step \{\n    about \"step\"\n    stage central\n\}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *lines.tcl line 4: row dco_trim_step: only a cell has a stage}
+
+test plan-inventory-3 {a cell needs a known stage} -body {
+    set inventory [write stage.tcl "cell tdc_dly_1 {stage first about \"delay stage\"}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *stage.tcl line 1: cell tdc_dly_1 needs a stage: central, second, next}
+
+test plan-inventory-4 {an item needs about} -body {
+    set inventory [write about.tcl "fault open_ring {fails lvs}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *about.tcl line 1: fault open_ring needs 'about', one line}
+
+test plan-inventory-5 {an item listed twice fails} -body {
+    set inventory [write twice.tcl "row dco_trim_step {about \"step\"}\nrow dco_trim_step {about \"again\"}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *twice.tcl line 2: row dco_trim_step is listed twice}
+
+test plan-inventory-6 {an unknown info key fails} -body {
+    set inventory [write key.tcl "row dco_trim_step {about \"step\" abuot \"typo\"}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *key.tcl line 1: row dco_trim_step: unknown info key 'abuot' (about, stage, reference, fails)}
+
+test plan-inventory-7 {an empty inventory fails} -body {
+    set inventory [write empty.tcl "# nothing\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *empty.tcl holds no item}
+
+test plan-inventory-8 {an item with a missing info dict fails} -body {
+    set inventory [write short.tcl "cell tdc_dly_1\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *short.tcl line 1: cell needs a name and an info dict, as in: cell NAME {about ...}}
+
+# PENDING READER
+
+test plan-pending-1 {every row comes back in order, plan rows and others} -body {
+    timecell::plan::read_pending [case pending]
+} -result {{timecell:lvs:dco_stage_1 {tool: a stand-in row that is not a plan row}} {plan:cell:pfd_1 {second-stage cell, not drawn yet}} {plan:fault:swapped_trim_lvs {comes with the dco_stage_1 layout}} {plan:row:dco_trim_monotonic {no dco_stage_1 bench yet}}}
+
+test plan-pending-2 {a garbled line fails the reader} -body {
+    expect_fail timecell::plan::read_pending [case pending.garbled]
+} -result {tests/cases/plan/pending.garbled line 4: bad key 'plan/cell/pfd_1': the form is NAME:CHECK or NAME:CHECK:ITEM}
+
+# PROJECT FILES
+
+test plan-project-1 {the inventory holds the plan's cells by stage, its faults and its rows} -body {
+    set inventory [timecell::plan::read_inventory [file join $projectRoot signoff plan.tcl]]
+    set stages {}
+    set faults {}
+    set rows {}
+    foreach {kind name info} $inventory {
+        switch -- $kind {
+            cell { dict lappend stages [dict get $info stage] $name }
+            fault { lappend faults $name }
+            row { lappend rows $name }
+        }
+    }
+    set limits [timecell::plan::toml::read [file join $projectRoot signoff timecell.limits.toml] limits]
+    list $stages [llength $faults] [expr {[lsort $rows] eq [lsort [timecell::plan::table_strings $limits spec name limits 1]]}]
+} -result {{central {tdc_dly_1 inv_gr_4 dco_stage_1 dfrbp_dice_1} second {tdc_dly_2 dco_stage_2 dlhq_dice_1 pfd_1 bbpd_1 buf_gr_8} next {rhigh_latch_1 hit_latch_1 tdc_dly_hv_1}} 6 1}
+
+test plan-project-2 {every plan row of the pending list names an item of the inventory} -body {
+    set inventory [timecell::plan::read_inventory [file join $projectRoot signoff plan.tcl]]
+    set names {}
+    foreach {kind name info} $inventory {
+        lappend names plan:$kind:$name
+    }
+    set strays {}
+    foreach row [timecell::plan::read_pending [file join $projectRoot signoff pending]] {
+        set key [lindex $row 0]
+        if {[string match plan:* $key] && $key ni $names} {
+            lappend strays $key
+        }
+    }
+    set strays
+} -result {}
+
+test plan-project-3 {the command accepts the plan's cells} -body {
+    timecell::planned_cells
+} -result {tdc_dly_1 inv_gr_4 dco_stage_1 dfrbp_dice_1 tdc_dly_2 dco_stage_2 dlhq_dice_1 pfd_1 bbpd_1 buf_gr_8 rhigh_latch_1 hit_latch_1 tdc_dly_hv_1}
+
+test plan-project-4 {the plan rows agree with the project's configuration} -constraints realConfig -body {
+    lassign [timecell_cli plan] code output
+    list $code [lindex [split $output \n] 0]
+} -match glob -result {0 {plan: * items, * built, * pending (*}}
+
+test plan-options-1 {an unknown option fails} -body {
+    timecell_cli plan -pendng [case pending]
+} -match glob -result {1 {timecell: unknown option -pendng*}}
+
+cleanupTests
