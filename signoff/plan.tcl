@@ -18,7 +18,7 @@ cell dco_stage_1 {
 cell dfrbp_dice_1 {
     stage central
     reference sg13g2_dfrbp_1
-    about "DICE flip-flop, rising edge, active-low reset"
+    about "DICE flip-flop, rising edge, active-low reset; each redundant write path has its own clock inverter"
 }
 
 # SECOND-STAGE CELLS
@@ -94,6 +94,17 @@ fault swapped_d_clk_layout {
 fault swapped_d_clk_model {
     fails "gate-level test of the block"
     about "D and CLK of the dfrbp_dice_1 Verilog model swapped"
+}
+
+# QCRIT CASES FROM THE SECOND REVIEW
+
+case dice_clock_node_hit {
+    bench qcrit_dfrbp_dice_1
+    about "lone hits on every internal clock, reset and data node of dfrbp_dice_1, D opposite to the stored value, counted in single_node_flips"
+}
+case dice_d_opposite {
+    bench qcrit_dfrbp_dice_1
+    about "every hit run with D equal to and opposite to the stored value, the transparent latch settled to D first"
 }
 
 # SPECIFICATION ROWS

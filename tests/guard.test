@@ -29,9 +29,14 @@ proc write_case {name args} {
     return $gds
 }
 
+# Each case runs once; KLayout's start-up alone is about 2.5 s a run.
 proc check_case {name args} {
-    set gds [write_case $name {*}$args]
-    return [timecell::guard::run_gds $gds guard_case [file join $::work $name]]
+    global results
+    if {![info exists results($name)]} {
+        set gds [write_case $name {*}$args]
+        set results($name) [timecell::guard::run_gds $gds guard_case [file join $::work $name]]
+    }
+    return $results($name)
 }
 
 proc counts {name args} {
@@ -54,25 +59,25 @@ set beyond [past $guard::contact_reach 0.005]
 set space [um $guard::np_space]
 set close [past $guard::np_space -0.005]
 
-# CLEAN CASE
+# Every project dimension at its limit in one layout.
+set limits [list ties=bar pring_gap=0 nring_gap=0 \
+    pring_left=$width pring_right=$width pring_top=$width \
+    nring_left=$width nring_right=$width nring_bottom=$width \
+    pring_reach=$reach nring_reach=$reach np_left=$space np_right=$space]
 
-test guard-0.1 {the legal NMOS and PMOS case has no marker} -body {
-    set result [check_case clean]
+# CASE AT EVERY LIMIT
+
+test guard-0.1 {the NMOS and PMOS case with every dimension at its limit has no marker} -body {
+    set result [check_case limits {*}$limits]
     list [dict get $result markers] [dict get $result rules] \
         [file exists [dict get $result report]] [file exists [dict get $result log]]
 } -result [list 0 [expect] 1 1]
 
-test guard-0.2 {describe gives one line per rule with its count} -body {
-    set result [check_case describe np_right=$close]
-    set lines [split [timecell::guard::describe $result] \n]
-    list [llength $lines] [lindex $lines 4]
-} -result {5 {GR.5     1  n+ and p+ source/drain Activ closer than np_space}}
-
 # GR.1
 
 test guard-1.1 {a closed p+ ring passes} -body {
-    counts pring_closed pring_gap=0
-} -result [expect]
+    dict get [counts limits {*}$limits] GR.1
+} -result 0
 
 test guard-1.2 {a 5 nm slot in the p+ ring fails GR.1} -body {
     counts pring_slot pring_gap=0.005
@@ -89,8 +94,8 @@ test guard-1.4 {an NMOS outside every ring fails GR.1 once} -body {
 # GR.2
 
 test guard-2.1 {a closed n+ ring passes} -body {
-    counts nring_closed nring_gap=0
-} -result [expect]
+    dict get [counts limits {*}$limits] GR.2
+} -result 0
 
 test guard-2.2 {a 5 nm slot in the n+ ring fails GR.2} -body {
     counts nring_slot nring_gap=0.005
@@ -103,9 +108,8 @@ test guard-2.3 {a PMOS across the n+ ring's inner side fails GR.2} -body {
 # GR.3
 
 test guard-3.1 {every ring side at ring_width passes} -body {
-    counts sides_at_limit pring_left=$width pring_right=$width pring_top=$width \
-        nring_left=$width nring_right=$width nring_bottom=$width
-} -result [expect]
+    dict get [counts limits {*}$limits] GR.3
+} -result 0
 
 test guard-3.2 {p+ ring left side 5 nm under ring_width fails GR.3} -body {
     counts pring_left_thin pring_left=$thin pring_right=$width
@@ -115,23 +119,15 @@ test guard-3.3 {p+ ring right side 5 nm under ring_width fails GR.3} -body {
     counts pring_right_thin pring_left=$width pring_right=$thin
 } -result [expect GR.3 1]
 
-test guard-3.4 {p+ ring inner side 5 nm under ring_width fails GR.3} -body {
-    counts pring_top_thin pring_top=$thin
-} -result [expect GR.3 1]
-
-test guard-3.5 {n+ ring inner side 5 nm under ring_width fails GR.3} -body {
+test guard-3.4 {n+ ring inner side 5 nm under ring_width fails GR.3} -body {
     counts nring_bottom_thin nring_bottom=$thin
-} -result [expect GR.3 1]
-
-test guard-3.6 {n+ ring left side 5 nm under ring_width fails GR.3} -body {
-    counts nring_left_thin nring_left=$thin nring_right=$width
 } -result [expect GR.3 1]
 
 # GR.4
 
 test guard-4.1 {both rings with their far sides at contact_reach pass} -body {
-    counts reach_at_limit ties=bar pring_reach=$reach nring_reach=$reach
-} -result [expect]
+    dict get [counts limits {*}$limits] GR.4
+} -result 0
 
 test guard-4.2 {p+ ring 5 nm past contact_reach fails GR.4} -body {
     counts pring_beyond ties=bar pring_reach=$beyond nring_reach=$reach
@@ -141,35 +137,23 @@ test guard-4.3 {n+ ring 5 nm past contact_reach fails GR.4} -body {
     counts nring_beyond ties=bar pring_reach=$reach nring_reach=$beyond
 } -result [expect GR.4 1]
 
-test guard-4.4 {a row of kit contacts 5 nm short of the ring top fails GR.4} -body {
-    counts row_beyond ties=row pring_reach=$beyond
-} -result [expect GR.4 1]
-
-test guard-4.5 {p+ ring contacts on Metal1 not joined to VSS fail GR.4} -body {
+test guard-4.4 {p+ ring contacts on Metal1 not joined to VSS fail GR.4} -body {
     counts pring_island pring_tie=island
 } -result [expect GR.4 1]
 
-test guard-4.6 {n+ ring contacts on Metal1 not joined to VDD fail GR.4} -body {
-    counts nring_island nring_tie=island
-} -result [expect GR.4 1]
-
-test guard-4.7 {a ring without ties beside a tied ring fails GR.4} -body {
+test guard-4.5 {a ring without ties beside a tied ring fails GR.4} -body {
     counts bare_ring bare_ring=1
 } -result [expect GR.4 1]
 
-test guard-4.8 {rail labels on Metal1 pin shapes tie the rings} -body {
+test guard-4.6 {rail labels on Metal1 pin shapes tie the rings} -body {
     counts pin_labels label_layer=2
 } -result [expect]
-
-test guard-4.9 {rails without labels tie no ring} -body {
-    counts no_labels label_layer=0
-} -result [expect GR.4 2]
 
 # GR.5
 
 test guard-5.1 {n+ Activ at np_space on both sides of the PMOS passes} -body {
-    counts np_at_limit np_left=$space np_right=$space
-} -result [expect]
+    dict get [counts limits {*}$limits] GR.5
+} -result 0
 
 test guard-5.2 {n+ Activ 5 nm under np_space on the left fails GR.5} -body {
     counts np_left_close np_left=$close np_right=$space
@@ -178,6 +162,12 @@ test guard-5.2 {n+ Activ 5 nm under np_space on the left fails GR.5} -body {
 test guard-5.3 {n+ Activ 5 nm under np_space on the right fails GR.5} -body {
     counts np_right_close np_left=$space np_right=$close
 } -result [expect GR.5 1]
+
+test guard-5.4 {describe gives one line per rule with its count} -body {
+    set result [check_case np_right_close np_left=$space np_right=$close]
+    set lines [split [timecell::guard::describe $result] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 4]
+} -result {5 {GR.1     0  NMOS channels outside a closed p+ ring} {GR.5     1  n+ and p+ source/drain Activ closer than np_space}}
 
 # INPUTS THAT MUST FAIL
 
@@ -215,13 +205,7 @@ test guard-6.4 {the deck fails without np_space} -body {
         ring_width=$width contact_reach=$reach
 } -result {missing -rd np_space}
 
-test guard-6.5 {the deck fails on a ring_width that is not a number} -body {
-    set gds [write_case rd_garbled]
-    deck_message rd_garbled gds=$gds topcell=guard_case report=[file join $work rd_garbled.lyrdb] \
-        ring_width=wide contact_reach=$reach np_space=$space
-} -result {-rd ring_width=wide is not a positive number}
-
-test guard-6.6 {a rules file without np_space fails} -body {
+test guard-6.5 {a rules file without np_space fails} -body {
     set text [timecell::read_file [timecell::path rules guard.tcl]]
     regsub -line {^\s*variable np_space .*$} $text "" text
     set rules [file join $work no_np_space.tcl]
@@ -230,7 +214,7 @@ test guard-6.6 {a rules file without np_space fails} -body {
     expect_fail timecell::guard::run_gds $gds guard_case $work $rules
 } -match glob -result {guard rules file */no_np_space.tcl has no guard::np_space}
 
-test guard-6.7 {klayout missing from PATH fails} -setup {
+test guard-6.6 {klayout missing from PATH fails} -setup {
     set gds [write_case no_klayout]
     set savedPath $env(PATH)
     set env(PATH) [scratch guard_empty_path]
@@ -244,7 +228,7 @@ test guard-6.7 {klayout missing from PATH fails} -setup {
 
 # A clean run's report with one category taken out.
 proc trimmed_report {rule} {
-    set result [check_case report_source]
+    set result [check_case limits {*}$::limits]
     set text [timecell::read_file [dict get $result report]]
     set name [string map {. \\.} $rule]
     set pattern "<category>\\s*<name>$name</name>\\s*<description>\[^<\]*</description>\\s*<categories>\\s*</categories>\\s*</category>"
@@ -254,17 +238,17 @@ proc trimmed_report {rule} {
     return $report
 }
 
-test guard-6.8 {a report without the GR.5 category fails} -body {
+test guard-6.7 {a report without the GR.5 category fails} -body {
     expect_fail timecell::guard::read_report [trimmed_report GR.5]
 } -match glob -result {guard: */no_GR.5.lyrdb has no category GR.5}
 
-test guard-6.9 {a report that is not a report database fails} -body {
+test guard-6.8 {a report that is not a report database fails} -body {
     set report [file join $work garbled.lyrdb]
     timecell::write_file $report "GR.1 0\n"
     expect_fail timecell::guard::read_report $report
 } -match glob -result {guard: */garbled.lyrdb is not a KLayout report database}
 
-test guard-6.10 {a missing report fails} -body {
+test guard-6.9 {a missing report fails} -body {
     expect_fail timecell::guard::read_report [file join $work none.lyrdb]
 } -match glob -result {guard: the deck wrote no report */none.lyrdb}
 

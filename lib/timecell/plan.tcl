@@ -1,7 +1,7 @@
 namespace eval timecell::plan {
-    variable kinds {cell fault row}
+    variable kinds {cell fault row case}
     variable stages {central second next}
-    variable infoKeys {about stage reference fails}
+    variable infoKeys {about stage reference fails bench}
     variable layoutFigures {area_um2 width_um height_um wiring_fF}   ;# written by lvs and pex, not by a bench
     variable collected {}
 }
@@ -79,7 +79,7 @@ proc timecell::plan::check {pendingFile inventoryFile configFile limitsFile} {
         }
         lassign [split_key $key] prefix kind name
         if {$kind ni $kinds} {
-            lappend problems "$where line $line: $key: unknown plan kind '$kind' (cell, fault or row)"
+            lappend problems "$where line $line: $key: unknown plan kind '$kind' (cell, fault, row or case)"
             continue
         }
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
@@ -100,7 +100,7 @@ proc timecell::plan::check {pendingFile inventoryFile configFile limitsFile} {
     # unbuilt items need a row
     set builtCount 0
     set pendingCount 0
-    set pendingByKind {cell 0 fault 0 row 0}
+    set pendingByKind {cell 0 fault 0 row 0 case 0}
     foreach {kind name info} $inventory {
         lassign [dict get $built items $kind $name] isBuilt because
         if {$isBuilt} {
@@ -117,7 +117,7 @@ proc timecell::plan::check {pendingFile inventoryFile configFile limitsFile} {
     set items [expr {[llength $inventory] / 3}]
     set summary "plan: $items items, $builtCount built, $pendingCount pending\
         (cells [dict get $pendingByKind cell], faults [dict get $pendingByKind fault],\
-        rows [dict get $pendingByKind row]); other rows in $where: $others"
+        rows [dict get $pendingByKind row], cases [dict get $pendingByKind case]); other rows in $where: $others"
     return [dict create problems $problems built $builtCount pending $pendingCount summary $summary]
 }
 
@@ -173,6 +173,14 @@ proc timecell::plan::built_items {inventory config configFile limits limitsFile}
                     set state [list 1 "a \[\[fault\]\] is named $name"]
                 } else {
                     set state [list 0 "no \[\[fault\]\] named $name in [display $configFile]"]
+                }
+            }
+            case {
+                set bench [dict get $info bench]
+                if {$bench in $benches} {
+                    set state [list 1 "\[\[bench\]\] $bench, which runs it, is configured"]
+                } else {
+                    set state [list 0 "no \[\[bench\]\] named $bench in [display $configFile]"]
                 }
             }
             row {
@@ -266,7 +274,7 @@ proc timecell::plan::read_inventory {file} {
     foreach command [$child eval {info commands}] {
         $child hide $command
     }
-    foreach kind {cell fault row} {
+    foreach kind {cell fault row case} {
         $child alias $kind [namespace current]::collect $kind
     }
 
@@ -337,6 +345,13 @@ proc timecell::plan::collect {kind args} {
         }
     } elseif {[dict exists $info stage]} {
         error "$kind $name: only a cell has a stage"
+    }
+    if {$kind eq "case"} {
+        if {![dict exists $info bench] || ![regexp {^[A-Za-z0-9_]+$} [dict get $info bench]]} {
+            error "case $name needs the bench that runs it: bench NAME"
+        }
+    } elseif {[dict exists $info bench]} {
+        error "$kind $name: only a case names a bench"
     }
     foreach {other otherName otherInfo} $collected {
         if {$other eq $kind && $otherName eq $name} {

@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Stops with a message naming the first missing tool or setting.
+set -u
+missing=0
+
+need() {
+    if ! command -v "$1" >/dev/null 2>&1; then
+        echo "missing tool: $1 ($2)" >&2
+        missing=1
+    fi
+}
+
+need tclsh "Tcl 8.6, runs timecell and the tests"
+need make "GNU make"
+need xschem "xschem 3.4, writes the CDL"
+need magic "Magic 8.3, draws the layouts"
+need klayout "KLayout 0.30, runs the guard deck"
+need netgen "Netgen, used by signoff's lvs"
+need signoff "the machine's sign-off command"
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "PDK_ROOT is not set; it must hold ihp-sg13g2" >&2
+    missing=1
+elif [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "PDK_ROOT ($PDK_ROOT) has no ihp-sg13g2 kit" >&2
+    missing=1
+fi
+
+if command -v tclsh >/dev/null 2>&1; then
+    if ! echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1; then
+        echo "missing Tcl packages: tcltest and tcllib's json (apt install tcllib)" >&2
+        missing=1
+    fi
+fi
+
+python=${PYTHON_EXE:-python3}
+if ! "$python" -c 'import klayout.db' >/dev/null 2>&1; then
+    echo "missing Python module: klayout in $python (set PYTHON_EXE)" >&2
+    missing=1
+fi
+
+exit $missing
