@@ -17,7 +17,8 @@ end
 
 gds = guard_value("gds", $gds)
 topcell = guard_value("topcell", $topcell)
-report_file = guard_value("report", $report)
+# KLayout would put a relative report beside the GDS, so it is fixed here.
+report_file = File.expand_path(guard_value("report", $report))
 ring_width = guard_number("ring_width", $ring_width)
 contact_reach = guard_number("contact_reach", $contact_reach)
 np_space = guard_number("np_space", $np_space)
@@ -48,6 +49,7 @@ rail_labels = labels(8, 25) + labels(8, 2)
 psd = input(14, 0)
 nwell = input(31, 0)
 
+# devices, rings and source/drain
 nmos_channel = (poly & activ) - nwell - psd
 pmos_channel = poly & activ & nwell & psd
 pring = ((activ & psd) - nwell - poly).merged
@@ -55,6 +57,7 @@ nring = ((activ & nwell) - psd - poly).merged
 nsd = activ - nwell - psd
 psd_activ = activ & nwell & psd
 
+# rail ties
 vss_metal = metal1.interacting(rail_labels.texts("VSS"))
 vdd_metal = metal1.interacting(rail_labels.texts("VDD"))
 pring_ties = cont & pring & vss_metal
@@ -74,10 +77,12 @@ pmos_channel.not_inside(nring.holes).output("GR.2",
 
 # GR.4
 # Each ring counts only the ties on its own Activ, so a neighbouring ring's
-# contacts cannot cover it. Sizing mode 1 (octagon) grows each tie by
-# contact_reach exactly along x and y; its chamfers touch the circle of
-# radius contact_reach, so diagonally a ring point up to 8 % beyond
-# contact_reach still counts as reached.
+# contacts cannot cover it.
+# The ties are sized in mode 1 (octagon) rather than KLayout's default mode 2,
+# whose square corners measure the larger of the x and y offsets and pass a
+# diagonal point up to 41 % beyond contact_reach. The octagon reaches exactly
+# contact_reach along x and y and its chamfers touch the circle of that
+# radius, so a diagonal point passes at most 8 % beyond it.
 def guard_unreached(rings, ties, reach)
   reach_dbu = (reach / dbu).round
   far = RBA::Region::new

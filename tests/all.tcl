@@ -36,12 +36,13 @@ if {![llength $files]} {
 
 set passed 0
 set failed {}
+set skipped {}
 set broken {}
 set seen {}
 foreach file $files {
     set name [file tail $file]
     set status [catch {
-        exec [info nameofexecutable] $file -verbose pe 2>@1
+        exec [info nameofexecutable] $file -verbose pse 2>@1
     } output options]
     set ran 0
     foreach line [split $output \n] {
@@ -49,7 +50,11 @@ foreach file $files {
             incr passed
             incr ran
             dict set seen $test passed
-        } elseif {[regexp {^==== (\S+) FAILED} $line -> test]} {
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> test]} {
+            lappend skipped $test
+            incr ran
+            dict set seen $test skipped
+        } elseif {[regexp {^==== (\S+) FAILED$} $line -> test]} {
             lappend failed $test
             incr ran
             dict set seen $test failed
@@ -63,9 +68,17 @@ foreach file $files {
     } else {
         puts [format "%-28s %s" $name [lindex [regexp -inline {Total.*} $output] 0]]
     }
+    # whole text of each failed test
+    set inside 0
     foreach line [split $output \n] {
-        if {[string match "==== *" $line] || [string match "---- *" $line]} {
+        if {[regexp {^==== \S+ .*FAILED$} $line]} {
+            set inside 1
+        }
+        if {$inside} {
             puts "  $line"
+        }
+        if {[regexp {^==== \S+ FAILED$} $line]} {
+            set inside 0
         }
     }
 }
@@ -95,8 +108,11 @@ foreach test $unexpected {
 foreach name $broken {
     puts "BROKEN: $name"
 }
+foreach test $skipped {
+    puts "SKIPPED, which fails the run: $test"
+}
 foreach row $stale {
     puts "STALE known miss, remove its row: $row"
 }
 puts "[set passed] passed, [llength $failed] failed"
-exit [expr {[llength $unexpected] || [llength $broken] || [llength $stale] ? 1 : 0}]
+exit [expr {[llength $unexpected] || [llength $broken] || [llength $stale] || [llength $skipped] ? 1 : 0}]

@@ -39,6 +39,15 @@ proc check_case {name args} {
     return $results($name)
 }
 
+# The default case, written once, for inputs that fail before any rule runs.
+proc base_gds {} {
+    set gds [file join $::work base.gds]
+    if {![file exists $gds]} {
+        write_case base
+    }
+    return $gds
+}
+
 proc counts {name args} {
     return [dict get [check_case $name {*}$args] rules]
 }
@@ -163,11 +172,9 @@ test guard-5.3 {n+ Activ 5 nm under np_space on the right fails GR.5} -body {
     counts np_right_close np_left=$space np_right=$close
 } -result [expect GR.5 1]
 
-test guard-5.4 {describe gives one line per rule with its count} -body {
-    set result [check_case np_right_close np_left=$space np_right=$close]
-    set lines [split [timecell::guard::describe $result] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 4]
-} -result {5 {GR.1     0  NMOS channels outside a closed p+ ring} {GR.5     1  n+ and p+ source/drain Activ closer than np_space}}
+test guard-5.4 {describe names every rule with its count on one line} -body {
+    timecell::guard::describe [check_case np_right_close np_left=$space np_right=$close]
+} -result {GR.1 0, GR.2 0, GR.3 0, GR.4 0, GR.5 1 (n+ and p+ source/drain Activ closer than np_space)}
 
 # INPUTS THAT MUST FAIL
 
@@ -182,9 +189,8 @@ test guard-6.2 {a garbled GDS fails} -body {
 } -match glob -result {guard: */garbled.gds does not read as GDS (*) (see *garbled/guard_case.guard.log)}
 
 test guard-6.3 {a top cell the GDS lacks fails} -body {
-    set gds [write_case top_cell]
-    expect_fail timecell::guard::run_gds $gds nocell [file join $work top_cell]
-} -match glob -result {guard: top cell nocell is not in */top_cell.gds (see *)}
+    expect_fail timecell::guard::run_gds [base_gds] nocell [file join $work top_cell]
+} -match glob -result {guard: top cell nocell is not in */base.gds (see *)}
 
 # Runs the deck with the given -rd words; returns the deck's message.
 proc deck_message {name args} {
@@ -200,8 +206,7 @@ proc deck_message {name args} {
 }
 
 test guard-6.4 {the deck fails without np_space} -body {
-    set gds [write_case rd_missing]
-    deck_message rd_missing gds=$gds topcell=guard_case report=[file join $work rd_missing.lyrdb] \
+    deck_message rd_missing gds=[base_gds] topcell=guard_case report=[file join $work rd_missing.lyrdb] \
         ring_width=$width contact_reach=$reach
 } -result {missing -rd np_space}
 
@@ -210,12 +215,11 @@ test guard-6.5 {a rules file without np_space fails} -body {
     regsub -line {^\s*variable np_space .*$} $text "" text
     set rules [file join $work no_np_space.tcl]
     timecell::write_file $rules $text
-    set gds [write_case rules_missing]
-    expect_fail timecell::guard::run_gds $gds guard_case $work $rules
+    expect_fail timecell::guard::run_gds [base_gds] guard_case $work $rules
 } -match glob -result {guard rules file */no_np_space.tcl has no guard::np_space}
 
 test guard-6.6 {klayout missing from PATH fails} -setup {
-    set gds [write_case no_klayout]
+    set gds [base_gds]
     set savedPath $env(PATH)
     set env(PATH) [scratch guard_empty_path]
     unset -nocomplain ::auto_execs

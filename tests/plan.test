@@ -43,12 +43,12 @@ test plan-clean-1 {the case rows agree with the inventory and the configuration}
     set result [timecell::plan::check [case pending] [case plan.tcl] [case timecell.toml] \
         [case timecell.limits.toml]]
     list [dict get $result problems] [dict get $result built] [dict get $result pending]
-} -result {{} 5 3}
+} -result {{} 6 4}
 
 test plan-clean-2 {timecell plan passes and prints its summary on one line} -body {
     timecell_cli plan -pending [case pending] -inventory [case plan.tcl] \
         -config [case timecell.toml] -limits [case timecell.limits.toml]
-} -result {0 {plan: 8 items, 5 built, 3 pending (cells 1, faults 1, rows 1); other rows in tests/cases/plan/pending: 1}}
+} -result {0 {plan: 10 items, 6 built, 4 pending (cells 1, faults 1, rows 1, cases 1); other rows in tests/cases/plan/pending: 1}}
 
 # PLAN ROWS
 
@@ -66,7 +66,7 @@ test plan-stale-2 {timecell plan fails on a stale row and prints it} -body {
 test plan-stale-3 {a row for a configured fault or bench is stale too} -body {
     set pending [write pending.built "[case_text pending]plan:fault:open_ring   the fault is listed\nplan:row:tdc_dly_mismatch   the row is listed\n"]
     problems pending $pending
-} -match glob -result {{*line 7: stale row plan:fault:open_ring: open_ring is built (a \[\[fault\]\] is named open_ring); remove the row} {*line 8: stale row plan:row:tdc_dly_mismatch: tdc_dly_mismatch is built (\[\[bench\]\] tdc_dly_1 is configured); remove the row}}
+} -match glob -result {{*line 8: stale row plan:fault:open_ring: open_ring is built (a \[\[fault\]\] is named open_ring); remove the row} {*line 9: stale row plan:row:tdc_dly_mismatch: tdc_dly_mismatch is built (\[\[bench\]\] tdc_dly_1 is configured); remove the row}}
 
 test plan-missing-1 {an item not built needs a row} -body {
     problems pending [case pending.missing]
@@ -93,11 +93,11 @@ test plan-garbled-3 {a row with no reason at all fails} -body {
 test plan-garbled-4 {a key with an empty part fails} -body {
     set pending [write pending.empty "[case_text pending]timecell::lvs  a key with no check\n"]
     problems pending $pending
-} -match glob -result {{*line 7: bad key 'timecell::lvs': the form is NAME:CHECK or NAME:CHECK:ITEM}}
+} -match glob -result {{*line 8: bad key 'timecell::lvs': the form is NAME:CHECK or NAME:CHECK:ITEM}}
 
 test plan-kind-1 {a plan row of another kind fails} -body {
     problems pending [case pending.kind]
-} -result {{tests/cases/plan/pending.kind line 7: plan:block:tdc16: unknown plan kind 'block' (cell, fault or row)}}
+} -result {{tests/cases/plan/pending.kind line 7: plan:block:tdc16: unknown plan kind 'block' (cell, fault, row or case)}}
 
 test plan-duplicate-1 {a key listed twice fails, naming both lines} -body {
     problems pending [case pending.duplicate]
@@ -114,7 +114,7 @@ test plan-unknown-2 {a plan row names one item, not a pattern} -body {
 test plan-unknown-3 {a plan row with no item fails} -body {
     set pending [write pending.noitem "[case_text pending]plan:cell  a row with no item\n"]
     problems pending $pending
-} -match glob -result {{*line 7: plan:cell: a plan row names one item, as in plan:cell:NAME}}
+} -match glob -result {{*line 8: plan:cell: a plan row names one item, as in plan:cell:NAME}}
 
 # INVENTORY AGAINST THE LIMITS
 
@@ -205,7 +205,7 @@ test plan-config-2 {the same list on one line gives the same result} -body {
     set spanning [timecell::plan::check [case pending] [case plan.tcl] [case timecell.toml] [case timecell.limits.toml]]
     set oneline [timecell::plan::check [case pending] [case plan.tcl] $config [case timecell.limits.toml]]
     list [dict get $oneline problems] [dict get $oneline built] [dict get $spanning built]
-} -result {{} 5 5}
+} -result {{} 6 6}
 
 test plan-config-3 {table headers inside a multi-line string configure nothing} -body {
     set config [write quoted.toml "[case_text timecell.toml]\n\[\[fault\]\]\nname = \"swapped_trim_lvs_spare\"\ncommand = \"\"\"\n\[\[bench\]\]\nname = \"dco_stage_1\"\n\"\"\"\n"]
@@ -248,7 +248,7 @@ print(" ".join(f["name"] for f in document.get("fault", []) if "name" in f))
 test plan-inventory-1 {the inventory reads as a flat list of triples} -body {
     set inventory [timecell::plan::read_inventory [case plan.tcl]]
     list [llength $inventory] [lrange $inventory 0 1] [dict get [lindex $inventory 2] stage]
-} -result {24 {cell tdc_dly_1} central}
+} -result {30 {cell tdc_dly_1} central}
 
 test plan-inventory-2 {the inventory cannot run other commands} -body {
     set inventory [write exec.tcl "cell tdc_dly_1 {stage central about \"delay stage\"}\n\nexec touch [file join $work touched]\n"]
@@ -278,7 +278,22 @@ test plan-inventory-5 {an item listed twice fails} -body {
 test plan-inventory-6 {an unknown info key fails} -body {
     set inventory [write key.tcl "row dco_trim_step {about \"step\" abuot \"typo\"}\n"]
     expect_fail timecell::plan::read_inventory $inventory
-} -match glob -result {inventory *key.tcl line 1: row dco_trim_step: unknown info key 'abuot' (about, stage, reference, fails)}
+} -match glob -result {inventory *key.tcl line 1: row dco_trim_step: unknown info key 'abuot' (about, stage, reference, fails, bench)}
+
+test plan-case-1 {a case without its bench fails} -body {
+    set inventory [write nobench.tcl "case clock_node_hit {about \"hit the clock node\"}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *nobench.tcl line 1: case clock_node_hit needs the bench that runs it: bench NAME}
+
+test plan-case-2 {a row for a case whose bench is configured is stale} -body {
+    set pending [write stale_case [string map {clock_node_hit trim_code_zero} [timecell::read_file [case pending]]]]
+    problems pending $pending
+} -match glob -result {*stale row plan:case:trim_code_zero: trim_code_zero is built*missing row plan:case:clock_node_hit*}
+
+test plan-case-3 {only a case names a bench} -body {
+    set inventory [write cellbench.tcl "cell pfd_1 {stage second bench pfd_1 about \"detector\"}\n"]
+    expect_fail timecell::plan::read_inventory $inventory
+} -match glob -result {inventory *cellbench.tcl line 1: cell pfd_1: only a case names a bench}
 
 test plan-inventory-7 {an empty inventory fails} -body {
     set inventory [write empty.tcl "# nothing\n"]
@@ -294,7 +309,7 @@ test plan-inventory-8 {an item with a missing info dict fails} -body {
 
 test plan-pending-1 {every row comes back in order, plan rows and others} -body {
     timecell::plan::read_pending [case pending]
-} -result {{timecell:lvs:dco_stage_1 {tool: a stand-in row that is not a plan row}} {plan:cell:pfd_1 {second-stage cell, not drawn yet}} {plan:fault:swapped_trim_lvs {comes with the dco_stage_1 layout}} {plan:row:dco_trim_monotonic {no dco_stage_1 bench yet}}}
+} -result {{timecell:lvs:dco_stage_1 {tool: a stand-in row that is not a plan row}} {plan:cell:pfd_1 {second-stage cell, not drawn yet}} {plan:fault:swapped_trim_lvs {comes with the dco_stage_1 layout}} {plan:row:dco_trim_monotonic {no dco_stage_1 bench yet}} {plan:case:clock_node_hit {no qcrit bench yet}}}
 
 test plan-pending-2 {a garbled line fails the reader} -body {
     expect_fail timecell::plan::read_pending [case pending.garbled]

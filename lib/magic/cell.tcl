@@ -186,8 +186,9 @@ proc tc::edge_margin {pInner nmosTop} {
         set byActiv [clearance $ledgeRight $guard::act_b [expr {$ledgeBottom - $nmosTop}]]
         set psdRight [expr {$ledgeRight + $guard::psd_c1}]
         set psdBottom [expr {$ledgeBottom - $guard::psd_c1}]
+        set byImplant [clearance $psdRight $guard::psd_d [expr {$psdBottom - $nmosTop}]]
         set byGate [expr {[clearance $psdRight $guard::psd_j [expr {$psdBottom - $nmosTop}]] - [end_length]}]
-        set margin [expr {max($margin, $byActiv, $byGate)}]
+        set margin [expr {max($margin, $byActiv, $byImplant, $byGate)}]
     }
     return [up $margin]
 }

@@ -138,13 +138,17 @@ proc timecell::guard::unescape {text} {
     return [string map {&lt; < &gt; > &quot; \" &apos; ' &amp; &} $text]
 }
 
-# One line per rule: name, marker count, meaning.
+# One line: each rule with its marker count, and what it found where it found any.
 proc timecell::guard::describe {result} {
     variable rules
-    set lines {}
+    set parts {}
     dict for {rule meaning} $rules {
         set count [dict get $result rules $rule]
-        lappend lines [format "%-5s %4d  %s" $rule $count $meaning]
+        if {$count > 0} {
+            lappend parts "$rule $count ($meaning)"
+        } else {
+            lappend parts "$rule 0"
+        }
     }
-    return [join $lines \n]
+    return [join $parts ", "]
 }

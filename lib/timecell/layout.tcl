@@ -89,6 +89,7 @@ quit -noprompt
             timecell::fail "Magic wrote no $cell.$suffix, see [file join $work magic.log]"
         }
     }
+    clear_dates [file join $work $cell.gds]
     set abstract [read_abstract [file join $work $cell.lef] $cell]
     foreach suffix {mag gds lef} {
         file rename -force [file join $work $cell.$suffix] [file join $out $cell.$suffix]
@@ -124,4 +125,37 @@ proc timecell::layout::read_abstract {lef cell} {
     }
     return [dict create width $width height $height sites [expr {round($sites)}] \
         area [expr {$width * $height}] pins $names lef $lef]
+}
+
+# Magic stamps the time of writing into BGNLIB and BGNSTR even with
+# "gds datestamp 0"; set both dates to 1970-01-01 so a rebuilt GDS is the same file.
+proc timecell::layout::clear_dates {gds} {
+    set channel [open $gds rb]
+    set data [read $channel]
+    close $channel
+    set fixed [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set out {}
+    set at 0
+    set size [string length $data]
+    while {$at + 4 <= $size} {
+        binary scan $data @${at}Su length
+        binary scan $data @[expr {$at + 2}]cu type
+        if {$length < 4 || $at + $length > $size} {
+            timecell::fail "GDS $gds has a broken record at byte $at"
+        }
+        if {($type == 1 || $type == 5) && $length == 28} {
+            append out [string range $data $at [expr {$at + 3}]] $fixed
+        } else {
+            append out [string range $data $at [expr {$at + $length - 1}]]
+        }
+        incr at $length
+        if {$type == 4} {
+            break
+        }
+    }
+    append out [string range $data $at end]
+    set channel [open $gds.partial wb]
+    puts -nonewline $channel $out
+    close $channel
+    file rename -force $gds.partial $gds
 }

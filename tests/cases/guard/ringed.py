@@ -12,7 +12,7 @@ METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 
-# Every value in um; the test sets the one it moves.
+# Lengths in um; the test sets the one it moves.
 DEFAULTS = {
     "top": "guard_case",
     "width": 3.0,               # outer width of both rings
@@ -126,7 +126,7 @@ def rail(case, values, name, side_bottom, width, tie, below):
         case.box(METAL1_PIN, rail_box.left, rail_box.bottom, rail_box.right, rail_box.top)
     if label:
         center = rail_box.center()
-        case.text((8, label), name, center.x, center.y)
+        case.text(METAL1_PIN if label == 2 else METAL1_TEXT, name, center.x, center.y)
 
 
 def transistor(case, left, right, bottom, top, gate_x):

@@ -29,3 +29,12 @@ row tdc_dly_area {
 row dco_trim_monotonic {
     about "bench dco_stage_1 is not configured"
 }
+
+case clock_node_hit {
+    bench qcrit_dfrbp_dice_1
+    about "a case whose bench is not configured"
+}
+case trim_code_zero {
+    bench tdc_dly_1
+    about "a case run by a configured bench"
+}

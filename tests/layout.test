@@ -1,0 +1,258 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch layout]
+timecell::load_rules
+set limits [guard::finger_limits]
+
+proc write_sizes {name text} {
+    set file [file join $::work $name.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# Every device of a cell at one NMOS and one PMOS finger width, keeping the
+# committed finger counts.
+proc sizes_at {cell nmos pmos} {
+    set sizes [timecell::sizes::read [timecell::path sizes $cell.tcl]]
+    set text ""
+    dict for {instance entry} $sizes {
+        set ng [dict get $entry ng]
+        set finger [expr {[string match MN* $instance] ? $nmos : $pmos}]
+        append text "$instance {w [format %.3f [expr {$finger * $ng}]] l [dict get $entry l] ng $ng}\n"
+    }
+    return [write_sizes ${cell}_[string map {. p} $nmos]_[string map {. p} $pmos] $text]
+}
+
+proc build_cell {cell sizes root} {
+    lassign [timecell_cli netlist $cell -sizes $sizes -build $root] code output
+    if {$code} {
+        return "netlist: $output"
+    }
+    lassign [timecell_cli layout $cell -sizes $sizes -build $root] code output
+    if {$code} {
+        return "layout: $output"
+    }
+    return ok
+}
+
+proc lef_width {root cell} {
+    dict get [timecell::layout::read_abstract [file join $root layout $cell.lef] $cell] width
+}
+
+# COMMANDS AND BAD INPUT
+test layout-1.1 {an unknown cell fails and names it} -body {
+    lassign [timecell_cli layout nosuchcell] code output
+    list $code [string match "*unknown cell 'nosuchcell'*" $output]
+} -result {1 1}
+
+test layout-1.2 {a planned cell that is not drawn yet fails plainly} -body {
+    lassign [timecell_cli layout dco_stage_1] code output
+    list $code [string match "*'dco_stage_1' is not built yet*" $output]
+} -result {1 1}
+
+test layout-1.3 {a missing sizes file fails and names it} -body {
+    lassign [timecell_cli layout inv_gr_4 -sizes [file join $work absent.tcl] -build $work/b13] code output
+    list $code [string match "*absent.tcl is missing*" $output]
+} -result {1 1}
+
+test layout-1.4 {a sizes file that is no dict fails} -body {
+    set file [write_sizes garbled "MN1 {w 2.7 l 0.13 ng 6}\nMP1"]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b14] code output
+    list $code [string match "*garbled.tcl is not a Tcl dict*" $output]
+} -result {1 1}
+
+test layout-1.5 {an entry without ng fails} -body {
+    set file [write_sizes nong "MN1 {w 2.7 l 0.13}\nMP1 {w 4.38 l 0.13 ng 6}\n"]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b15] code output
+    list $code [string match "*MN1 needs exactly w, l and ng*" $output]
+} -result {1 1}
+
+test layout-1.6 {a width that is no number fails} -body {
+    set file [write_sizes word "MN1 {w wide l 0.13 ng 6}\nMP1 {w 4.38 l 0.13 ng 6}\n"]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b16] code output
+    list $code [string match "*MN1 w 'wide' is not a positive number*" $output]
+} -result {1 1}
+
+test layout-1.7 {a finger off the 5 nm grid fails} -body {
+    set file [write_sizes offgrid "MN1 {w 2.701 l 0.13 ng 6}\nMP1 {w 4.38 l 0.13 ng 6}\n"]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b17] code output
+    list $code [string match "*MN1 finger width * off the 5 nm grid*" $output]
+} -result {1 1}
+
+test layout-1.8 {an unknown command fails, and a later one says it is not built yet} -body {
+    lassign [timecell_cli frobnicate] first firstOutput
+    lassign [timecell_cli measure inv_gr_4 -corner tt] second secondOutput
+    list $first [string match "*unknown command 'frobnicate'*" $firstOutput] \
+        $second [string match "*'measure' is not built yet*" $secondOutput]
+} -result {2 1 2 1}
+
+test layout-1.9 {a kit root without ihp-sg13g2 fails and names the kit} -body {
+    file mkdir [file join $work kits nokit]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $work kits]
+    try {
+        lassign [timecell_cli layout inv_gr_4 -build $work/b19] code output
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    list $code [string match "*has no ihp-sg13g2 kit*" $output]
+} -result {1 1}
+
+test layout-1.10 {Magic missing from PATH fails and names it} -body {
+    set bin [file join $work bin]
+    file mkdir $bin
+    file link -symbolic [file join $bin tclsh] [info nameofexecutable]
+    set saved $::env(PATH)
+    set ::env(PATH) $bin
+    try {
+        set status [catch {exec [file join $bin tclsh] [timecell::path bin timecell] layout inv_gr_4 -build $work/b110 2>@1} output]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    list $status [string match "*missing tool: magic*" $output]
+} -result {1 1}
+
+test layout-1.11 {a failed layout leaves no GDS, LEF or .mag behind} -body {
+    set root [file join $work b111]
+    set first [build_cell inv_gr_4 [timecell::path sizes inv_gr_4.tcl] $root]
+    set file [write_sizes toowide "MN1 {w 6.0 l 0.13 ng 6}\nMP1 {w 4.38 l 0.13 ng 6}\n"]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $root] code output
+    set left {}
+    foreach suffix {gds lef mag} {
+        if {[file exists [file join $root layout inv_gr_4.$suffix]]} {
+            lappend left $suffix
+        }
+    }
+    list $first $code $left
+} -result {ok 1 {}}
+
+# FINGER LIMITS
+test layout-2.1 {an NMOS finger one step past the largest fails with a plain message} -body {
+    set nmos [expr {[dict get $limits nmos_max] + 0.005}]
+    set file [sizes_at inv_gr_4 $nmos $guard::finger_min]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b21] code output
+    list $code [string match "*NMOS finger * too wide for the row*" $output]
+} -result {1 1}
+
+test layout-2.2 {a PMOS finger one step past the largest fails with a plain message} -body {
+    set pmos [expr {[dict get $limits pmos_max] + 0.005}]
+    set file [sizes_at inv_gr_4 $guard::finger_min $pmos]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b22] code output
+    list $code [string match "*PMOS finger * does not fit*" $output]
+} -result {1 1}
+
+test layout-2.3 {a finger under one contact row fails} -body {
+    set file [sizes_at inv_gr_4 [expr {$guard::finger_min - 0.005}] 0.5]
+    lassign [timecell_cli layout inv_gr_4 -sizes $file -build $work/b23] code output
+    list $code [string match "*under the * of one contact row*" $output]
+} -result {1 1}
+
+test layout-2.4 {the largest sum of fingers holds at both ends of the NMOS range} -body {
+    set sum [dict get $limits sum_max]
+    set nmos [dict get $limits nmos_max]
+    set pmos [dict get $limits pmos_max]
+    list [catch {guard::stack $nmos [expr {$sum - $nmos}]}] \
+        [catch {guard::stack [expr {$sum - $pmos}] $pmos}] \
+        [catch {guard::stack $nmos [expr {$sum - $nmos + 0.005}]}] \
+        [catch {guard::stack [expr {$sum - $pmos + 0.005}] $pmos}]
+} -result {0 0 1 1}
+
+# Each cell at its largest fingers passes the guard deck and signoff's drc and lvs.
+foreach cell {inv_gr_4 tdc_dly_1} {
+    foreach end {nmos pmos} {
+        test layout-3.$cell.$end "$cell with its widest $end fingers is clean" -body {
+            set sum [dict get $limits sum_max]
+            if {$end eq "nmos"} {
+                set nmos [dict get $limits nmos_max]
+                set pmos [expr {$sum - $nmos}]
+            } else {
+                set pmos [dict get $limits pmos_max]
+                set nmos [expr {$sum - $pmos}]
+            }
+            set root [file join $work largest_${cell}_$end]
+            set built [build_cell $cell [sizes_at $cell $nmos $pmos] $root]
+            lassign [timecell_cli check $cell -build $root] code output
+            list $built $code [string match "*guard rules, drc and lvs pass*" $output]
+        } -result {ok 0 1}
+    }
+}
+
+# ABSTRACT
+test layout-4.1 {one more finger widens the abstract by whole sites} -body {
+    set six [write_sizes six "MN1 {w 2.70 l 0.13 ng 6}\nMP1 {w 4.38 l 0.13 ng 6}\n"]
+    set seven [write_sizes seven "MN1 {w 3.15 l 0.13 ng 7}\nMP1 {w 5.11 l 0.13 ng 7}\n"]
+    set first [build_cell inv_gr_4 $six [file join $work six]]
+    set second [build_cell inv_gr_4 $seven [file join $work seven]]
+    set before [lef_width [file join $work six] inv_gr_4]
+    set after [lef_width [file join $work seven] inv_gr_4]
+    set sites [expr {($after - $before) / $row::site}]
+    list $first $second [expr {round($sites) >= 1}] [expr {abs($sites - round($sites)) < 1e-6}]
+} -result {ok ok 1 1}
+
+test layout-4.2 {an abstract off the site grid is refused} -body {
+    set lef [file join $work offsite.lef]
+    set channel [open $lef w]
+    puts $channel "MACRO offsite\n  SIZE 1.000 BY 3.780 ;\nEND offsite"
+    close $channel
+    expect_fail timecell::layout::read_abstract $lef offsite
+} -result "abstract [file join $work offsite.lef] is 1.000 um wide, not a whole number of sites"
+
+test layout-4.3 {a rebuilt layout is the same file} -body {
+    set sizes [timecell::path sizes tdc_dly_1.tcl]
+    set first [build_cell tdc_dly_1 $sizes [file join $work again1]]
+    set second [build_cell tdc_dly_1 $sizes [file join $work again2]]
+    set one [timecell::read_file [file join $work again1 layout tdc_dly_1.gds]]
+    set two [timecell::read_file [file join $work again2 layout tdc_dly_1.gds]]
+    list $first $second [expr {$one eq $two}]
+} -result {ok ok 1}
+
+test layout-4.4 {a GDS with a broken record is refused, not passed on} -body {
+    set gds [file join $work broken.gds]
+    set channel [open $gds wb]
+    puts -nonewline $channel [binary format Scc 40 1 2]
+    close $channel
+    expect_fail timecell::layout::clear_dates $gds
+} -result "GDS [file join $work broken.gds] has a broken record at byte 0"
+
+# NETLIST
+test layout-5.1 {the netlist carries the sizes of the file given} -body {
+    set file [write_sizes net "MN1 {w 2.25 l 0.13 ng 5}\nMP1 {w 3.50 l 0.15 ng 5}\n"]
+    set root [file join $work net]
+    lassign [timecell_cli netlist inv_gr_4 -sizes $file -build $root] code output
+    set cdl [timecell::read_file [file join $root cdl inv_gr_4.cdl]]
+    list $code [regexp {MMN1 Y A VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=5} $cdl] \
+        [regexp {MMP1 Y A VDD VDD sg13_lv_pmos w=3\.50?u l=0\.15u ng=5} $cdl]
+} -result {0 1 1}
+
+test layout-5.2 {a sizes file naming an instance the schematic lacks fails} -body {
+    set file [write_sizes extra "MN1 {w 2.7 l 0.13 ng 6}\nMP1 {w 4.38 l 0.13 ng 6}\nMN9 {w 1 l 0.13 ng 1}\n"]
+    lassign [timecell_cli netlist inv_gr_4 -sizes $file -build $work/b52] code output
+    list $code [string match "*names MN9, which inv_gr_4's schematic lacks*" $output] \
+        [file exists [file join $work b52 cdl inv_gr_4.cdl]]
+} -result {1 1 0}
+
+test layout-5.3 {a sizes file missing an instance of the schematic fails} -body {
+    set file [write_sizes short "MN1 {w 2.7 l 0.13 ng 6}\n"]
+    lassign [timecell_cli netlist inv_gr_4 -sizes $file -build $work/b53] code output
+    list $code [expr {[string match "*MP1*" $output] && $code != 0}]
+} -result {1 1}
+
+# CHECK
+test layout-6.1 {check refuses a cell that the configuration does not list} -body {
+    expect_fail timecell::check::narrowed_config dco_stage_1
+} -result {dco_stage_1 is not in the library of signoff/timecell.toml}
+
+test layout-6.2 {the narrowed configuration keeps one cell and its own table} -body {
+    set text [timecell::check::narrowed_config tdc_dly_1]
+    list [regexp -line {^cells = \["tdc_dly_1"\]$} $text] [regexp {name = "inv_gr_4"} $text] \
+        [regexp {name = "tdc_dly_1"} $text] [regexp {\[\[fault\]\]} $text]
+} -result {1 0 1 0}
+
+test layout-6.3 {guard on a missing layout fails and names the file} -body {
+    lassign [timecell_cli guard inv_gr_4 -build $work/empty] code output
+    list $code [string match "*no layout for inv_gr_4*" $output]
+} -result {1 1}
+
+cleanupTests
