@@ -26,6 +26,22 @@ step guard tclsh bin/timecell guard $cells
 step plan tclsh bin/timecell plan
 step signoff signoff run signoff/timecell.toml -j "$jobs"
 
+# nothing that make test writes may land outside build/
+clean_tree() {
+    if git rev-parse --is-inside-work-tree >/dev/null 2>&1; then
+        local changed=$(git status --porcelain)
+        if [ -n "$changed" ]; then
+            echo "make test changed the work tree:"
+            echo "$changed"
+            return 1
+        fi
+    else
+        echo "not a git checkout; the work tree was not compared"
+        return 1
+    fi
+}
+step tree clean_tree
+
 echo "==== pending (signoff/pending)"
 cat signoff/pending
 
