@@ -1,0 +1,154 @@
+Design review
+=============
+
+Findings R1 to R12 come from the design review of the plan, held before
+design work, and a second review of the plan and the specification added two
+cases for the DICE flip-flop (S1 and S2). Findings made while the first cells were drawn are
+kept as D rows. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Where the part is
+not built yet, the row names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``timecell views`` writing ``views/`` directly makes ``[[rebuilt]]``
+       compare a file with itself, and the checks never judge the committed
+       views.
+     - high
+     - Views are built into ``build/views/``; only ``make views`` copies them,
+       and CI never runs it.
+     - ``make test`` fails when it changes the work tree (its ``tree`` step).
+       The views are not built yet: ``timecell:logic``, ``timecell:liberty``
+       and ``timecell:arcs`` in ``signoff/pending``.
+   * - R2
+     - Loop trials rewrite the CDL, layout and extraction that the block and
+       sign-off judge.
+     - high
+     - Every path of ``signoff/timecell.toml`` is under ``$build``, and every
+       timecell command takes ``-build``.
+     - The loop is not built yet. The hash test before and after a loop comes
+       with it. ``timecell check`` and the layout tests already run in
+       private build roots.
+   * - R3
+     - OpenROAD removes tdc_dly_1 as a buffer and the delay line disappears.
+     - high
+     - dont-touch before the floorplan repair, the line placed FIXED in order,
+       our cells out of the resizer's choices.
+     - Not built yet: ``timecell:routed``.
+   * - R4
+     - The kit has no single NWell or pSD edge; a ring placed for one edge
+       breaks NW.f beside another cell.
+     - medium
+     - ``tech/row.tcl`` holds keep-outs over every kit cell, and the rings
+       take their insets from them. ``library.abuts`` adds sg13g2_dlhq_1,
+       sg13g2_dfrbp_1, sg13g2_buf_8 and the fill cells.
+     - signoff's abutment check; ``tests/read_kit_row.test`` against
+       sg13g2_dlhq_1, sg13g2_dfrbp_1 and sg13g2_buf_8, in both orders.
+   * - R5
+     - The guard deck ran only on test layouts, so an open ring on a built
+       cell passed.
+     - high
+     - ``make test`` runs ``timecell guard`` on every built cell and fails on
+       any marker.
+     - The ``guard`` step of ``make test``, and the ``open_ring`` fault in
+       signoff's faults check.
+   * - R6
+     - Area was read from a LEF that did not exist yet.
+     - medium
+     - ``timecell layout`` writes the abstract beside the GDS.
+     - ``layout-4.1``: one more finger widens the abstract by whole sites.
+   * - R7
+     - The plan's own pending rows were never checked.
+     - medium
+     - ``signoff/plan.tcl`` lists every cell, fault, row and case, and
+       ``timecell plan`` compares it with the ``plan:`` rows and the
+       configuration.
+     - ``tests/plan.test`` (stale, missing and garbled rows) and the ``plan``
+       step of ``make test``.
+   * - R8
+     - The CI budget was stated for 8 cores only and missed on 2.
+     - high
+     - The budget is kept in core-minutes from measured steps; CI prints the
+       wall time of each step.
+     - ``doc/budget.md``, from measured runs on 8 and 2 cores.
+   * - R9
+     - Characterisation with the kit's grids runs 2.4 to 5 times over its
+       budget.
+     - high
+     - 5 by 5 delay grids, one ngspice session an arc, 3-point constraint
+       tables by a bracketed secant search of at most 6 steps.
+     - Not built yet: ``timecell:liberty`` and ``timecell:arcs``.
+   * - R10
+     - qcrit ran three times, the last on one core, and ``timecell check``
+       emptied a shared report folder.
+     - high
+     - qcrit runs only as the signoff bench, over a job list. ``timecell
+       check`` writes to ``build/check/CELL`` and judges a narrowed copy of
+       the configuration.
+     - ``layout-3.*`` run ``timecell check`` in private build roots. qcrit is
+       not built yet: ``plan:row:dice_single_node`` and its neighbours.
+   * - R11
+     - The loop proof had no evaluation count.
+     - medium
+     - The count is set from a measured evaluation time.
+     - The loop is not built yet.
+   * - R12
+     - Loop bounds from the row template alone ask for widths the layout
+       cannot draw.
+     - medium
+     - ``guard::stack`` and ``guard::finger_limits`` give the largest fingers
+       from ``tech/row.tcl`` and ``rules/guard.tcl``; the layout refuses a
+       wider one.
+     - ``layout-3.*``: both cells at their widest NMOS and at their widest
+       PMOS fingers pass the guard deck and signoff's drc and lvs;
+       ``layout-2.*``: one grid step past fails.
+   * - S1
+     - A lone hit on the flip-flop's internal clock node opens the slave's
+       access switches while CLK is low, and qcrit, which hits only storage
+       nodes, reports no flip.
+     - high
+     - dfrbp_dice_1 drives its redundant write paths from separate clock
+       inverters, and qcrit hits every internal clock, reset and data node
+       with D opposite to the stored value, counting any flip in
+       ``single_node_flips``.
+     - Not built yet: ``plan:case:dice_clock_node_hit``; the rule is in the
+       cell's description in ``signoff/plan.tcl``.
+   * - S2
+     - With D left at the stored value, a hit that drags a shared write wire
+       below VSS is opposed by the driver, so the hardest hold state is never
+       tested.
+     - high
+     - Every hit runs with D equal to and opposite to the stored value, the
+       transparent latch settled to D first.
+     - Not built yet: ``plan:case:dice_d_opposite``.
+   * - D1
+     - The kit's NWell-band pSD reaches 0.16 um past a side from 1.76 um up;
+       a p+ ring top higher than 1.42 um near the side breaks pSD.b.
+     - medium
+     - The keep-out ``psd_side_bottom_min`` caps the ring near the sides, and
+       the ring steps in above it (the ledge).
+     - signoff's abutment check with the fill cells and sg13g2_buf_8.
+   * - D2
+     - sg13g2_fill_2 has its NWell bottom at 1.75 um; a lower NWell in our
+       cells on both sides of it leaves a 0.48 um notch (NW.b).
+     - medium
+     - Our NWell never starts below the kit's highest NWell bottom.
+     - signoff's abutment check with sg13g2_fill_2.
+   * - D3
+     - A p+ ring side at the cell edge meets the same cell mirrored with
+       0.20 um between the rings (Act.b, pSD.b).
+     - medium
+     - The p+ ring side is inset by half of pSD.b plus pSD.c1.
+     - signoff's abutment check, which places each cell beside itself.
+   * - D4
+     - Magic writes the time into the GDS, so two builds of one cell differ.
+     - low
+     - ``timecell layout`` clears the GDS dates.
+     - ``layout-4.3``: a rebuilt layout is the same file.

@@ -1,0 +1,74 @@
+# timecell-sizer
+
+timecell-sizer is a small library of timing cells for IHP SG13G2 and `timecell`, the Tcl tool that builds them. The cells serve a detector read-out: delay stages for a time-to-digital converter, clock inverters, trimmed DCO stages and DICE storage cells. Every cell is a 1.2 V cell with sg13_lv devices, drawn in the 3.78 um rows of sg13g2_stdcell so that it abuts the kit's cells. Each NMOS sits inside a closed p+ ring and each PMOS inside a closed n+ ring, in place of the enclosed-gate transistors of the radiation-tolerant designs that the library follows.
+
+## Cells
+
+| Cell | Function | Pins | Kit reference | State |
+|---|---|---|---|---|
+| tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off |
+| inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off |
+| dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | not drawn yet |
+| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | not drawn yet |
+
+Every item of the plan that is not built yet has a row in `signoff/pending`, with its reason.
+
+## Quick start
+
+On a machine with the tools below and `PDK_ROOT` pointing at the kits:
+
+```
+make          # netlist and layout of every configured cell, into build/
+make test     # the above, then the unit tests, the guard deck, the plan check and sign-off
+```
+
+`make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
+
+`timecell views`, `measure`, `qcrit` and `loop` are not built yet, so `make` does not write views yet and `make views` stops with a message.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured by `signoff/timecell.toml`, which includes the specification's locked limits in `signoff/timecell.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project never writes its own DRC or LVS runner; `timecell check` calls signoff for one cell.
+
+## Tools
+
+| Tool | Used for | Version here |
+|---|---|---|
+| tclsh 8.6 with tcllib | `timecell`, tests (tcltest, json) | 8.6.16, tcllib 2.0 |
+| xschem | CDL from the schematics | 3.4.7 (the plan names 3.4) |
+| Magic | layouts, with the kit's device generators | 8.3.629 |
+| KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader | 0.30.8 |
+| Netgen | signoff's lvs | 1.5.321 |
+| signoff | sign-off | 1.6c |
+| ngspice, OpenROAD, OpenSTA, Yosys, Icarus | measurement, the TDC block, models (later issues) | 45, 26Q2, 3.1.0, 0.69, 13.0 |
+
+The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A, so the tool sets `PDK=ihp-sg13g2` itself wherever a kit script reads it (xschem's xschemrc now, ngspice's `.spiceinit` later).
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `timecell netlist CELL [-sizes FILE] [-build DIR]` | writes `build/cdl/CELL.cdl` from `cells/CELL/CELL.sch` with the sizes of `sizes/CELL.tcl` or FILE |
+| `timecell layout CELL [-sizes FILE] [-build DIR]` | runs `cells/CELL/layout.tcl` in Magic and writes `build/layout/CELL.mag`, `.gds` and `.lef` |
+| `timecell guard CELL ... \| -gds FILE [-top NAME]` | runs the guard deck `rules/guard.drc`; any marker fails |
+| `timecell check CELL [-build DIR]` | the guard deck, then signoff's drc and lvs for that cell alone, reported in `build/check/CELL/` |
+| `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
+
+## Layout of a ringed cell
+
+The rows, rails and tap contacts follow `tech/row.tcl`, which `tech/read_kit_row.py` writes from the kit's GDS and LEF. It holds keep-outs over every kit cell rather than edges, because the kit has no single NWell or pSD edge. `rules/guard.tcl` holds every number of the guard rules and the kit rules that the vertical stack is built from, and `guard::stack` turns the widest NMOS and PMOS fingers of a cell into that stack. The notes in `doc/layout.md` give the stack and the keep-outs.
+
+## Repository
+
+```
+bin/timecell        command entry
+lib/timecell/       Tcl package, one file a command
+lib/magic/          placement and ring procedures for the layout scripts
+tech/               row template and its generator
+rules/              guard rules and their deck
+cells/CELL/         schematic and layout script
+sizes/              device sizes
+signoff/            configuration, locked limits, plan inventory, pending list
+tests/              unit tests, cases, faults
+doc/                design notes, the review table, the CI budget
+```

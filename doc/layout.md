@@ -1,0 +1,50 @@
+# Ringed cells in the SG13G2 row
+
+Each cell is drawn in one 3.78 um row on the 0.48 um CoreSite. The VSS rail tap (p+ Activ, y -0.15 to 0.15) is the bottom side of the p+ ring around the NMOS devices, and the VDD rail tap (n+ Activ in NWell, y 3.63 to 3.93) is the top side of the n+ ring around the PMOS devices. The other ring sides are Activ of `ring_width`, drawn as Magic's psd and nsd types, so that Magic generates the pSD around the p+ ring on GDS output. The gates of an NMOS and its PMOS cannot cross the rings, so each device has its own poly comb (below the NMOS, above the PMOS) and its own poly pad, and the two pads are joined by a Metal1 strip in a column on the left of the stage. Drains meet on a Metal1 bus in the band between the two rings, and sources run to the rails.
+
+`lib/magic/cell.tcl` places stages (an input, an output, one NMOS and one PMOS made by the kit's generators) from left to right and draws the rings, rails, combs, pads, buses and pins. Every generated device is flattened into the cell, so the `.mag` and GDS hold no subcells. Magic writes the time of writing into the GDS even with `gds datestamp 0`, so `timecell layout` clears both GDS dates and a rebuilt GDS is the same file.
+
+## Vertical stack
+
+`guard::stack` in `rules/guard.tcl` builds the stack from the widest NMOS and PMOS fingers of a cell. The table gives it for the committed inv_gr_4 sizes (NMOS finger 0.45 um, PMOS finger 0.73 um).
+
+| Level | y (um) | Set by |
+|---|---|---|
+| VSS tap top | 0.15 | row template |
+| NMOS comb | 0.22 to 0.35 | Gat.d from the tap |
+| NMOS Activ | 0.48 to 0.93 | pSD.j from the tap's pSD |
+| p+ ring top side | 1.26 to 1.51 | pSD.j above the NMOS gates |
+| NWell bottom | 1.75 | NW.f, and never below the kit's highest NWell bottom |
+| n+ ring bottom side | 1.99 to 2.24 | NW.e |
+| PMOS Activ | 2.57 to 3.30 | pSD.d1 and pSD.i from both n+ ring sides |
+| PMOS comb | 3.43 to 3.56 | Gat.d from the VDD tap |
+
+The fixed part of the stack leaves 1.18 um for one NMOS finger plus one PMOS finger. `guard::finger_limits` gives the largest single fingers: 0.61 um for an NMOS (beside a 0.57 um PMOS) and 0.73 um for a PMOS (beside an NMOS of up to 0.45 um). A finger under 0.30 um is refused, because the generator would then widen the Activ around the contact and break the stack.
+
+## Keep-outs at the cell sides
+
+The kit has no single NWell or pSD edge, so `tech/row.tcl` holds worst cases over all 84 row cells of the kit's cell list, and the ring procedures keep away from them.
+
+| Keep-out (row.tcl) | Value | What it moves |
+|---|---|---|
+| activ_side_min, nactiv_side_min | 0.11 | p+ ring sides start 0.185 um in, which also keeps Act.b and pSD.b against the same cell mirrored |
+| psd_core_overhang | 0.16 | n+ ring sides start 0.19 um in (pSD.d1) |
+| nwell_side_bottom_min, nwell_side_reach | 1.75, 0.30 | near a side the p+ ring stays NW.f below a neighbour's NWell |
+| psd_side_bottom_min | 1.76 | near a side the p+ ring's pSD stays pSD.b below a neighbour's pSD |
+| nwell_bottom_max | 1.75 | our NWell never starts lower, so a narrow kit cell between two of ours leaves no NWell notch |
+| nwell_side_reach_min | 0.24 | our NWell reaches exactly NW.e (0.24) past a side, no farther than any kit cell's |
+
+Near the sides the p+ ring may therefore rise only to 1.42 um. A cell whose ring top is higher steps the ring in by 0.54 um above 1.42 um (the ledge), and the first and last NMOS keep their spacing to that step. Both committed cells have the ledge.
+
+The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um at 0.16 um from their sides, and sg13g2_fill_2 has its NWell bottom at 1.75 um. These two set the p+ ring inset and the NWell floor; signoff's abutment check places the fill cells beside ours (`library.abuts`).
+
+## Area
+
+The areas below are those of signoff's lvs in the run of `make test` on 2026-12-19 (build/signoff/timecell/report.json), beside the kit reference's LEF size.
+
+| Cell | Size (um) | Area (um2) | Kit reference | Kit area (um2) | Ratio |
+|---|---|---|---|---|---|
+| tdc_dly_1 | 4.32 x 3.78 | 16.33 | sg13g2_buf_1 | 7.26 | 2.25 |
+| inv_gr_4 | 5.28 x 3.78 | 19.96 | sg13g2_inv_4 | 10.89 | 1.83 |
+
+Both are over the 1.5 to 1.75 times that the plan expected. The pad column of each stage costs 0.58 um, and the margins to the rings and the ledge about 0.65 um on each side, which weighs most on the two-stage tdc_dly_1.
