@@ -1,5 +1,3 @@
-# Builds every configured cell into build/ and runs the tests and sign-off.
-
 SHELL := /bin/bash
 TIMECELL := tclsh bin/timecell
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/timecell.toml | tr -d '",')

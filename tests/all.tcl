@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in its own tclsh and closes with "N passed, N failed".
-# A failure listed in tests/known_misses is counted and printed but does not fail the run.
+# A failure listed in tests/known_misses is counted and printed but does not
+# fail the run. A skipped test does fail it.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# make test: every step runs, each step's wall time is printed, and the run
-# fails when any step failed.
+# Every step runs even after one fails, so that one landing shows all of them.
 set -u
 cells=$1
 jobs=$2

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Stops with a message naming the first missing tool or setting.
 set -u
 missing=0
 

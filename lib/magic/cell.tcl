@@ -1,6 +1,3 @@
-# Placement and ring procedures for the layout scripts. Sourced in Magic after
-# tech/row.tcl and rules/guard.tcl. Lengths are um, on the 5 nm grid.
-
 namespace eval tc {
     variable cell ""
     variable sizes {}
