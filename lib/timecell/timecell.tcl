@@ -19,7 +19,7 @@ proc timecell::help {} {
 timecell layout CELL [-sizes FILE] [-build DIR]    Magic layout, GDS and abstract LEF
 timecell check CELL [-build DIR]                   guard deck, then signoff drc and lvs for CELL
 timecell guard CELL ... | -gds FILE [-build DIR]   guard deck alone
-timecell plan [-pending F] [-inventory F] [-config F]   plan rows against the inventory}
+timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory}
 }
 
 proc timecell::main {projectRoot argv} {
