@@ -36,7 +36,7 @@ The kit has no single NWell or pSD edge, so `tech/row.tcl` holds worst cases ove
 
 Near the sides the p+ ring may therefore rise only to 1.42 um. A cell whose ring top is higher steps the ring in by 0.54 um above 1.42 um (the ledge), and the first and last NMOS keep their spacing to that step. Both committed cells have the ledge.
 
-The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um at 0.16 um from their sides, and sg13g2_fill_2 has its NWell bottom at 1.75 um. These two set the p+ ring inset and the NWell floor; signoff's abutment check places the fill cells beside ours (`library.abuts`).
+The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um, 0.16 um (fill_1) to 0.20 um from their sides, which the 0.185 um p+ ring inset clears. sg13g2_fill_2 has its NWell bottom at 1.75 um, which sets the NWell floor. The inset itself comes from the same cell mirrored beside itself (half of pSD.b plus pSD.c1), which is larger than what the kit's closest Activ (0.11 um) asks for. Signoff's abutment check places the fill cells beside ours (`library.abuts`).
 
 ## Area
 
