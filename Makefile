@@ -1,10 +1,12 @@
 SHELL := /bin/bash
 TIMECELL := tclsh bin/timecell
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/timecell.toml | tr -d '",')
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1; next} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/timecell.limits.toml)
+REFERENCES := $(foreach cell,$(CELLS),$(shell awk -v cell=$(cell) '$$1 == "cell" {inside = ($$2 == cell)} inside && $$1 == "reference" {print $$2; exit}' signoff/plan.tcl))
 JOBS ?= $(shell nproc)
 BUILD_SOURCES := bin/timecell $(wildcard lib/timecell/*.tcl lib/magic/*.tcl) tech/row.tcl rules/guard.tcl
 
-.PHONY: all tools cells test unit guard signoff plan views clean
+.PHONY: all tools cells extract measure test unit guard signoff plan views clean
 
 all: cells
 
@@ -13,6 +15,17 @@ tools:
 
 cells: tools
 	@$(MAKE) --no-print-directory -j$(JOBS) $(foreach cell,$(CELLS),build/layout/$(cell).gds build/cdl/$(cell).cdl)
+	@$(MAKE) --no-print-directory extract
+
+# every measurement simulates these netlists, the kit references' included
+extract:
+	@signoff extract signoff/timecell.toml $(CELLS) $(REFERENCES)
+
+measure: cells
+	@$(MAKE) --no-print-directory -j$(JOBS) -O $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),measure/$(cell)/$(corner)))
+
+measure/%:
+	@$(TIMECELL) measure $(word 1,$(subst /, ,$*)) -corner $(word 2,$(subst /, ,$*))
 
 .SECONDEXPANSION:
 build/cdl/%.cdl: cells/$$*/$$*.sch sizes/$$*.tcl $(BUILD_SOURCES)

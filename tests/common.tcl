@@ -24,6 +24,7 @@ proc timecell_cli {args} {
     if {$status} {
         set errorcode [dict get $options -errorcode]
         set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $code $output]
 }

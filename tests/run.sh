@@ -20,6 +20,7 @@ step() {
 }
 
 step build make --no-print-directory cells JOBS="$jobs"
+step measure make --no-print-directory measure JOBS="$jobs"
 step unit tclsh tests/all.tcl
 step guard tclsh bin/timecell guard $cells
 step plan tclsh bin/timecell plan

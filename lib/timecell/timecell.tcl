@@ -6,12 +6,13 @@ namespace eval timecell {
         check    {check::run}
         guard    {check::guard_run}
         plan     {plan::run}
+        measure  {measure::run}
     }
-    variable later {measure qcrit views loop}
+    variable later {qcrit views loop}
 }
 
 proc timecell::usage {} {
-    return "usage: timecell netlist|layout|check|guard|plan ARGS (timecell help)"
+    return "usage: timecell netlist|layout|check|guard|plan|measure ARGS (timecell help)"
 }
 
 proc timecell::help {} {
@@ -19,7 +20,8 @@ proc timecell::help {} {
 timecell layout CELL [-sizes FILE] [-build DIR]    Magic layout, GDS and abstract LEF
 timecell check CELL [-build DIR]                   guard deck, then signoff drc and lvs for CELL
 timecell guard CELL ... | -gds FILE [-build DIR]   guard deck alone
-timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory}
+timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory
+timecell measure CELL -corner C [-vdd V] [-bench F] [-build DIR] [-limits F]   bench figures of CELL and its kit reference}
 }
 
 proc timecell::main {projectRoot argv} {
@@ -171,6 +173,31 @@ proc timecell::write_file {name text} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $name
+}
+
+# A TOML file as a dict, read by the Python that the row template reader
+# already needs; arrays of tables come back as lists of dicts.
+proc timecell::read_toml {file} {
+    global env
+    if {![file isfile $file]} {
+        fail "[file tail $file] is missing ($file)"
+    }
+    set python python3
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    }
+    set script {import json, sys, tomllib
+try:
+    with open(sys.argv[1], "rb") as f:
+        print(json.dumps(tomllib.load(f)))
+except tomllib.TOMLDecodeError as e:
+    sys.exit(str(e))}
+    if {[catch {exec $python -c $script $file 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        fail "[file tail $file]: [lindex [split [string trim $output] \n] end]"
+    }
+    package require json
+    return [::json::json2dict $output]
 }
 
 # The row template and the guard rules, in the global namespaces row and guard.

@@ -1,0 +1,62 @@
+inv_gr_4: delay, rise and fall mismatch, VDD sensitivity and switching energy
+
+* STANDALONE CORNER
+* signoff and timecell measure put their own corner and netlists in place of these lines
+.lib cornerMOSlv.lib mos_tt
+.include ../build/extracted/inv_gr_4.spice
+.param vdd=1.2
+
+* STIMULUS AND LOAD
+* A is an ideal linear ramp, 0 to 100 % in 50 ps, rising at 200 ps and falling
+* at 1200 ps. The clock inverter drives the CLK inputs of four tap registers.
+* dfrbp_dice_1 is not drawn yet, so each CLK input is taken as 5.6 fF, twice
+* the CLK capacitance of the kit's sg13g2_dfrbp_1 in its tt Liberty (2.80 fF),
+* because each redundant write path has its own clock inverter.
+.param ramp=50p rise_at=200p fall_at=1200p cclk=22.4f
+
+* NOMINAL SUPPLY
+* the inverter under test has a source of its own, whose charge gives the energy
+Vdut vdut 0 {vdd}
+Vin a 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd} {fall_at} {vdd} {fall_at+ramp} 0)
+Xdut a y vdut 0 inv_gr_4
+Cclk y 0 {cclk}
+
+* SUPPLY 5 % HIGH
+Vup vup 0 {vdd*1.05}
+Vinup aup 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*1.05} {fall_at} {vdd*1.05} {fall_at+ramp} 0)
+Xdutup aup yup vup 0 inv_gr_4
+Cclkup yup 0 {cclk}
+
+* SUPPLY 5 % LOW
+Vdown vdown 0 {vdd*0.95}
+Vindown adown 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*0.95} {fall_at} {vdd*0.95} {fall_at+ramp} 0)
+Xdutdown adown ydown vdown 0 inv_gr_4
+Cclkdown ydown 0 {cclk}
+
+.tran 0.5p 2200p
+
+* DELAYS, 50 % TO 50 %
+* The output rises on the falling input.
+.meas tran rise_s trig v(a) val={vdd/2} fall=1 targ v(y) val={vdd/2} rise=1
+.meas tran fall_s trig v(a) val={vdd/2} rise=1 targ v(y) val={vdd/2} fall=1
+.meas tran rise_up_s trig v(aup) val={vdd*1.05/2} fall=1 targ v(yup) val={vdd*1.05/2} rise=1
+.meas tran fall_up_s trig v(aup) val={vdd*1.05/2} rise=1 targ v(yup) val={vdd*1.05/2} fall=1
+.meas tran rise_down_s trig v(adown) val={vdd*0.95/2} fall=1 targ v(ydown) val={vdd*0.95/2} rise=1
+.meas tran fall_down_s trig v(adown) val={vdd*0.95/2} rise=1 targ v(ydown) val={vdd*0.95/2} fall=1
+
+* ENERGY
+* The window holds 1000 ps in each input state, so the leakage of each state
+* is taken off for 1000 ps.
+.meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
+.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
+.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+
+* FIGURES
+.meas tran delay_rise_ps param='rise_s*1e12'
+.meas tran delay_fall_ps param='fall_s*1e12'
+.meas tran mismatch_ps param='abs(rise_s-fall_s)*1e12'
+.meas tran mismatch_pct param='abs(rise_s-fall_s)/((rise_s+fall_s)/2)*100'
+.meas tran vdd_sensitivity_pct param='((rise_up_s+fall_up_s)-(rise_down_s+fall_down_s))/(rise_s+fall_s)/0.1'
+.meas tran energy_fj param='vdd*(-charge+(leak_low+leak_high)*1e-9)*1e15'
+
+.end

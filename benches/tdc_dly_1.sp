@@ -1,0 +1,69 @@
+tdc_dly_1: delay, rise and fall mismatch, VDD sensitivity and switching energy
+
+* STANDALONE CORNER
+* signoff and timecell measure put their own corner and netlists in place of these lines
+.lib cornerMOSlv.lib mos_tt
+.include ../build/extracted/tdc_dly_1.spice
+.param vdd=1.2
+
+* STIMULUS AND LOAD
+* A is an ideal linear ramp, 0 to 100 % in 50 ps, rising at 200 ps and falling
+* at 1200 ps. Each stage drives the next stage of the line and the D input of
+* its tap register. dfrbp_dice_1 is not drawn yet, so that D input is taken as
+* 3.1 fF, twice the D capacitance of the kit's sg13g2_dfrbp_1 in its tt Liberty
+* (1.55 fF), because the DICE master takes D on two write paths. The next
+* stage carries the same register load.
+.param ramp=50p rise_at=200p fall_at=1200p cdreg=3.1f
+
+* NOMINAL SUPPLY
+* the stage under test has a source of its own, whose charge gives the energy
+Vdut vdut 0 {vdd}
+Vnom vnom 0 {vdd}
+Vin a 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd} {fall_at} {vdd} {fall_at+ramp} 0)
+Xdut a x vdut 0 tdc_dly_1
+Xnext x y vnom 0 tdc_dly_1
+Creg x 0 {cdreg}
+Cnext y 0 {cdreg}
+
+* SUPPLY 5 % HIGH
+Vup vup 0 {vdd*1.05}
+Vinup aup 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*1.05} {fall_at} {vdd*1.05} {fall_at+ramp} 0)
+Xdutup aup xup vup 0 tdc_dly_1
+Xnextup xup yup vup 0 tdc_dly_1
+Cregup xup 0 {cdreg}
+Cnextup yup 0 {cdreg}
+
+* SUPPLY 5 % LOW
+Vdown vdown 0 {vdd*0.95}
+Vindown adown 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*0.95} {fall_at} {vdd*0.95} {fall_at+ramp} 0)
+Xdutdown adown xdown vdown 0 tdc_dly_1
+Xnextdown xdown ydown vdown 0 tdc_dly_1
+Cregdown xdown 0 {cdreg}
+Cnextdown ydown 0 {cdreg}
+
+.tran 0.5p 2200p
+
+* DELAYS, 50 % TO 50 %
+.meas tran rise_s trig v(a) val={vdd/2} rise=1 targ v(x) val={vdd/2} rise=1
+.meas tran fall_s trig v(a) val={vdd/2} fall=1 targ v(x) val={vdd/2} fall=1
+.meas tran rise_up_s trig v(aup) val={vdd*1.05/2} rise=1 targ v(xup) val={vdd*1.05/2} rise=1
+.meas tran fall_up_s trig v(aup) val={vdd*1.05/2} fall=1 targ v(xup) val={vdd*1.05/2} fall=1
+.meas tran rise_down_s trig v(adown) val={vdd*0.95/2} rise=1 targ v(xdown) val={vdd*0.95/2} rise=1
+.meas tran fall_down_s trig v(adown) val={vdd*0.95/2} fall=1 targ v(xdown) val={vdd*0.95/2} fall=1
+
+* ENERGY
+* The window holds 1000 ps in each input state, so the leakage of each state
+* is taken off for 1000 ps.
+.meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
+.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
+.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+
+* FIGURES
+.meas tran delay_rise_ps param='rise_s*1e12'
+.meas tran delay_fall_ps param='fall_s*1e12'
+.meas tran mismatch_ps param='abs(rise_s-fall_s)*1e12'
+.meas tran mismatch_pct param='abs(rise_s-fall_s)/((rise_s+fall_s)/2)*100'
+.meas tran vdd_sensitivity_pct param='((rise_up_s+fall_up_s)-(rise_down_s+fall_down_s))/(rise_s+fall_s)/0.1'
+.meas tran energy_fj param='vdd*(-charge+(leak_low+leak_high)*1e-9)*1e15'
+
+.end
