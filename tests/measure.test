@@ -101,6 +101,14 @@ test measure-1.8 {a garbled limits file fails with its name} -body {
         [expect_fail timecell::measure::corner [write [file join $work badlimits.toml] "kind = = 1\n"] tt]
 } -result 1
 
+test measure-1.9 {a cell without its abstract fails before simulating} -body {
+    set root [standin_root noabstract tdc_dly_1 [standin_gate tdc_dly_1 {A X VDD VSS} 50p 30p min 0] \
+        sg13g2_buf_1 [standin_gate sg13g2_buf_1 {X A VDD VSS} 50p 30p min 0]]
+    file delete [file join $root layout tdc_dly_1.lef]
+    lassign [timecell_cli measure tdc_dly_1 -corner tt -build $root] code output
+    list $code $output [file exists [file join $root measure]]
+} -result [list 1 "timecell: abstract [file join $work noabstract layout tdc_dly_1.lef] is missing" 0]
+
 # BENCH LOG PARSER
 
 set good "delay_rise_ps       =  7.08010e+01

@@ -15,6 +15,7 @@ need xschem "xschem 3.4, writes the CDL"
 need magic "Magic 8.3, draws the layouts"
 need klayout "KLayout 0.30, runs the guard deck"
 need netgen "Netgen, used by signoff's lvs"
+need ngspice "ngspice 45, runs the benches"
 need signoff "the machine's sign-off command"
 
 if [ -z "${PDK_ROOT:-}" ]; then

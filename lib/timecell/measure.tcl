@@ -48,6 +48,8 @@ proc timecell::measure::measure {cell corner build bench} {
         timecell::fail "no bench for $cell: $bench is missing"
     }
     set lines [read_bench $bench]
+
+    # a bench that prints the trim figures must print the whole table
     set trimmed [expr {[lsearch -glob $lines {*trim_monotonic*}] >= 0}]
 
     set folder [file join $build measure $cell [dict get $corner name]]
@@ -57,6 +59,7 @@ proc timecell::measure::measure {cell corner build bench} {
         if {![file isfile $netlist]} {
             timecell::fail "no extracted netlist for $name: $netlist is missing (signoff extract signoff/timecell.toml $name)"
         }
+        set area [area $name $build]
         set wanted $figures
         if {$name eq $cell} {
             set deck [deck $lines $corner $netlist]
@@ -68,7 +71,7 @@ proc timecell::measure::measure {cell corner build bench} {
         }
         set log [simulate [file join $folder $name] $deck]
         set values [parse_figures $log $wanted]
-        dict set values area_um2 [area $name $build]
+        dict set values area_um2 $area
         dict set result $name $values
     }
     return $result

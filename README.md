@@ -18,13 +18,14 @@ Every item of the plan that is not built yet has a row in `signoff/pending`, wit
 On a machine with the tools below and `PDK_ROOT` pointing at the kits:
 
 ```
-make          # netlist and layout of every configured cell, into build/
+make          # netlist, layout and extracted netlist of every configured cell, into build/
+make measure  # the above, then timecell measure for every cell at every corner
 make test     # the above, then the unit tests, the guard deck, the plan check and sign-off
 ```
 
 `make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
 
-`timecell views`, `measure`, `qcrit` and `loop` are not built yet, so `make` does not write views yet and `make views` stops with a message.
+`timecell views`, `qcrit` and `loop` are not built yet, so `make` does not write views yet and `make views` stops with a message.
 
 ## Sign-off
 
@@ -40,9 +41,11 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 | KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader | 0.30.8 |
 | Netgen | signoff's lvs | 1.5.321 |
 | signoff | sign-off | 1.6c |
-| ngspice, OpenROAD, OpenSTA, Yosys, Icarus | measurement, the TDC block, models (later issues) | 45, 26Q2, 3.1.0, 0.69, 13.0 |
+| ngspice | `timecell measure`, signoff's spec benches | 45 |
+| Python 3.11 in `$PYTHON_EXE` | reads TOML files for `timecell measure` (tomllib) | 3.11 |
+| OpenROAD, OpenSTA, Yosys, Icarus | the TDC block, models (later issues) | 26Q2, 3.1.0, 0.69, 13.0 |
 
-The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A, so the tool sets `PDK=ihp-sg13g2` itself wherever a kit script reads it (xschem's xschemrc now, ngspice's `.spiceinit` later).
+The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A, so the tool sets `PDK=ihp-sg13g2` itself wherever a kit script reads it (xschem's xschemrc and ngspice's `.spiceinit`).
 
 ## Commands
 
@@ -53,6 +56,13 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | `timecell guard CELL ... \| -gds FILE [-top NAME]` | runs the guard deck `rules/guard.drc`; any marker fails |
 | `timecell check CELL [-build DIR]` | the guard deck, then signoff's drc and lvs for that cell alone, reported in `build/check/CELL/` |
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
+| `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side |
+
+## Measurement
+
+A bench in `benches/` is a plain ngspice deck that serves both `timecell measure` and signoff's spec check, so each figure has one definition. It instantiates the cell by name, takes its supply from `{vdd}` and prints figures as `name = number`. Its first lines name a tt corner and the extracted netlist, so it also runs on its own from `benches/` beside a copy of the kit's `.spiceinit`.
+
+`timecell measure` reads the corner from the locked limits, puts the corner's models, temperature, supply and the netlist from `signoff extract` in place of those lines, and runs ngspice with one thread in `build/measure/CELL/CORNER/NAME/`. The kit reference runs the same bench with every instance of the cell replaced by the reference, pins matched by name. Trim pins, which the reference lacks, are left open and the trim measures are dropped from its deck. Any ngspice error, failed measure, missing or garbled figure, or a delay or energy printed without its unit's prefix fails the command. The table is also written to `table.txt` in the corner's folder. `doc/measurements.md` holds the figures of the last full run.
 
 ## Layout of a ringed cell
 
@@ -68,6 +78,7 @@ tech/               row template and its generator
 rules/              guard rules and their deck
 cells/CELL/         schematic and layout script
 sizes/              device sizes
+benches/            ngspice benches for timecell measure and signoff's spec rows
 signoff/            configuration, locked limits, plan inventory, pending list
 tests/              unit tests, cases, faults
 doc/                design notes, the review table, the CI budget
