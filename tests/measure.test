@@ -217,11 +217,12 @@ test measure-3.7 {the bench's own corner lines give way to the corner's} -body {
 # MISMATCH, KNOWN DELAYS
 
 # Rise waits for the later of two copies with min, for the earlier with max.
-foreach {number cell reference ports referencePorts pick invert rise fall} {
-    1 tdc_dly_1 sg13g2_buf_1 {A X VDD VSS} {X A VDD VSS} min 0 50 30
-    2 tdc_dly_1 sg13g2_buf_1 {A X VDD VSS} {X A VDD VSS} max 0 30 50
-    3 inv_gr_4 sg13g2_inv_4 {A Y VDD VSS} {Y A VDD VSS} min 1 30 50
-    4 inv_gr_4 sg13g2_inv_4 {A Y VDD VSS} {Y A VDD VSS} max 1 50 30
+# The kit's cells are 1.92 um (buf_1) and 2.88 um (inv_4) wide in its LEF.
+foreach {number cell reference ports referencePorts pick invert rise fall kitWidth} {
+    1 tdc_dly_1 sg13g2_buf_1 {A X VDD VSS} {X A VDD VSS} min 0 50 30 1.92
+    2 tdc_dly_1 sg13g2_buf_1 {A X VDD VSS} {X A VDD VSS} max 0 30 50 1.92
+    3 inv_gr_4 sg13g2_inv_4 {A Y VDD VSS} {Y A VDD VSS} min 1 30 50 2.88
+    4 inv_gr_4 sg13g2_inv_4 {A Y VDD VSS} {Y A VDD VSS} max 1 50 30 2.88
 } {
     test measure-4.$number "$cell bench reads rise $rise ps and fall $fall ps" -body {
         set root [standin_root mismatch$number $cell [standin_gate $cell $ports 50p 30p $pick $invert] \
@@ -231,8 +232,9 @@ foreach {number cell reference ports referencePorts pick invert rise fall} {
         set kit [dict get $result $reference]
         list [near [dict get $ours delay_rise_ps] $rise 0.05] [near [dict get $ours delay_fall_ps] $fall 0.05] \
             [near [dict get $ours mismatch_ps] 20 0.05] [near [dict get $ours mismatch_pct] 50 0.1] \
-            [near [dict get $kit delay_rise_ps] $rise 0.05] [near [dict get $ours area_um2] [expr {4.32 * 3.78}] 1e-6]
-    } -result {ok ok ok ok ok ok}
+            [near [dict get $kit delay_rise_ps] $rise 0.05] [near [dict get $ours area_um2] [expr {4.32 * 3.78}] 1e-6] \
+            [near [dict get $kit area_um2] [expr {$kitWidth * 3.78}] 1e-6]
+    } -result {ok ok ok ok ok ok ok}
 }
 
 # TRIM TABLE
