@@ -4,6 +4,7 @@ namespace eval tc {
     variable width 0
     variable stack {}
     variable devices {}
+    variable strips {}
     variable ports {}
     variable m1_width 0.26          ;# Metal1 over one contact, with its endcaps
     variable bus_height 0.30        ;# horizontal Metal1 in the middle band
@@ -65,6 +66,7 @@ proc tc::begin {name sizes} {
     variable cell $name
     variable ports {}
     variable devices {}
+    variable strips {}
     set tc::sizes $sizes
     random seed 1
     load $name
@@ -79,28 +81,54 @@ proc tc::device_info {instance} {
     set entry [dict get $sizes $instance]
     set ng [dict get $entry ng]
     set finger [expr {round([dict get $entry w] / double($ng) * 200.0) / 200.0}]
+    if {$finger < $guard::finger_min - 1e-9} {
+        error "$instance finger $finger um is under the $guard::finger_min um of one contact row"
+    }
     return [dict create name $instance w $finger l [dict get $entry l] nf $ng]
 }
 
-# Stages are inverter-like columns: {input NET output NET nmos INST pmos INST}.
-# Each stage has a gate pad column on its left and its drains on a bus in the middle band.
+# Columns are placed from the left, each with a gate pad column on its left.
+# A stage is inverter-like, {input NET output NET nmos INST pmos INST}, with
+# its drains on a bus in the middle band. A varactor column,
+# {gate NET varactors {INST NET ...}}, holds PMOS whose gates share one pad
+# and whose sources and drains join on a strip in the middle band, one net each.
 proc tc::stages {list} {
     variable stack
     variable width
     variable pad
 
     set rw $guard::ring_width
-    set nmosMax 0
-    set pmosMax 0
+    set fingers {}
     set parsed {}
+    set terminals {}
     foreach stage $list {
+        if {[dict exists $stage varactors]} {
+            if {![dict exists $stage gate] || [llength [dict get $stage varactors]] % 2} {
+                error "a varactor column needs a gate net and pairs of instance and net: $stage"
+            }
+            set varactors {}
+            foreach {instance terminal} [dict get $stage varactors] {
+                if {$terminal in $terminals} {
+                    error "net $terminal has more than one varactor"
+                }
+                lappend terminals $terminal
+                set info [device_info $instance]
+                dict set info terminal $terminal
+                lappend fingers pmos [dict get $info w] $instance
+                lappend varactors $info
+            }
+            if {![llength $varactors]} {
+                error "varactor column on [dict get $stage gate] has no varactor"
+            }
+            lappend parsed [dict create gate [dict get $stage gate] varactorInfo $varactors]
+            continue
+        }
         set nmos [device_info [dict get $stage nmos]]
         set pmos [device_info [dict get $stage pmos]]
-        set nmosMax [expr {max($nmosMax, [dict get $nmos w])}]
-        set pmosMax [expr {max($pmosMax, [dict get $pmos w])}]
+        lappend fingers nmos [dict get $nmos w] [dict get $nmos name] pmos [dict get $pmos w] [dict get $pmos name]
         lappend parsed [dict merge $stage [dict create nmosInfo $nmos pmosInfo $pmos]]
     }
-    set stack [guard::stack $nmosMax $pmosMax]
+    set stack [stack_for $fingers]
     set nmosBottom [dict get $stack nmos_bottom]
     set pmosTop [expr {[dict get $stack vdd_tap_bottom] - $guard::psd_d1 - $guard::psd_i}]
 
@@ -113,12 +141,34 @@ proc tc::stages {list} {
     set padLeft [expr {max($pInner, $nInner) + $guard::gat_d}]
     set pmosEdge [expr {$nInner + $guard::act_b}]
 
-    # place stages from the left
+    # place columns from the left
     set halfPad [expr {$pad / 2.0}]
     set padToActiv [padding]
     set previous ""
     set placed {}
     foreach stage $parsed {
+        if {[dict exists $stage varactorInfo]} {
+            if {$previous eq ""} {
+                set padX [up [expr {$padLeft + $halfPad}]]
+                set activX [up [expr {max($padX + $padToActiv, $pmosEdge)}]]
+            } else {
+                set padX [up [expr {$previous + $padToActiv}]]
+                set activX [up [expr {$padX + $padToActiv}]]
+            }
+            set varactors {}
+            foreach varactor [dict get $stage varactorInfo] {
+                dict set varactor x $activX
+                dict set varactor y [expr {$pmosTop - [dict get $varactor w]}]
+                lappend varactors $varactor
+                set previous [expr {$activX + [activ_length [dict get $varactor nf] [dict get $varactor l]]}]
+                set activX [up [expr {$previous + [varactor_space]}]]
+            }
+            dict set stage padX $padX
+            dict set stage varactorInfo $varactors
+            dict set stage pmosRight $previous
+            lappend placed $stage
+            continue
+        }
         if {$previous eq ""} {
             set nmosTop [expr {$nmosBottom + [dict get $stage nmosInfo w]}]
             set padX [up [expr {$padLeft + $halfPad}]]
@@ -147,17 +197,50 @@ proc tc::stages {list} {
     # width from the right keep-outs, in whole sites
     set needed 0
     foreach stage $placed {
-        set nmosTop [expr {$nmosBottom + [dict get $stage nmosInfo w]}]
-        set needed [expr {max($needed, [dict get $stage nmosRight] + [edge_margin $pInner $nmosTop],
-                                       [dict get $stage pmosRight] + $pmosEdge)}]
+        set needed [expr {max($needed, [dict get $stage pmosRight] + $pmosEdge)}]
+        if {[dict exists $stage nmosInfo]} {
+            set nmosTop [expr {$nmosBottom + [dict get $stage nmosInfo w]}]
+            set needed [expr {max($needed, [dict get $stage nmosRight] + [edge_margin $pInner $nmosTop])}]
+        }
     }
     set width [expr {ceil($needed / $row::site - 1e-6) * $row::site}]
 
     draw_rings $pOuter $nOuter
     foreach stage $placed {
-        draw_stage $stage
+        if {[dict exists $stage varactorInfo]} {
+            draw_varactors $stage
+        } else {
+            draw_stage $stage
+        }
     }
     connect_stages $placed
+}
+
+# The stack for the widest fingers, from a list of kind, width and instance;
+# a failure names the instances that set the widths.
+proc tc::stack_for {fingers} {
+    set widest {nmos 0 pmos 0}
+    foreach {kind width instance} $fingers {
+        dict set widest $kind [expr {max([dict get $widest $kind], $width)}]
+    }
+    if {[catch {guard::stack [dict get $widest nmos] [dict get $widest pmos]} stack]} {
+        set names {nmos {} pmos {}}
+        foreach {kind width instance} $fingers {
+            if {abs($width - [dict get $widest $kind]) < 1e-9} {
+                dict lappend names $kind $instance
+            }
+        }
+        error "$stack (widest NMOS [join [dict get $names nmos] {, }]; widest PMOS [join [dict get $names pmos] {, }])"
+    }
+    return $stack
+}
+
+# Activ space between neighbouring varactors: Act.b, and Metal1 space
+# between their contact columns.
+proc tc::varactor_space {} {
+    variable m1_width
+    set columnOffset [expr {$guard::cnt_c + $guard::cnt_a / 2.0}]
+    return [up [expr {max($guard::act_b, $m1_width + $guard::m1_b - 2 * $columnOffset)}]]
 }
 
 # Pad column centre to the Activ beside it: Gat.d from the pad, and Metal1
@@ -342,11 +425,7 @@ proc tc::draw_stage {stage} {
     rect polycont [expr {$padX - $cut}] $contactBottom [expr {$padX + $cut}] [expr {$contactBottom + $guard::cnt_a}]
 
     set pmosLastGate [expr {[gate_x $pmos [expr {[dict get $pmos nf] - 1}]] + [dict get $pmos l]}]
-    set combTop [dict get $stack pmos_comb_top]
-    rect poly [expr {$padX - $half}] [expr {$combTop - $guard::gat_a}] $pmosLastGate $combTop
-    set contactTop [expr {$row::height - $railHalf - $guard::m1_b}]
-    rect poly [expr {$padX - $half}] [expr {$contactTop - $guard::cnt_a - $guard::cnt_d}] [expr {$padX + $half}] $combTop
-    rect polycont [expr {$padX - $cut}] [expr {$contactTop - $guard::cnt_a}] [expr {$padX + $cut}] $contactTop
+    set contactTop [top_pad $padX $pmosLastGate]
 
     # input strip joins both pads
     rect metal1 [expr {$padX - $m1_width / 2.0}] $contactBottom [expr {$padX + $m1_width / 2.0}] $contactTop
@@ -357,15 +436,62 @@ proc tc::draw_stage {stage} {
         padX $padX busLeft $busLeft busRight $busRight]
 }
 
+# PMOS comb from a pad column to x, and the pad's contact near the top;
+# returns the contact's top.
+proc tc::top_pad {padX x} {
+    variable stack
+    variable pad
+    set half [expr {$pad / 2.0}]
+    set cut [expr {$guard::cnt_a / 2.0}]
+    set combTop [dict get $stack pmos_comb_top]
+    rect poly [expr {$padX - $half}] [expr {$combTop - $guard::gat_a}] $x $combTop
+    set contactTop [expr {$row::height - $row::rail_width / 2.0 - $guard::m1_b}]
+    rect poly [expr {$padX - $half}] [expr {$contactTop - $guard::cnt_a - $guard::cnt_d}] [expr {$padX + $half}] $combTop
+    rect polycont [expr {$padX - $cut}] [expr {$contactTop - $guard::cnt_a}] [expr {$padX + $cut}] $contactTop
+    return $contactTop
+}
+
+proc tc::draw_varactors {column} {
+    variable m1_width
+    variable devices
+    variable strips
+    set busBottom [bus_bottom]
+    set busTop [expr {$busBottom + $tc::bus_height}]
+
+    # every source and drain column down to its net's strip
+    foreach varactor [dict get $column varactorInfo] {
+        place_device pmos $varactor
+        set nf [dict get $varactor nf]
+        for {set k 0} {$k <= $nf} {incr k} {
+            column_to $varactor $k $busTop
+        }
+        set x0 [expr {[column_x $varactor 0] - $m1_width / 2.0}]
+        set x1 [expr {[column_x $varactor $nf] + $m1_width / 2.0}]
+        rect metal1 $x0 $busBottom $x1 $busTop
+        lappend strips [dict create net [dict get $varactor terminal] instance [dict get $varactor name] \
+            x0 $x0 x1 $x1]
+        set lastGate [expr {[gate_x $varactor [expr {$nf - 1}]] + [dict get $varactor l]}]
+    }
+
+    # one comb over every gate, and the pad's strip down to the bus band
+    set padX [dict get $column padX]
+    set contactTop [top_pad $padX $lastGate]
+    rect metal1 [expr {$padX - $m1_width / 2.0}] $busBottom [expr {$padX + $m1_width / 2.0}] $contactTop
+    lappend devices [dict create input [dict get $column gate] output "" padX $padX \
+        busLeft [expr {$padX - $m1_width / 2.0}] busRight [expr {$padX + $m1_width / 2.0}]]
+}
+
 proc tc::bus_bottom {} {
     variable stack
     set middle [expr {([dict get $stack pring_top] + [dict get $stack nring_bottom]) / 2.0}]
     return [expr {round(($middle - $tc::bus_height / 2.0) * 200.0) / 200.0}]
 }
 
-# An output bus runs right to the pad strip of the stage it feeds.
+# An output bus runs to the pad strip of the column it feeds, and never
+# across a varactor strip.
 proc tc::connect_stages {placed} {
     variable devices
+    variable strips
     variable m1_width
     set busBottom [bus_bottom]
     set busTop [expr {$busBottom + $tc::bus_height}]
@@ -375,6 +501,11 @@ proc tc::connect_stages {placed} {
                 set padX [dict get $load padX]
                 set x0 [expr {min([dict get $driver busLeft], $padX - $m1_width / 2.0)}]
                 set x1 [expr {max([dict get $driver busRight], $padX + $m1_width / 2.0)}]
+                foreach strip $strips {
+                    if {$x0 < [dict get $strip x1] + $guard::m1_b && $x1 > [dict get $strip x0] - $guard::m1_b} {
+                        error "bus [dict get $driver output] would cross the [dict get $strip net] strip of [dict get $strip instance]"
+                    }
+                }
                 rect metal1 $x0 $busBottom $x1 $busTop
             }
         }
@@ -393,15 +524,28 @@ proc tc::port_label {name x0 y0 x1 y1 class use} {
     lappend ports $name
 }
 
-# Labels a stage input or output that is a cell port, on a piece of Metal1
-# that covers a Metal1 track.
+# Labels a stage input or output, or a varactor net, that is a cell port,
+# on a piece of Metal1 that covers a Metal1 track.
 proc tc::pin {name class} {
     variable devices
+    variable strips
     variable m1_width
     variable width
     set busBottom [bus_bottom]
     set busTop [expr {$busBottom + $tc::bus_height}]
     set margin [expr {$guard::m1_b / 2.0}]
+    foreach strip $strips {
+        if {[dict get $strip net] eq $name && $class eq "input"} {
+            set x0 [dict get $strip x0]
+            set x1 [dict get $strip x1]
+            set track [expr {ceil(($x0 + $m1_width / 2.0 - $row::m1_track_offset) / $row::m1_track_pitch - 1e-6) * $row::m1_track_pitch + $row::m1_track_offset}]
+            if {$track + $m1_width / 2.0 > $x1 + 1e-9} {
+                error "the $name strip of [dict get $strip instance] covers no Metal1 track"
+            }
+            port_label $name $x0 $busBottom $x1 $busTop input signal
+            return
+        }
+    }
     foreach device $devices {
         if {[dict get $device input] eq $name && $class eq "input"} {
             set x [dict get $device padX]
