@@ -13,7 +13,8 @@ proc write_sizes {name text} {
 }
 
 # Every device of a cell at one NMOS and one PMOS finger width, keeping the
-# committed finger counts.
+# committed finger counts and lengths. Varactors are PMOS, so they take the
+# PMOS width too.
 proc sizes_at {cell nmos pmos} {
     set sizes [timecell::sizes::read [timecell::path sizes $cell.tcl]]
     set text ""
@@ -41,6 +42,33 @@ proc lef_width {root cell} {
     dict get [timecell::layout::read_abstract [file join $root layout $cell.lef] $cell] width
 }
 
+# The committed sizes of a cell with some entries replaced or, given as "", left out.
+proc sizes_with {name cell changes} {
+    set sizes [timecell::sizes::read [timecell::path sizes $cell.tcl]]
+    set text ""
+    dict for {instance entry} [dict merge $sizes $changes] {
+        if {$entry ne ""} {
+            append text "$instance {$entry}\n"
+        }
+    }
+    return [write_sizes $name $text]
+}
+
+# A copy of the project's sources with one layout script replaced, for
+# scripts that the committed cells do not have.
+proc project_with_script {name cell script} {
+    set root [file join $::work $name]
+    file delete -force $root
+    file mkdir $root
+    foreach part {bin lib tech rules signoff sizes cells} {
+        file copy [timecell::path $part] [file join $root $part]
+    }
+    set channel [open [file join $root cells $cell layout.tcl] w]
+    puts -nonewline $channel $script
+    close $channel
+    return $root
+}
+
 # COMMANDS AND BAD INPUT
 test layout-1.1 {an unknown cell fails and names it} -body {
     lassign [timecell_cli layout nosuchcell] code output
@@ -48,8 +76,8 @@ test layout-1.1 {an unknown cell fails and names it} -body {
 } -result {1 1}
 
 test layout-1.2 {a planned cell that is not drawn yet fails plainly} -body {
-    lassign [timecell_cli layout dco_stage_1] code output
-    list $code [string match "*'dco_stage_1' is not built yet*" $output]
+    lassign [timecell_cli layout dfrbp_dice_1] code output
+    list $code [string match "*'dfrbp_dice_1' is not built yet*" $output]
 } -result {1 1}
 
 test layout-1.3 {a missing sizes file fails and names it} -body {
@@ -160,7 +188,7 @@ test layout-2.4 {the largest sum of fingers holds at both ends of the NMOS range
 } -result {0 0 1 1}
 
 # Each cell at its largest fingers passes the guard deck and signoff's drc and lvs.
-foreach cell {inv_gr_4 tdc_dly_1} {
+foreach cell {inv_gr_4 tdc_dly_1 dco_stage_1} {
     foreach end {nmos pmos} {
         test layout-3.$cell.$end "$cell with its widest $end fingers is clean" -body {
             set sum [dict get $limits sum_max]
@@ -241,8 +269,8 @@ test layout-5.3 {a sizes file missing an instance of the schematic fails} -body 
 
 # CHECK
 test layout-6.1 {check refuses a cell that the configuration does not list} -body {
-    expect_fail timecell::check::narrowed_config dco_stage_1
-} -result {dco_stage_1 is not in the library of signoff/timecell.toml}
+    expect_fail timecell::check::narrowed_config dfrbp_dice_1
+} -result {dfrbp_dice_1 is not in the library of signoff/timecell.toml}
 
 test layout-6.2 {the narrowed configuration keeps one cell and its own table} -body {
     set text [timecell::check::narrowed_config tdc_dly_1]
@@ -253,6 +281,64 @@ test layout-6.2 {the narrowed configuration keeps one cell and its own table} -b
 test layout-6.3 {guard on a missing layout fails and names the file} -body {
     lassign [timecell_cli guard inv_gr_4 -build $work/empty] code output
     list $code [string match "*no layout for inv_gr_4*" $output]
+} -result {1 1}
+
+# VARACTOR COLUMNS
+test layout-7.1 {a varactor finger one step past the PMOS limit fails and names the varactor} -body {
+    set finger [expr {[dict get $limits pmos_max] + 0.005}]
+    set file [sizes_with varactor_wide dco_stage_1 [list MV2 "w [format %.3f [expr {4 * $finger}]] l 0.35 ng 4"]]
+    lassign [timecell_cli layout dco_stage_1 -sizes $file -build $work/b71] code output
+    list $code [string match "*PMOS finger $finger um does not fit beside an NMOS finger of 0.37 um*widest PMOS MV2)*" $output]
+} -result {1 1}
+
+test layout-7.2 {an inverter PMOS wider than the varactors is the one named} -body {
+    set finger [expr {[dict get $limits pmos_max] + 0.005}]
+    set file [sizes_with inverter_wide dco_stage_1 [list MP1 "w [format %.3f [expr {2 * $finger}]] l 0.13 ng 2"]]
+    lassign [timecell_cli layout dco_stage_1 -sizes $file -build $work/b72] code output
+    list $code [string match "*does not fit*widest PMOS MP1)*" $output]
+} -result {1 1}
+
+test layout-7.3 {a varactor that the sizes file lacks fails in one line that names it} -body {
+    set file [sizes_with no_mv1 dco_stage_1 {MV1 ""}]
+    lassign [timecell_cli layout dco_stage_1 -sizes $file -build $work/b73] code output
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    list $code [llength $lines] [string match "timecell: *sizes file has no entry for MV1 *" [lindex $lines 0]]
+} -result {1 1 1}
+
+test layout-7.4 {a varactor finger under one contact row fails and names it, though it is not the widest} -body {
+    set file [sizes_with varactor_narrow dco_stage_1 {MV0 "w 0.295 l 0.35 ng 1"}]
+    lassign [timecell_cli layout dco_stage_1 -sizes $file -build $work/b74] code output
+    list $code [string match "*MV0 finger 0.295 um is under the 0.30 um of one contact row*" $output]
+} -result {1 1}
+
+test layout-7.5 {one more MV2 finger redraws the cell wider by whole sites} -body {
+    set four [file join $work four_fingers]
+    set five [file join $work five_fingers]
+    set first [build_cell dco_stage_1 [timecell::path sizes dco_stage_1.tcl] $four]
+    set second [build_cell dco_stage_1 [sizes_with five_fingers dco_stage_1 {MV2 "w 3.50 l 0.35 ng 5"}] $five]
+    set sites [expr {([lef_width $five dco_stage_1] - [lef_width $four dco_stage_1]) / $row::site}]
+    list $first $second [expr {round($sites) >= 1}] [expr {abs($sites - round($sites)) < 1e-6}]
+} -result {ok ok 1 1}
+
+test layout-7.6 {with one more MV2 finger the cell is still clean} -body {
+    set root [file join $work five_fingers]
+    if {![file isfile [file join $root layout dco_stage_1.gds]]} {
+        build_cell dco_stage_1 [sizes_with five_fingers dco_stage_1 {MV2 "w 3.50 l 0.35 ng 5"}] $root
+    }
+    lassign [timecell_cli check dco_stage_1 -build $root] code output
+    list $code [string match "*guard rules, drc and lvs pass*" $output]
+} -result {0 1}
+
+test layout-7.7 {a varactor list that is not pairs of instance and net fails} -body {
+    set root [project_with_script odd_pairs dco_stage_1 "tc::begin dco_stage_1 \$sizes\ntc::stages {\n    {input A output Y nmos MN1 pmos MP1}\n    {gate Y varactors {MV0 T0 MV1}}\n}\n"]
+    set status [catch {exec tclsh [file join $root bin timecell] layout dco_stage_1 -build [file join $root build] 2>@1} output]
+    list $status [string match "*needs a gate net and pairs of instance and net*" $output]
+} -result {1 1}
+
+test layout-7.8 {a bus that would cross a trim strip fails and names the strip} -body {
+    set root [project_with_script crossing dco_stage_1 "tc::begin dco_stage_1 \$sizes\ntc::stages {\n    {gate Y varactors {MV0 T0 MV1 T1 MV2 T2}}\n    {input A output Y nmos MN1 pmos MP1}\n}\n"]
+    set status [catch {exec tclsh [file join $root bin timecell] layout dco_stage_1 -build [file join $root build] 2>@1} output]
+    list $status [string match "*bus Y would cross the T0 strip of MV0*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -8,7 +8,7 @@ timecell-sizer is a small library of timing cells for IHP SG13G2 and `timecell`,
 |---|---|---|---|---|
 | tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off |
 | inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off |
-| dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | not drawn yet |
+| dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | drawn, in sign-off |
 | dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | not drawn yet |
 
 Every item of the plan that is not built yet has a row in `signoff/pending`, with its reason.

@@ -4,6 +4,14 @@ Each cell is drawn in one 3.78 um row on the 0.48 um CoreSite. The VSS rail tap 
 
 `lib/magic/cell.tcl` places stages (an input, an output, one NMOS and one PMOS made by the kit's generators) from left to right and draws the rings, rails, combs, pads, buses and pins. Every generated device is flattened into the cell, so the `.mag` and GDS hold no subcells. Magic writes the time of writing into the GDS even with `gds datestamp 0`, so `timecell layout` clears both GDS dates and a rebuilt GDS is the same file.
 
+## Varactor columns
+
+The trim varactors of dco_stage_1 (MV0 to MV2, each a PMOS whose source and drain are one trim input) form a varactor column to the right of its inverter stage. The column starts with a gate pad column whose poly contact sits near the top, like the top pad of a stage, and a Metal1 strip runs from that contact down to the middle band, where the stage's output bus ends. One poly comb above the PMOS row joins the pad to every varactor gate. Each source and drain contact column runs down into the middle band and meets a horizontal Metal1 strip there, one strip for each trim input, which carries the pin label and covers a Metal1 track. Below the varactors the NMOS band holds only the p+ ring.
+
+The positions follow from the sizes file, so a new w, l or ng redraws the cell. The varactor fingers enter `guard::stack` together with the stage PMOS fingers, and every PMOS hangs from the same top edge. The pad column keeps the same distance from the stage before it as the pad of a second stage does, and neighbouring varactors are 0.21 um apart (Act.b, which also keeps M1.b between their contact columns and strips). The width is the last varactor's Activ plus the n+ ring's side margin, in whole sites. A bus that would cross a trim strip is refused, so a varactor column must come after the stage that drives its gates.
+
+The rings are tied only at the rails, so the width of a cell is limited. At 11.04 um the middle of the n+ ring's bottom side in dco_stage_1 is more than 6 um of Activ from a tie contact, which LU.d forbids, while 10.56 um (22 sites) passes. The committed 10.08 um is one site under that, and a fifth MV2 finger (11.04 um) already fails.
+
 ## Vertical stack
 
 `guard::stack` in `rules/guard.tcl` builds the stack from the widest NMOS and PMOS fingers of a cell. The table gives it for the committed inv_gr_4 sizes (NMOS finger 0.45 um, PMOS finger 0.73 um).
@@ -34,17 +42,18 @@ The kit has no single NWell or pSD edge, so `tech/row.tcl` holds worst cases ove
 | nwell_bottom_max | 1.75 | our NWell never starts lower, so a narrow kit cell between two of ours leaves no NWell notch |
 | nwell_side_reach_min | 0.24 | our NWell reaches exactly NW.e (0.24) past a side, no farther than any kit cell's |
 
-Near the sides the p+ ring may therefore rise only to 1.42 um. A cell whose ring top is higher steps the ring in by 0.54 um above 1.42 um (the ledge), and the first and last NMOS keep their spacing to that step. Both committed cells have the ledge.
+Near the sides the p+ ring may therefore rise only to 1.42 um. A cell whose ring top is higher steps the ring in by 0.54 um above 1.42 um (the ledge), and the first and last NMOS keep their spacing to that step. All three committed cells have the ledge.
 
 The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um, 0.16 um (fill_1) to 0.20 um from their sides, which the 0.185 um p+ ring inset clears. sg13g2_fill_2 has its NWell bottom at 1.75 um, which sets the NWell floor. The inset itself comes from the same cell mirrored beside itself (half of pSD.b plus pSD.c1), which is larger than what the kit's closest Activ (0.11 um) asks for. Signoff's abutment check places the fill cells beside ours (`library.abuts`).
 
 ## Area
 
-The areas below are those of signoff's lvs in the run of `make test` on 2026-12-19 (build/signoff/timecell/report.json), beside the kit reference's LEF size.
+The areas below are those of the LEF abstracts that `timecell layout` wrote, and signoff's lvs gives the same figures in the run of `make test` on 2026-12-19 (build/signoff/timecell/report.json). They stand beside the kit reference's LEF size.
 
 | Cell | Size (um) | Area (um2) | Kit reference | Kit area (um2) | Ratio |
 |---|---|---|---|---|---|
 | tdc_dly_1 | 4.32 x 3.78 | 16.33 | sg13g2_buf_1 | 7.26 | 2.25 |
 | inv_gr_4 | 5.28 x 3.78 | 19.96 | sg13g2_inv_4 | 10.89 | 1.83 |
+| dco_stage_1 | 10.08 x 3.78 | 38.10 | sg13g2_inv_1 | 5.44 | 7.00 |
 
-Both are over the 1.5 to 1.75 times that the plan expected. The pad column of each stage costs 0.58 um, and the margins to the rings and the ledge about 0.65 um on each side, which weighs most on the two-stage tdc_dly_1.
+tdc_dly_1 and inv_gr_4 are over the 1.5 to 1.75 times that the plan expected. The pad column of each stage costs 0.58 um, and the margins to the rings and the ledge about 0.65 um on each side, which weighs most on the two-stage tdc_dly_1. dco_stage_1 is seven times sg13g2_inv_1, which has no trim. Its three varactors (seven fingers of 0.35 um with their contact columns) take 6.4 um of its 10.08 um.
