@@ -106,8 +106,8 @@ not built yet, the row names the pending row that holds it.
      - ``guard::stack`` and ``guard::finger_limits`` give the largest fingers
        from ``tech/row.tcl`` and ``rules/guard.tcl``; the layout refuses a
        wider one.
-     - ``layout-3.*``: both cells at their widest NMOS and at their widest
-       PMOS fingers pass the guard deck and signoff's drc and lvs;
+     - ``layout-3.*``: each cell at its widest NMOS and at its widest
+       PMOS fingers passes the guard deck and signoff's drc and lvs;
        ``layout-2.*``: one grid step past fails.
    * - S1
      - A lone hit on the flip-flop's internal clock node opens the slave's
@@ -152,3 +152,41 @@ not built yet, the row names the pending row that holds it.
      - low
      - ``timecell layout`` clears the GDS dates.
      - ``layout-4.3``: a rebuilt layout is the same file.
+   * - D5
+     - The rings are tied only at the rails. In a cell wider than 10.56 um
+       the middle of the n+ ring's bottom side is more than 6 um of Activ
+       from a contact, and the kit's DRC fails LU.d.
+     - medium
+     - None yet. dco_stage_1 is 10.08 um wide, one site under the limit. A
+       wider cell (dco_stage_2) needs ties inside its rings.
+     - ``layout-7.6`` (one more MV2 finger), a known miss.
+   * - D6
+     - tdc_dly_1 with its first sizes (output PMOS 1.12 um) read 4.8 % rise
+       and fall mismatch at tt, over the specification's 3 %.
+     - high
+     - The output PMOS is 1.00 um; the stage reads 0.50 % at tt and 0.20 %
+       at ss.
+     - signoff's spec row ``tdc_dly_mismatch`` at tt and ss;
+       ``doc/measurements.md``.
+   * - D7
+     - lvs sees a swap of two trim inputs only through the varactor sizes,
+       so a swap between two varactors of equal size would pass it.
+     - low
+     - None needed while the varactors are 1, 2 and 4 fingers; the trim bench
+       sees any swap as a table that is not monotonic.
+     - Faults ``swapped_trim_lvs`` and ``swapped_trim_spec``.
+   * - D8
+     - In the kit reference's run of the dco bench every trim code gives the
+       same delay, and the step error's division by zero is an ngspice
+       error.
+     - low
+     - ``timecell measure`` drops the trim measures from the reference's
+       deck; the trim pins are left open there.
+     - ``measure-3.2``.
+   * - D9
+     - The unit-prefix rule failed a balanced stage whose ``mismatch_ps``
+       rounds to about 1e-13.
+     - low
+     - The rule skips figures that are differences (``mismatch_ps``).
+     - ``measure-5.1`` (a stand-in with equal rise and fall);
+       ``measure-2.4`` and ``measure-2.5`` for delays and energy.

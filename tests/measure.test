@@ -109,6 +109,15 @@ test measure-1.9 {a cell without its abstract fails before simulating} -body {
     list $code $output [file exists [file join $root measure]]
 } -result [list 1 "timecell: abstract [file join $work noabstract layout tdc_dly_1.lef] is missing" 0]
 
+test measure-1.10 {an extracted netlist older than the layout fails} -body {
+    set root [standin_root stale tdc_dly_1 [standin_gate tdc_dly_1 {A X VDD VSS} 50p 30p min 0] \
+        sg13g2_buf_1 [standin_gate sg13g2_buf_1 {X A VDD VSS} 50p 30p min 0]]
+    write [file join $root layout tdc_dly_1.gds] ""
+    file mtime [file join $root extracted tdc_dly_1.spice] [expr {[clock seconds] - 60}]
+    lassign [timecell_cli measure tdc_dly_1 -corner tt -build $root] code output
+    list $code $output
+} -result {1 {timecell: the extracted netlist of tdc_dly_1 is older than its layout: run signoff extract signoff/timecell.toml tdc_dly_1}}
+
 # BENCH LOG PARSER
 
 set good "delay_rise_ps       =  7.08010e+01

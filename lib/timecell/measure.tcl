@@ -59,6 +59,10 @@ proc timecell::measure::measure {cell corner build bench} {
         if {![file isfile $netlist]} {
             timecell::fail "no extracted netlist for $name: $netlist is missing (signoff extract signoff/timecell.toml $name)"
         }
+        set layout [file join $build layout $name.gds]
+        if {[file isfile $layout] && [file mtime $layout] > [file mtime $netlist]} {
+            timecell::fail "the extracted netlist of $name is older than its layout: run signoff extract signoff/timecell.toml $name"
+        }
         set area [area $name $build]
         set wanted $figures
         if {$name eq $cell} {
