@@ -4,32 +4,34 @@ CI must end within 60 minutes on the smallest machine, so we keep the budget in 
 
 ## Measured runs
 
-Both runs are `make test` on two cells (tdc_dly_1, inv_gr_4) on 2026-12-19. The 8-core run was in the work tree after `rm -rf build`. The 2-core run was `.ci/run` in a clean clone with an empty HOME, under `taskset -c 0,1`, so that make, the tests and signoff saw two cores.
+Both runs are `.ci/run` in a clean clone of commit fdb00c8 with an empty HOME, on 2026-12-19, with the three cells tdc_dly_1, inv_gr_4 and dco_stage_1. An earlier 8-core run of the same commit took 237 s, 168 s of it in the unit tests. The 2-core run was under `taskset -c 0,1`, so that make, the tests, ngspice and signoff saw two cores.
 
 | Step | 8 cores, wall (s) | 2 cores, wall (s) |
 |---|---|---|
-| build (netlists, layouts, abstracts) | 1 | 0 to 1 |
-| unit tests | 91 | 102 |
-| guard deck on the built cells | 4 | 5 |
-| plan check | 1 | 0 |
-| signoff run, whole | 13 | 27 |
-| all of `make test` | 110 | 134 |
-| CPU time of `make test` (user + sys) | 164 s, 2.7 core-min | 168 s, 2.8 core-min |
+| build (netlists, layouts, abstracts, extraction) | 2 | 4 |
+| measure (3 cells, tt and ss, each beside its kit reference) | 24 | 28 |
+| unit tests | 187 | 197 |
+| guard deck on the built cells | 8 | 8 |
+| plan check | 0 | 0 |
+| signoff run, whole | 45 | 86 |
+| all of `.ci/run` | 267 | 323 |
+| CPU time of `.ci/run` (user + sys) | 494 s, 8.2 core-min | 444 s, 7.4 core-min |
 
 Signoff's own check times, from `build/signoff/timecell/report.json` of the same runs (the checks run side by side, so they do not add up to the wall time of the run):
 
 | Check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| drc | 5.4 | 16.8 |
-| abutment | 7.1 | 19.6 |
-| lvs | 0.5 | 1.1 |
-| pex | 0.5 | 1.1 |
-| lef, original, logic | 0.1 each | 0.1 each |
-| faults (open_ring) | 5.7 | 6.6 |
+| drc | 9.8 | 25.4 |
+| abutment | 14.9 | 37.7 |
+| lvs | 0.7 | 1.3 |
+| pex | 0.7 | 1.3 |
+| lef, original, logic | 0.2 or less each | 0.1 each |
+| spec (three benches at tt and ss) | 19.3 | 45.1 |
+| faults (open_ring, swapped_trim_lvs, swapped_trim_spec) | 23.8 | 39.7 |
 
-Nothing simulates yet: logic, liberty, arcs and spec stop at once because their parts are missing.
+logic, liberty and arcs still stop at once, because no views exist. The spec benches are the first simulating step: each runs in 2 to 5 s of one core, and the dco_stage_1 bench, with ten copies of the stage, is the longest.
 
-The unit tests are most of the time. Run one file at a time on 8 cores, the guard deck tests took 51 s, because every KLayout start costs about 2.4 s, and the layout tests 47 s, of which the four runs of `timecell check` at the largest finger widths took 40 s. The plan and row template tests took 0.5 s and 5 s.
+The unit tests are most of the time, and they still run one file at a time. The measurement tests add about 30 s (42 cases, most of them ngspice runs on stand-in cells, and five runs of the built tdc_dly_1). The layout tests grew by the dco_stage_1 cases, including two more `timecell check` runs at the widest fingers.
 
 ## Ten drawn cells
 
