@@ -161,8 +161,9 @@ not built yet, the row names the pending row that holds it.
        wider cell (dco_stage_2) needs ties inside its rings.
      - ``layout-7.6`` (one more MV2 finger), a known miss.
    * - D6
-     - tdc_dly_1 with its first sizes (output PMOS 1.12 um) read 4.8 % rise
-       and fall mismatch at tt, over the specification's 3 %.
+     - tdc_dly_1 with its first sizes (output PMOS 1.12 um, commit b4c39c1)
+       read 4.8 % rise and fall mismatch at tt in ``timecell measure``, over
+       the specification's 3 %.
      - high
      - The output PMOS is 1.00 um; the stage reads 0.50 % at tt and 0.20 %
        at ss.

@@ -68,7 +68,7 @@ Signoff's spec check simulates the same benches and gave the same values in its 
 
 ## Notes
 
-- tdc_dly_1 met its mismatch only after its output PMOS went from 1.12 um to 1.00 um (two fingers). At 1.12 um the same bench read 4.8 % at tt and 4.2 % at ss.
+- tdc_dly_1 met its mismatch only after its output PMOS went from 1.12 um to 1.00 um (two fingers). At 1.12 um (the layout of commit b4c39c1) the same bench read 4.8 % at tt through `timecell measure` and 4.2 % at ss in a plain ngspice run of the deck.
 - tdc_dly_1 is 9 to 14 % slower than sg13g2_buf_1, at 2.25 times its area. inv_gr_4 switches within 6 % of sg13g2_inv_4 at 1.83 times its area.
 - At code 0 dco_stage_1 is about twice as slow as sg13g2_inv_1 and takes 2.6 times its energy. Most of that is the varactors, which load Y even with the trim inputs low. The same bench at tt on the extracted netlist with the seven varactor fingers deleted (same commit, one run) gave 35.3 ps rise, 32.5 ps fall and 11.9 fJ. The kit cell has no trim, so this is the cost of the trim rather than of the rings. The area is 7 times the kit's, and the varactors take 6.4 um of the 10.08 um width.
 - At code 0 dco_stage_1 rises 11 % slower than it falls at tt, against 6.5 % for sg13g2_inv_1, whose transistors have the same ratio. Without the varactors the run above gave 8.5 %. No row of the specification bounds it, and in a ring only the sum of the two delays counts.
