@@ -4,10 +4,6 @@ set cases [file join $projectRoot tests cases plan]
 set work [scratch plan]
 set realConfig [file join $projectRoot signoff timecell.toml]
 testConstraint realConfig [file isfile $realConfig]
-testConstraint tomllib [expr {
-    [info exists env(PYTHON_EXE)]
-    && ![catch {exec $env(PYTHON_EXE) -c "import tomllib" 2>@1}]
-}]
 
 proc case {name} {
     return [file join $::cases $name]
@@ -164,7 +160,7 @@ test plan-files-5 {a missing pending list fails} -body {
 test plan-files-6 {an unclosed cell list fails with its line} -body {
     set config [write open.toml [string map {"\]\nlayout" "\nlayout"} [case_text timecell.toml]]]
     expect_fail problems config $config
-} -result {config build/tests/plan/open.toml line 11: an array is not closed}
+} -match glob -result {config build/tests/plan/open.toml: * (at line 11, column *)}
 
 test plan-files-7 {a cell list that is no array of strings fails} -body {
     set config [write string.toml "\[library\]\ncells = \"tdc_dly_1 inv_gr_4\"\n"]
@@ -174,7 +170,7 @@ test plan-files-7 {a cell list that is no array of strings fails} -body {
 test plan-files-8 {a key defined twice fails} -body {
     set config [write twice.toml "\[library\]\ncells = \[\"tdc_dly_1\"\]\ncells = \[\"inv_gr_4\"\]\n"]
     expect_fail problems config $config
-} -match glob -result {config *twice.toml line 3: key cells is defined twice}
+} -match glob -result {config *twice.toml: Cannot overwrite a value (at line 3, column *)}
 
 test plan-files-9 {a bench with no name fails} -body {
     set config [write bench.toml "\[\[bench\]\]\ndeck = \"benches/tdc_dly_1.sp\"\n"]
@@ -184,7 +180,7 @@ test plan-files-9 {a bench with no name fails} -body {
 test plan-files-10 {a garbled limits file fails with its line} -body {
     set limits [write garbled.limits.toml "\[\[spec\]\]\nname = \"tdc_dly_mismatch\nfigure = \"tdc_dly_1.mismatch_pct\"\n"]
     expect_fail problems limits $limits
-} -match glob -result {limits *garbled.limits.toml line 2: a string is not closed on its line}
+} -match glob -result {limits *garbled.limits.toml: Illegal character '\\n' (at line 2, column *)}
 
 test plan-files-11 {an empty pending list stands for nothing pending} -body {
     set pending [write pending.none ""]
@@ -194,7 +190,7 @@ test plan-files-11 {an empty pending list stands for nothing pending} -body {
 # CONFIGURATION READER
 
 test plan-config-1 {a cell list spanning lines, with comments and a trailing comma} -body {
-    set config [timecell::plan::toml::read [case timecell.toml] config]
+    set config [timecell::read_toml [case timecell.toml] -typed 1 -where config]
     timecell::plan::string_array $config {library cells} config
 } -result {tdc_dly_1 inv_gr_4}
 
@@ -213,35 +209,47 @@ test plan-config-3 {table headers inside a multi-line string configure nothing} 
 } -result {}
 
 test plan-config-4 {a fault table without a name configures no fault} -body {
-    set config [timecell::plan::toml::read [case timecell.toml] config]
+    set config [timecell::read_toml [case timecell.toml] -typed 1 -where config]
     timecell::plan::table_strings $config fault name config 0
 } -result {open_ring}
 
 test plan-config-5 {inline tables, dotted keys and literal strings are read} -body {
     set config [write inline.toml "spice.options = \"reltol=1e-4\"\nspice.init = \[\"set num_threads=1\", 'option x=1'\]\n\[\[cell\]\]\nname = 'pfd_1'\nbias = {VDD = \"vdd\", levels.A = \[0.9, 1.2\]}\n"]
-    set document [timecell::plan::toml::read $config config]
+    set document [timecell::read_toml $config -typed 1 -where config]
+    set cell [lindex [timecell::plan::lookup $document cell config] 1 0]
     list [timecell::plan::table_strings $document cell name config 1] \
-        [dict get $document [list cell [timecell::plan::toml::index 0] bias levels A]] \
+        [timecell::plan::lookup $cell {bias levels A} config] \
         [timecell::plan::string_array $document {spice init} config]
-} -result {pfd_1 {value {array {{float 0.9} {float 1.2}}}} {{set num_threads=1} {option x=1}}}
+} -result {pfd_1 {array {{float 0.9} {float 1.2}}} {{set num_threads=1} {option x=1}}}
 
-test plan-config-6 {the reader agrees with Python's tomllib on the case configuration} -constraints tomllib -body {
-    set python {
-import sys, tomllib
-document = tomllib.load(open(sys.argv[1], "rb"))
-print(" ".join(document["library"]["cells"] + [c["name"] for c in document.get("cell", [])]))
-print(" ".join(b["name"] for b in document.get("bench", [])))
-print(" ".join(f["name"] for f in document.get("fault", []) if "name" in f))
-}
-    set expected [split [string trim [exec $env(PYTHON_EXE) -c $python [case timecell.toml]]] \n]
-    set document [timecell::plan::toml::read [case timecell.toml] config]
-    set found [list \
-        [join [concat [timecell::plan::string_array $document {library cells} config] \
-            [timecell::plan::table_strings $document cell name config 1]]] \
-        [join [timecell::plan::table_strings $document bench name config 1]] \
-        [join [timecell::plan::table_strings $document fault name config 0]]]
-    expr {$found eq $expected ? "agree" : "differ: $found against $expected"}
-} -result agree
+test plan-config-6 {every TOML type comes back typed, a string apart from a list} -body {
+    set config [write types.toml "name = \"a b\"\ncount = 3\nratio = 0.5\nodd = nan\non = true\nday = 2026-01-02\nlist = \[\"a\", 1\]\n\[table\]\nkey = 'x'\n"]
+    set document [timecell::read_toml $config -typed 1 -where config]
+    lassign $document type fields
+    list $type [dict get $fields name] [dict get $fields count] [dict get $fields ratio] \
+        [dict get $fields odd] [dict get $fields on] [dict get $fields day] \
+        [dict get $fields list] [dict get $fields table]
+} -result {table {string {a b}} {integer 3} {float 0.5} {float nan} {boolean true} {datetime 2026-01-02} {array {{string a} {integer 1}}} {table {key {string x}}}}
+
+test plan-config-7 {a table where a key path expects one fails} -body {
+    set config [write scalar.toml "library = 3\n"]
+    expect_fail problems config $config
+} -match glob -result {config *scalar.toml: library must be a table}
+
+test plan-config-8 {benches given as a string fail} -body {
+    set config [write benches.toml "bench = \"tdc_dly_1\"\n"]
+    expect_fail problems config $config
+} -match glob -result {config *benches.toml: bench must be an array of tables (\[\[bench\]\])}
+
+test plan-config-9 {without tomllib the reader fails on one line} -body {
+    set script [write notoml.py "import sys\nsys.exit(\"ModuleNotFoundError: No module named 'tomllib'\")\n"]
+    set saved $env(PYTHON_EXE)
+    set env(PYTHON_EXE) [write python.sh "#!/bin/sh\nexec python3 $script\n"]
+    file attributes $env(PYTHON_EXE) -permissions 0755
+    set message [expect_fail problems]
+    set env(PYTHON_EXE) $saved
+    set message
+} -match glob -result {config tests/cases/plan/timecell.toml: ModuleNotFoundError: No module named 'tomllib'}
 
 # INVENTORY READER
 
@@ -329,7 +337,7 @@ test plan-project-1 {the inventory holds the plan's cells by stage, its faults a
             row { lappend rows $name }
         }
     }
-    set limits [timecell::plan::toml::read [file join $projectRoot signoff timecell.limits.toml] limits]
+    set limits [timecell::read_toml [file join $projectRoot signoff timecell.limits.toml] -typed 1 -where limits]
     list $stages [llength $faults] [expr {[lsort $rows] eq [lsort [timecell::plan::table_strings $limits spec name limits 1]]}]
 } -result {{central {tdc_dly_1 inv_gr_4 dco_stage_1 dfrbp_dice_1} second {tdc_dly_2 dco_stage_2 dlhq_dice_1 pfd_1 bbpd_1 buf_gr_8} next {rhigh_latch_1 hit_latch_1 tdc_dly_hv_1}} 6 1}
 

@@ -6,13 +6,6 @@ namespace eval timecell::plan {
     variable collected {}
 }
 
-namespace eval timecell::plan::toml {
-    variable text ""
-    variable at 0
-    variable place ""
-    variable nodes {}
-}
-
 # COMMAND
 
 proc timecell::plan::run {args} {
@@ -43,8 +36,8 @@ proc timecell::plan::check {pendingFile inventoryFile configFile limitsFile} {
     variable kinds
 
     set inventory [read_inventory $inventoryFile]
-    set config [toml::read $configFile "config [display $configFile]"]
-    set limits [toml::read $limitsFile "limits [display $limitsFile]"]
+    set config [timecell::read_toml $configFile -typed 1 -where "config [display $configFile]"]
+    set limits [timecell::read_toml $limitsFile -typed 1 -where "limits [display $limitsFile]"]
     set parsed [parse_pending $pendingFile]
     set problems [dict get $parsed problems]
     set built [built_items $inventory $config $configFile $limits $limitsFile]
@@ -207,43 +200,76 @@ proc timecell::plan::built_items {inventory config configFile limits limitsFile}
     return [dict create items $items specs $specs limitsRows $limitsRows]
 }
 
+# The typed value at PATH of a document from read_toml -typed, or an empty
+# list when a key on the way is absent.
+proc timecell::plan::lookup {document path where} {
+    set node $document
+    set walked {}
+    foreach key $path {
+        lassign $node type value
+        if {$type ne "table"} {
+            timecell::fail "$where: [join $walked .] must be a table"
+        }
+        if {![dict exists $value $key]} {
+            return {}
+        }
+        set node [dict get $value $key]
+        lappend walked $key
+    }
+    return $node
+}
+
 # A string array at PATH, or an empty list when the key is absent.
 proc timecell::plan::string_array {document path where} {
-    if {![dict exists $document $path]} {
+    set node [lookup $document $path $where]
+    if {![llength $node]} {
         return {}
     }
-    lassign [dict get $document $path] kind value
+    lassign $node type elements
     set key [join $path .]
-    if {$kind ne "value" || [lindex $value 0] ne "array"} {
+    if {$type ne "array"} {
         timecell::fail "$where: $key must be an array of strings"
     }
     set result {}
-    foreach element [lindex $value 1] {
-        if {[lindex $element 0] ne "string"} {
+    foreach element $elements {
+        lassign $element type value
+        if {$type ne "string"} {
             timecell::fail "$where: $key must be an array of strings"
         }
-        lappend result [lindex $element 1]
+        lappend result $value
     }
     return $result
 }
 
 # The string KEY of every [[ARRAY]] table; a table without it fails when REQUIRED, else is skipped.
 proc timecell::plan::table_strings {document array key where required} {
-    set count [toml::count $document [list $array] $where]
+    set node [lookup $document [list $array] $where]
+    if {![llength $node]} {
+        return {}
+    }
+    lassign $node type tables
+    if {$type ne "array"} {
+        timecell::fail "$where: $array must be an array of tables (\[\[$array\]\])"
+    }
     set result {}
-    for {set i 0} {$i < $count} {incr i} {
-        set path [list $array [toml::index $i] $key]
-        if {![dict exists $document $path]} {
+    set number 0
+    foreach table $tables {
+        incr number
+        lassign $table type fields
+        if {$type ne "table"} {
+            timecell::fail "$where: $array must be an array of tables (\[\[$array\]\])"
+        }
+        if {![dict exists $fields $key]} {
             if {$required} {
-                timecell::fail "$where: \[\[$array\]\] number [expr {$i + 1}] has no $key"
+                timecell::fail "$where: \[\[$array\]\] number $number has no $key"
             }
             continue
         }
-        lassign [dict get $document $path] kind value
-        if {$kind ne "value" || [lindex $value 0] ne "string"} {
-            timecell::fail "$where: $key of \[\[$array\]\] number [expr {$i + 1}] must be a string"
+        lassign [dict get $fields $key] type value
+        if {$type ne "string"} {
+            timecell::fail "$where: $key of \[\[$array\]\] number $number must be a string"
         }
-        lappend result [lindex $value 1]
+        lappend result $value
     }
     return $result
 }
@@ -423,481 +449,4 @@ proc timecell::plan::split_key {key} {
         return {}
     }
     return [list $name $check $item]
-}
-
-# TOML READER
-
-# Reads a TOML file into a dict keyed by path, each entry {kind value}:
-# kind table, implicit, dotted or inline for tables, array for an array of tables (value: its count),
-# value for a key, whose value is typed: {string S}, {integer N}, {float F}, {boolean B},
-# {datetime D}, {array {TYPED ...}}.
-proc timecell::plan::toml::read {file where} {
-    if {![file isfile $file]} {
-        timecell::fail "$where is missing"
-    }
-    return [parse [timecell::read_file $file] $where]
-}
-
-# Element I of an array of tables, as a path segment led by a NUL, which no real key holds.
-proc timecell::plan::toml::index {i} {
-    return "\u0000$i"
-}
-
-proc timecell::plan::toml::count {document path where} {
-    if {![dict exists $document $path]} {
-        return 0
-    }
-    lassign [dict get $document $path] kind value
-    if {$kind ne "array"} {
-        timecell::fail "$where: [join $path .] must be an array of tables (\[\[[join $path .]\]\])"
-    }
-    return $value
-}
-
-proc timecell::plan::toml::parse {input where} {
-    variable text $input
-    variable at 0
-    variable place $where
-    variable nodes [dict create]
-
-    set current {}
-    while 1 {
-        skip_blank
-        if {$at >= [string length $text]} {
-            break
-        }
-        if {[string range $text $at [expr {$at + 1}]] eq "\[\["} {
-            incr at 2
-            set path [parse_key]
-            expect "\]\]"
-            set current [open_array $path]
-        } elseif {[string index $text $at] eq "\["} {
-            incr at
-            set path [parse_key]
-            expect "\]"
-            set current [open_table $path]
-        } else {
-            set path [parse_key]
-            expect =
-            skip_space
-            assign $current $path [parse_value]
-        }
-        end_of_line
-    }
-    set result $nodes
-    set nodes {}
-    set text ""
-    return $result
-}
-
-proc timecell::plan::toml::fail {message} {
-    variable text
-    variable at
-    variable place
-    set line [expr {[regexp -all {\n} [string range $text 0 [expr {$at - 1}]]] + 1}]
-    timecell::fail "$place line $line: $message"
-}
-
-proc timecell::plan::toml::char {{offset 0}} {
-    variable text
-    variable at
-    return [string index $text [expr {$at + $offset}]]
-}
-
-proc timecell::plan::toml::skip_space {} {
-    variable text
-    variable at
-    while {[char] in {" " "\t"}} {
-        incr at
-    }
-}
-
-# Spaces, line ends and comments.
-proc timecell::plan::toml::skip_blank {} {
-    variable text
-    variable at
-    while 1 {
-        set c [char]
-        if {$c in {" " "\t" "\n" "\r"}} {
-            incr at
-        } elseif {$c eq "#"} {
-            skip_comment
-        } else {
-            return
-        }
-    }
-}
-
-proc timecell::plan::toml::skip_comment {} {
-    variable text
-    variable at
-    set end [string first \n $text $at]
-    set at [expr {$end < 0 ? [string length $text] : $end}]
-}
-
-proc timecell::plan::toml::expect {word} {
-    variable text
-    variable at
-    skip_space
-    set length [string length $word]
-    if {[string range $text $at [expr {$at + $length - 1}]] ne $word} {
-        fail "'$word' is expected[found]"
-    }
-    incr at $length
-}
-
-proc timecell::plan::toml::found {} {
-    set c [char]
-    if {$c eq ""} {
-        return " before the end of the file"
-    }
-    if {$c in {"\n" "\r"}} {
-        return " before the end of the line"
-    }
-    return ", not '$c'"
-}
-
-proc timecell::plan::toml::end_of_line {} {
-    variable at
-    skip_space
-    if {[char] eq "#"} {
-        skip_comment
-    }
-    if {[char] eq "\r" && [char 1] eq "\n"} {
-        incr at
-    }
-    if {[char] ni {"\n" ""}} {
-        fail "a line end is expected after the value[found]"
-    }
-}
-
-proc timecell::plan::toml::parse_key {} {
-    variable text
-    variable at
-    set parts {}
-    while 1 {
-        skip_space
-        set c [char]
-        if {$c eq "\""} {
-            lappend parts [basic_string]
-        } elseif {$c eq "'"} {
-            lappend parts [literal_string]
-        } elseif {[regexp -start $at {\A[A-Za-z0-9_-]+} $text word]} {
-            lappend parts $word
-            incr at [string length $word]
-        } else {
-            fail "a key is expected[found]"
-        }
-        skip_space
-        if {[char] ne "."} {
-            return $parts
-        }
-        incr at
-    }
-}
-
-# STRINGS
-
-proc timecell::plan::toml::basic_string {} {
-    variable text
-    variable at
-    if {[string range $text $at [expr {$at + 2}]] eq "\"\"\""} {
-        return [multiline_basic]
-    }
-    incr at
-    set result ""
-    while 1 {
-        set c [char]
-        if {$c eq "" || $c eq "\n"} {
-            fail "a string is not closed on its line"
-        }
-        incr at
-        if {$c eq "\""} {
-            return $result
-        }
-        if {$c eq "\\"} {
-            append result [escape]
-        } elseif {[control $c]} {
-            fail "a control character in a string"
-        } else {
-            append result $c
-        }
-    }
-}
-
-proc timecell::plan::toml::multiline_basic {} {
-    variable text
-    variable at
-    incr at 3
-    if {[char] eq "\n"} {
-        incr at
-    } elseif {[char] eq "\r" && [char 1] eq "\n"} {
-        incr at 2
-    }
-    set result ""
-    while 1 {
-        set c [char]
-        if {$c eq ""} {
-            fail "a multi-line string is not closed"
-        }
-        if {$c eq "\""} {
-            if {[regexp -start $at {\A"{3,5}} $text quotes]} {
-                incr at [string length $quotes]
-                return $result[string range $quotes 3 end]
-            }
-            append result $c
-            incr at
-            continue
-        }
-        incr at
-        if {$c eq "\\"} {
-            if {[regexp -start $at {\A[ \t]*\r?\n[ \t\r\n]*} $text blank]} {
-                incr at [string length $blank]
-            } else {
-                append result [escape]
-            }
-        } elseif {$c ne "\n" && $c ne "\r" && [control $c]} {
-            fail "a control character in a string"
-        } else {
-            append result $c
-        }
-    }
-}
-
-proc timecell::plan::toml::literal_string {} {
-    variable text
-    variable at
-    if {[string range $text $at [expr {$at + 2}]] eq "'''"} {
-        incr at 3
-        if {[char] eq "\n"} {
-            incr at
-        } elseif {[char] eq "\r" && [char 1] eq "\n"} {
-            incr at 2
-        }
-        set end [string first ''' $text $at]
-        if {$end < 0} {
-            fail "a multi-line string is not closed"
-        }
-        for {set extra 0} {$extra < 2 && [string index $text [expr {$end + 3}]] eq "'"} {incr extra} {
-            incr end
-        }
-        set result [string range $text $at [expr {$end - 1}]]
-        set at [expr {$end + 3}]
-        return $result
-    }
-    incr at
-    set end [string first ' $text $at]
-    set newline [string first \n $text $at]
-    if {$end < 0 || ($newline >= 0 && $newline < $end)} {
-        fail "a string is not closed on its line"
-    }
-    set result [string range $text $at [expr {$end - 1}]]
-    set at [expr {$end + 1}]
-    return $result
-}
-
-proc timecell::plan::toml::control {c} {
-    scan $c %c code
-    return [expr {($code < 32 && $code != 9) || $code == 127}]
-}
-
-# The character after a backslash.
-proc timecell::plan::toml::escape {} {
-    variable text
-    variable at
-    set c [char]
-    incr at
-    switch -- $c {
-        b { return \b }
-        t { return \t }
-        n { return \n }
-        f { return \f }
-        r { return \r }
-        "\"" { return "\"" }
-        "\\" { return "\\" }
-        u - U {
-            set digits [expr {$c eq "u" ? 4 : 8}]
-            set hex [string range $text $at [expr {$at + $digits - 1}]]
-            if {![regexp "^\[0-9A-Fa-f\]{$digits}\$" $hex]} {
-                fail "a bad \\$c escape"
-            }
-            incr at $digits
-            return [format %c [expr {"0x$hex"}]]
-        }
-    }
-    fail "a bad escape '\\$c'"
-}
-
-# VALUES
-
-proc timecell::plan::toml::parse_value {} {
-    variable text
-    variable at
-    set c [char]
-    switch -- $c {
-        "\"" { return [list string [basic_string]] }
-        "'" { return [list string [literal_string]] }
-        "\[" { return [parse_array] }
-        "\{" { return [parse_inline] }
-    }
-
-    set patterns {
-        datetime {\A\d{4}-\d{2}-\d{2}(?:[Tt ]\d{2}:\d{2}:\d{2}(?:\.\d+)?(?:[Zz]|[+-]\d{2}:\d{2})?)?}
-        datetime {\A\d{2}:\d{2}:\d{2}(?:\.\d+)?}
-        integer {\A0x[0-9A-Fa-f](?:_?[0-9A-Fa-f])*}
-        integer {\A0o[0-7](?:_?[0-7])*}
-        integer {\A0b[01](?:_?[01])*}
-        float {\A[+-]?(?:0|[1-9](?:_?\d)*)(?:\.\d(?:_?\d)*)?[eE][+-]?\d(?:_?\d)*}
-        float {\A[+-]?(?:0|[1-9](?:_?\d)*)\.\d(?:_?\d)*}
-        float {\A[+-]?(?:inf|nan)}
-        integer {\A[+-]?(?:0|[1-9](?:_?\d)*)}
-        boolean {\A(?:true|false)}
-    }
-    foreach {type pattern} $patterns {
-        if {[regexp -start $at $pattern $text word]} {
-            set next [string index $text [expr {$at + [string length $word]}]]
-            if {$next ni {"" " " "\t" "\n" "\r" "," "\]" "\}" "#"}} {
-                continue
-            }
-            incr at [string length $word]
-            if {$type eq "datetime"} {
-                return [list $type $word]
-            }
-            return [list $type [string map {_ ""} $word]]
-        }
-    }
-    fail "cannot read a value[found]"
-}
-
-proc timecell::plan::toml::parse_array {} {
-    variable text
-    variable at
-    incr at
-    set items {}
-    while 1 {
-        skip_blank
-        if {[char] eq "\]"} {
-            incr at
-            break
-        }
-        if {[char] eq "" || [regexp -start $at {\A[A-Za-z_][A-Za-z0-9_-]*[ \t]*[.=]} $text]} {
-            fail "an array is not closed"
-        }
-        lappend items [parse_value]
-        skip_blank
-        if {[char] eq ","} {
-            incr at
-        } elseif {[char] eq "\]"} {
-            incr at
-            break
-        } else {
-            fail "',' or '\]' is expected in an array[found]"
-        }
-    }
-    return [list array $items]
-}
-
-# An inline table, on one line; its value is a list of {path typed} pairs.
-proc timecell::plan::toml::parse_inline {} {
-    variable at
-    incr at
-    set pairs {}
-    skip_space
-    if {[char] eq "\}"} {
-        incr at
-        return [list table $pairs]
-    }
-    while 1 {
-        set path [parse_key]
-        expect =
-        skip_space
-        lappend pairs $path [parse_value]
-        skip_space
-        if {[char] eq ","} {
-            incr at
-        } elseif {[char] eq "\}"} {
-            incr at
-            return [list table $pairs]
-        } else {
-            fail "',' or '\}' is expected in an inline table[found]"
-        }
-    }
-}
-
-# TABLES
-
-# Walks SEGMENTS below BASE, making tables of kind MADE on the way and entering the last element
-# of an array of tables. A header may not enter a table made by dotted keys.
-proc timecell::plan::toml::walk {base segments {made implicit}} {
-    variable nodes
-    set path $base
-    foreach segment $segments {
-        lappend path $segment
-        if {![dict exists $nodes $path]} {
-            dict set nodes $path [list $made {}]
-            continue
-        }
-        lassign [dict get $nodes $path] kind value
-        if {$kind eq "array" && $made eq "implicit"} {
-            lappend path [index [expr {$value - 1}]]
-        } elseif {$kind ni [list table implicit $made]} {
-            fail "[shown $path] is not a table that can be extended here"
-        }
-    }
-    return $path
-}
-
-proc timecell::plan::toml::shown {path} {
-    return [join [lmap segment $path {
-        expr {[string index $segment 0] eq "\u0000" ? "\[[string range $segment 1 end]\]" : $segment}
-    }] .]
-}
-
-proc timecell::plan::toml::open_table {path} {
-    variable nodes
-    set full [walk {} [lrange $path 0 end-1]]
-    lappend full [lindex $path end]
-    if {[dict exists $nodes $full]} {
-        if {[lindex [dict get $nodes $full] 0] ne "implicit"} {
-            fail "table \[[join $path .]\] is defined twice or is not a table"
-        }
-    }
-    dict set nodes $full [list table {}]
-    return $full
-}
-
-proc timecell::plan::toml::open_array {path} {
-    variable nodes
-    set full [walk {} [lrange $path 0 end-1]]
-    lappend full [lindex $path end]
-    set count 0
-    if {[dict exists $nodes $full]} {
-        lassign [dict get $nodes $full] kind count
-        if {$kind ne "array"} {
-            fail "\[\[[join $path .]\]\] names a key that is not an array of tables"
-        }
-    }
-    incr count
-    dict set nodes $full [list array $count]
-    set element $full
-    lappend element [index [expr {$count - 1}]]
-    dict set nodes $element [list table {}]
-    return $element
-}
-
-proc timecell::plan::toml::assign {current path value} {
-    variable nodes
-    set full [walk $current [lrange $path 0 end-1] dotted]
-    lappend full [lindex $path end]
-    if {[dict exists $nodes $full]} {
-        fail "key [join $path .] is defined twice"
-    }
-    if {[lindex $value 0] eq "table"} {
-        dict set nodes $full [list inline {}]
-        foreach {inner innerValue} [lindex $value 1] {
-            assign $full $inner $innerValue
-        }
-        return
-    }
-    dict set nodes $full [list value $value]
 }

@@ -176,28 +176,66 @@ proc timecell::write_file {name text} {
 }
 
 # A TOML file as a dict, read by the Python that the row template reader
-# already needs; arrays of tables come back as lists of dicts.
-proc timecell::read_toml {file} {
+# already needs; arrays of tables come back as lists of dicts. With -typed 1
+# every value comes back as {TYPE VALUE}, TYPE one of table (VALUE a dict),
+# array (a list), string, integer, float, boolean or datetime, because a Tcl
+# string and a Tcl list cannot be told apart otherwise. -where names the file
+# in messages.
+proc timecell::read_toml {file args} {
     global env
+    set options [options $args {where "" typed 0}]
+    if {[llength [dict get $options args]]} {
+        fail "read_toml takes one file: [dict get $options args]"
+    }
+    set where [dict get $options where]
     if {![file isfile $file]} {
-        fail "[file tail $file] is missing ($file)"
+        if {$where eq ""} {
+            fail "[file tail $file] is missing ($file)"
+        }
+        fail "$where is missing"
+    }
+    if {$where eq ""} {
+        set where [file tail $file]
     }
     set python python3
     if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
         set python $env(PYTHON_EXE)
     }
     set script {import json, sys, tomllib
+
+def typed(value):
+    if isinstance(value, dict):
+        return ["table", {key: typed(item) for key, item in value.items()}]
+    if isinstance(value, list):
+        return ["array", [typed(item) for item in value]]
+    if isinstance(value, bool):
+        return ["boolean", value]
+    if isinstance(value, int):
+        return ["integer", value]
+    if isinstance(value, float):
+        return ["float", repr(value)]
+    if isinstance(value, str):
+        return ["string", value]
+    return ["datetime", value.isoformat()]
+
 try:
     with open(sys.argv[1], "rb") as f:
-        print(json.dumps(tomllib.load(f)))
+        document = tomllib.load(f)
 except tomllib.TOMLDecodeError as e:
-    sys.exit(str(e))}
-    if {[catch {exec $python -c $script $file 2>@1} output]} {
+    sys.exit(str(e))
+if sys.argv[2] == "1":
+    document = typed(document)
+print(json.dumps(document, default=str))}
+    set typed [expr {[dict get $options typed] ? 1 : 0}]
+    if {[catch {exec $python -c $script $file $typed 2>@1} output]} {
         regsub {\n?child process exited abnormally$} $output {} output
-        fail "[file tail $file]: [lindex [split [string trim $output] \n] end]"
+        fail "$where: [lindex [split [string trim $output] \n] end]"
     }
     package require json
-    return [::json::json2dict $output]
+    if {[catch {::json::json2dict $output} document]} {
+        fail "$where: $python gave no JSON for it"
+    }
+    return $document
 }
 
 # The row template and the guard rules, in the global namespaces row and guard.

@@ -42,7 +42,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 | Netgen | signoff's lvs | 1.5.321 |
 | signoff | sign-off | 1.6c |
 | ngspice | `timecell measure`, signoff's spec benches | 45 |
-| Python 3.11 in `$PYTHON_EXE` | reads TOML files for `timecell measure` (tomllib) | 3.11 |
+| Python 3.11 in `$PYTHON_EXE` | reads the TOML files for `timecell plan` and `timecell measure` (tomllib) | 3.11 |
 | OpenROAD, OpenSTA, Yosys, Icarus | the TDC block, models (later issues) | 26Q2, 3.1.0, 0.69, 13.0 |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A, so the tool sets `PDK=ihp-sg13g2` itself wherever a kit script reads it (xschem's xschemrc and ngspice's `.spiceinit`).
