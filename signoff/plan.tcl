@@ -58,11 +58,11 @@ cell buf_gr_8 {
 
 cell rhigh_latch_1 {
     stage next
-    about "resistor-hardened storage cell with rhigh resistors in its feedback (thesis section 4.3)"
+    about "resistor-hardened storage cell with rhigh resistors in its feedback (Radiation-tolerant design with enclosed-gate transistors and guard rings in a 0.18 um CMOS technology, section 4.3, Circuit and system-related radiation-hardening techniques)"
 }
 cell hit_latch_1 {
     stage next
-    about "HIT storage cell (thesis section 9.1.2, Table 9.2), re-sized for SG13G2"
+    about "HIT storage cell (Radiation-tolerant design with enclosed-gate transistors and guard rings in a 0.18 um CMOS technology, section 9.1.2, SRAMs using redundant circuit hardening techniques, and Table 9.2 in section 9.2), re-sized for SG13G2"
 }
 cell tdc_dly_hv_1 {
     stage next
