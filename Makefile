@@ -38,7 +38,7 @@ test: tools
 	@bash tests/run.sh "$(CELLS)" $(JOBS)
 
 unit:
-	@tclsh tests/all.tcl
+	@tclsh tests/all.tcl -jobs $(JOBS)
 
 guard:
 	@$(TIMECELL) guard $(CELLS)

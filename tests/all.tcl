@@ -2,8 +2,13 @@
 # A failure listed in tests/known_misses is counted and printed but does not
 # fail the run. A skipped test does fail it.
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set dir [file join $root tests]
+
+proc usage {} {
+    puts "usage: tclsh tests/all.tcl ?-jobs N? ?-dir DIR? ?-build DIR? ?PATTERN?"
+    exit 2
+}
 
 proc read_misses {name} {
     set misses {}
@@ -26,29 +31,128 @@ proc read_misses {name} {
     return $misses
 }
 
-set misses [read_misses [file join $here known_misses]]
-set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
-set files [lsort [glob -nocomplain -directory $here $pattern.test]]
-if {![llength $files]} {
-    puts "no test file matches $pattern"
-    exit 1
+# ARGUMENTS
+set jobs 1
+set pattern *
+set build [file join $root build tests]
+set words $argv
+while {[llength $words]} {
+    set words [lassign $words word]
+    if {$word eq "-jobs"} {
+        set words [lassign $words jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            puts "all.tcl: -jobs needs a whole number of at least 1, not '$jobs'"
+            exit 2
+        }
+    } elseif {$word in {-dir -build}} {
+        if {![llength $words]} {
+            usage
+        }
+        set words [lassign $words value]
+        set [string range $word 1 end] [file normalize $value]
+    } elseif {[string index $word 0] eq "-" || [llength $words]} {
+        usage
+    } else {
+        set pattern $word
+    }
 }
 
+# JOBS
+# A file's "# shard PATTERN ..." lines each make a job of their own (tcltest
+# -match); its other tests run in one more job (-skip). Every job writes
+# under its own build/tests/NAME, given as tcltest's -tmpdir.
+set misses [read_misses [file join $dir known_misses]]
+set files [lsort [glob -nocomplain -directory $dir $pattern.test]]
+if {![llength $files]} {
+    puts "no test file matches $pattern in $dir"
+    exit 1
+}
+set queue {}
+foreach file $files {
+    set base [file rootname [file tail $file]]
+    set channel [open $file]
+    set shards {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^# shard\s+(\S.*)$} $line -> patterns]} {
+            lappend shards [string trim $patterns]
+        }
+    }
+    close $channel
+    set number 0
+    foreach shard $shards {
+        incr number
+        lappend queue [dict create name "$base.$number" file $file select [list -match $shard] may_be_empty 0]
+    }
+    set rest {}
+    if {[llength $shards]} {
+        set rest [list -skip [concat {*}$shards]]
+    }
+    # a file whose tests are all in shards leaves its last job nothing to run
+    lappend queue [dict create name $base file $file select $rest may_be_empty [llength $shards]]
+}
+
+# RUNNING
+proc start {job} {
+    global build running output
+    set tmpdir [file join $build [dict get $job name]]
+    set command [list [info nameofexecutable] [dict get $job file] -verbose pse \
+        -tmpdir $tmpdir {*}[dict get $job select]]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    dict set job start [clock milliseconds]
+    dict set running $channel $job
+    fileevent $channel readable [list collect $channel]
+}
+
+proc collect {channel} {
+    global running done output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set job [dict get $running $channel]
+    dict set job output $output($channel)
+    unset output($channel)
+    dict unset running $channel
+    dict set job seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+    dict set job status $status
+    report $job
+    lappend done $job
+    launch
+}
+
+proc launch {} {
+    global queue running jobs finished
+    while {[llength $queue] && [dict size $running] < $jobs} {
+        set queue [lassign $queue job]
+        start $job
+    }
+    if {![dict size $running] && ![llength $queue]} {
+        set finished 1
+    }
+}
+
+# RESULTS
 set passed 0
 set failed {}
 set skipped {}
 set broken {}
 set seen {}
-foreach file $files {
-    set name [file tail $file]
-    set status [catch {
-        exec [info nameofexecutable] $file -verbose pse 2>@1
-    } output options]
+
+proc report {job} {
+    global passed failed skipped broken seen
+    set name [dict get $job name]
+    set output [dict get $job output]
     set ran 0
+    set counts {passed 0 failed 0}
     foreach line [split $output \n] {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> test]} {
             incr passed
             incr ran
+            dict incr counts passed
             dict set seen $test passed
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> test]} {
             lappend skipped $test
@@ -57,16 +161,18 @@ foreach file $files {
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> test]} {
             lappend failed $test
             incr ran
+            dict incr counts failed
             dict set seen $test failed
         }
     }
     set closed [regexp {Total\s+\d+\s+Passed\s+\d+} $output]
-    if {!$closed || $ran == 0} {
+    if {!$closed || ($ran == 0 && ![dict get $job may_be_empty])} {
         lappend broken $name
-        puts "---- $name did not run to its end:"
+        puts "---- $name did not run to its end, or ran no test:"
         puts $output
     } else {
-        puts [format "%-28s %s" $name [lindex [regexp -inline {Total.*} $output] 0]]
+        puts [format "%-20s %3d passed %3d failed %6.1f s" $name \
+            [dict get $counts passed] [dict get $counts failed] [dict get $job seconds]]
     }
     # whole text of each failed test
     set inside 0
@@ -81,7 +187,20 @@ foreach file $files {
             set inside 0
         }
     }
+    flush stdout
 }
+
+# an error in an event handler must end the run, not hang it
+proc bgerror {message} {
+    puts "all.tcl: $message"
+    exit 1
+}
+
+set running {}
+set done {}
+set finished 0
+launch
+vwait finished
 
 set unexpected {}
 foreach test $failed {
@@ -101,6 +220,12 @@ if {$pattern eq "*"} {
         }
     }
 }
+# a test that two jobs ran means two shards overlap
+set twice {}
+set counted [expr {$passed + [llength $failed] + [llength $skipped]}]
+if {$counted != [dict size $seen]} {
+    lappend twice "[expr {$counted - [dict size $seen]}] test(s) ran in two jobs; the shard patterns overlap"
+}
 
 foreach test $unexpected {
     puts "FAILED: $test"
@@ -114,5 +239,8 @@ foreach test $skipped {
 foreach row $stale {
     puts "STALE known miss, remove its row: $row"
 }
+foreach row $twice {
+    puts "OVERLAP: $row"
+}
 puts "[set passed] passed, [llength $failed] failed"
-exit [expr {[llength $unexpected] || [llength $broken] || [llength $stale] || [llength $skipped] ? 1 : 0}]
+exit [expr {[llength $unexpected] || [llength $broken] || [llength $stale] || [llength $skipped] || [llength $twice] ? 1 : 0}]

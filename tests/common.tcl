@@ -1,15 +1,18 @@
 package require tcltest
 namespace import ::tcltest::*
-configure {*}$argv
-
 set projectRoot [file dirname [file dirname [file normalize [info script]]]]
+
+# tests/all.tcl gives each job its own -tmpdir; a file run alone writes
+# under build/tests/FILE.
+configure -tmpdir [file join $projectRoot build tests [file rootname [file tail $::argv0]]]
+configure {*}$argv
 lappend auto_path [file join $projectRoot lib]
 package require timecell
 set ::timecell::root $projectRoot
 
-# Scratch folder for one test file, under build/tests.
+# Scratch folder under the job's -tmpdir.
 proc scratch {name} {
-    set folder [file join $::projectRoot build tests $name]
+    set folder [file join [temporaryDirectory] $name]
     file delete -force $folder
     file mkdir $folder
     return $folder

@@ -188,6 +188,10 @@ test layout-2.4 {the largest sum of fingers holds at both ends of the NMOS range
 } -result {0 0 1 1}
 
 # Each cell at its largest fingers passes the guard deck and signoff's drc and lvs.
+# Each cell runs as a job of its own in tests/all.tcl.
+# shard layout-3.inv_gr_4.*
+# shard layout-3.tdc_dly_1.*
+# shard layout-3.dco_stage_1.*
 foreach cell {inv_gr_4 tdc_dly_1 dco_stage_1} {
     foreach end {nmos pmos} {
         test layout-3.$cell.$end "$cell with its widest $end fingers is clean" -body {
@@ -284,6 +288,7 @@ test layout-6.3 {guard on a missing layout fails and names the file} -body {
 } -result {1 1}
 
 # VARACTOR COLUMNS
+# shard layout-7.*
 test layout-7.1 {a varactor finger one step past the PMOS limit fails and names the varactor} -body {
     set finger [expr {[dict get $limits pmos_max] + 0.005}]
     set file [sizes_with varactor_wide dco_stage_1 [list MV2 "w [format %.3f [expr {4 * $finger}]] l 0.35 ng 4"]]

@@ -138,12 +138,12 @@ test plan-limits-4 {a figure that is not BENCH.NAME fails} -body {
 
 test plan-files-1 {a missing configuration fails} -body {
     expect_fail problems config [file join $work none.toml]
-} -result {config build/tests/plan/none.toml is missing}
+} -result {config build/tests/plan/plan/none.toml is missing}
 
 test plan-files-2 {a missing configuration fails the command} -body {
     timecell_cli plan -pending [case pending] -inventory [case plan.tcl] \
         -config [file join $work none.toml] -limits [case timecell.limits.toml]
-} -match glob -result {1 {timecell: config build/tests/plan/none.toml is missing*}}
+} -match glob -result {1 {timecell: config build/tests/plan/plan/none.toml is missing*}}
 
 test plan-files-3 {a missing limits file fails} -body {
     expect_fail problems limits [file join $work none.limits.toml]
@@ -160,7 +160,7 @@ test plan-files-5 {a missing pending list fails} -body {
 test plan-files-6 {an unclosed cell list fails with its line} -body {
     set config [write open.toml [string map {"\]\nlayout" "\nlayout"} [case_text timecell.toml]]]
     expect_fail problems config $config
-} -match glob -result {config build/tests/plan/open.toml: * (at line 11, column *)}
+} -match glob -result {config build/tests/plan/plan/open.toml: * (at line 11, column *)}
 
 test plan-files-7 {a cell list that is no array of strings fails} -body {
     set config [write string.toml "\[library\]\ncells = \"tdc_dly_1 inv_gr_4\"\n"]

@@ -21,7 +21,7 @@ step() {
 
 step build make --no-print-directory cells JOBS="$jobs"
 step measure make --no-print-directory measure JOBS="$jobs"
-step unit tclsh tests/all.tcl
+step unit tclsh tests/all.tcl -jobs "$jobs"
 step guard tclsh bin/timecell guard $cells
 step plan tclsh bin/timecell plan
 step signoff signoff run signoff/timecell.toml -j "$jobs"

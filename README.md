@@ -23,7 +23,7 @@ make measure  # the above, then timecell measure for every cell at every corner
 make test     # the above, then the unit tests, the guard deck, the plan check and sign-off
 ```
 
-`make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
+`make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. The unit tests run `JOBS` at a time (`make test JOBS=4`, default all cores). A test file may split its slow tests into jobs of their own with `# shard PATTERN` lines, and each job writes under its own `build/tests/JOB/`. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
 
 `timecell views`, `qcrit` and `loop` are not built yet, so `make` does not write views yet and `make views` stops with a message.
 
