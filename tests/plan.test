@@ -366,6 +366,25 @@ test plan-project-4 {the plan rows agree with the project's configuration} -cons
     list $code [lindex [split $output \n] 0]
 } -match glob -result {0 {plan: * items, * built, * pending (*}}
 
+# The thesis is cited by its title and a section, never as "thesis section N".
+test plan-project-5 {an item that cites a section names the thesis by its title} -body {
+    set title "Radiation-tolerant design with enclosed-gate transistors and guard rings in a 0.18 um CMOS technology"
+    set inventory [timecell::plan::read_inventory [file join $projectRoot signoff plan.tcl]]
+    set bad {}
+    set citing 0
+    foreach {kind name info} $inventory {
+        set about [dict get $info about]
+        if {![regexp -nocase {section\s+[0-9]} $about]} {
+            continue
+        }
+        incr citing
+        if {[string first $title $about] < 0 || [regexp -nocase {thesis section} $about]} {
+            lappend bad $name
+        }
+    }
+    list $citing $bad
+} -result {2 {}}
+
 test plan-options-1 {an unknown option fails} -body {
     timecell_cli plan -pendng [case pending]
 } -match glob -result {1 {timecell: unknown option -pendng*}}
