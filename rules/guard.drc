@@ -78,24 +78,97 @@ pmos_channel.not_inside(nring.holes).output("GR.2",
 # GR.4
 # Each ring counts only the ties on its own Activ, so a neighbouring ring's
 # contacts cannot cover it.
-# The ties are sized in mode 1 (octagon) rather than KLayout's default mode 2,
-# whose square corners measure the larger of the x and y offsets and pass a
-# diagonal point up to 41 % beyond contact_reach. The octagon reaches exactly
-# contact_reach along x and y and its chamfers touch the circle of that
-# radius, so a diagonal point passes at most 8 % beyond it.
-def guard_unreached(rings, ties, reach)
-  reach_dbu = (reach / dbu).round
+# The ties are grown by a polygon inscribed in the circle of radius
+# contact_reach, with every vertex on a grid point on or inside the circle.
+# Sides are added until the polygon is under one database unit short of the
+# circle. A ring point past contact_reach then always fails, and one a 5 nm
+# grid step inside passes. Sizing is not used because its square or octagon
+# corners pass diagonal points up to 41 % or 8 % beyond the reach.
+
+# Grid point on or inside the circle, within window of the angle, that is
+# farthest from the centre.
+def reach_vertex(radius, angle, window)
+  center_x = (radius * Math.cos(angle)).round
+  center_y = (radius * Math.sin(angle)).round
+  span = (radius * window).ceil + 2
+  candidates = []
+  (center_x - span..center_x + span).each do |x|
+    next if x.abs > radius
+    y = Integer.sqrt(radius * radius - x * x)
+    candidates << [x, y] << [x, -y]
+  end
+  (center_y - span..center_y + span).each do |y|
+    next if y.abs > radius
+    x = Integer.sqrt(radius * radius - y * y)
+    candidates << [x, y] << [-x, y]
+  end
+
+  best = nil
+  best_key = nil
+  candidates.each do |x, y|
+    off = ((Math.atan2(y, x) - angle + Math::PI) % (2 * Math::PI) - Math::PI).abs
+    next if off > window
+    key = [x * x + y * y, -off]
+    if best_key.nil? || (key <=> best_key) > 0
+      best = [x, y]
+      best_key = key
+    end
+  end
+  best || raise("guard deck: no grid point near #{angle} rad on a circle of #{radius} database units")
+end
+
+# Largest shortfall of the polygon's edges from the circle (database units).
+def reach_shortfall(radius, points)
+  nearest = points.each_with_index.map do |(x1, y1), index|
+    x2, y2 = points[(index + 1) % points.size]
+    dx = x2 - x1
+    dy = y2 - y1
+    t = (-(x1 * dx + y1 * dy).to_f / (dx * dx + dy * dy)).clamp(0.0, 1.0)
+    Math.hypot(x1 + t * dx, y1 + t * dy)
+  end
+  radius - nearest.min
+end
+
+# Sides come in multiples of 8, which puts vertices on both axes and both
+# diagonals. The polygon then reaches exactly the radius along x and y.
+def reach_polygon(radius)
+  sides = 8
+  sides += 8 while radius * (1 - Math.cos(Math::PI / sides)) >= 1
+  while sides <= 4096
+    window = Math::PI / sides / 4
+    points = (0...sides).map { |step| reach_vertex(radius, 2 * Math::PI * step / sides, window) }
+    points = points.chunk_while { |a, b| a == b }.map(&:first)
+    points.pop while points.size > 1 && points.last == points.first
+    shortfall = reach_shortfall(radius, points)
+    if points.size >= 3 && shortfall < 1
+      polygon = RBA::Polygon::new(points.map { |x, y| RBA::Point::new(x, y) })
+      return [polygon, sides, shortfall]
+    end
+    sides += 8
+  end
+  raise "guard deck: no polygon of up to 4096 sides comes within one database unit of #{radius} database units"
+end
+
+def guard_unreached(rings, ties, reach_shape)
   far = RBA::Region::new
   rings.data.each do |ring|
     own = RBA::Region::new(ring)
-    near = (ties.data & own).sized(reach_dbu, reach_dbu, 1)
+    near = (ties.data & own).minkowski_sum(reach_shape)
     far += own - near
   end
   DRC::DRCLayer::new(self, far)
 end
 
-(guard_unreached(pring, pring_ties, contact_reach) +
- guard_unreached(nring, nring_ties, contact_reach)).output("GR.4",
+# A reach off the database grid is rounded down, never out.
+reach_radius = (contact_reach / dbu + 1e-6).floor
+if reach_radius < 1
+  raise "guard deck: contact_reach #{contact_reach} um is under one database unit (#{dbu} um)"
+end
+reach_shape, reach_sides, reach_shortfall_dbu = reach_polygon(reach_radius)
+log("GR.4 reach polygon: #{reach_sides} sides, at most %.3f database units inside the circle" % reach_shortfall_dbu)
+
+(guard_unreached(pring, pring_ties, reach_shape) +
+ guard_unreached(nring, nring_ties, reach_shape)).output("GR.4",
   "ring Activ farther than #{contact_reach} um from a contact tying it to its rail")
 
 # GR.5

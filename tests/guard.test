@@ -158,6 +158,64 @@ test guard-4.6 {rail labels on Metal1 pin shapes tie the rings} -body {
     counts pin_labels label_layer=2
 } -result [expect]
 
+# GR.4 DIAGONAL
+
+# Grid offsets from a tie corner at the given angle off the ring side normal:
+# the inset and the first height past contact_reach (nm).
+proc diagonal {degrees} {
+    set reach [expr {round($guard::contact_reach * 1000)}]
+    set inset [expr {5 * round($reach * sin($degrees * acos(-1) / 180) / 5.0)}]
+    set height [expr {5 * int(sqrt($reach * $reach - $inset * $inset) / 5)}]
+    while {$inset * $inset + $height * $height <= $reach * $reach} {
+        incr height 5
+    }
+    set inside [expr {$height - 5}]
+    return [dict create inset [um [expr {$inset / 1000.0}]] \
+        past [um [expr {$height / 1000.0}]] inside [um [expr {$inside / 1000.0}]] \
+        past_nm [expr {hypot($inset, $height) - $reach}] \
+        inside_nm [expr {hypot($inset, $inside) - $reach}]]
+}
+
+# Bar ties inset from the left, which makes each ring's far outer corner on
+# the left its farthest point. Each ring is placed just past or just inside.
+proc slanted {degrees pring nring} {
+    set offsets [diagonal $degrees]
+    return [list ties=bar bar_inset=[dict get $offsets inset] \
+        pring_reach=[dict get $offsets $pring] nring_reach=[dict get $offsets $nring]]
+}
+
+# An octagon sized around the circle overshoots it most near 22.5 degrees.
+test guard-4.7 {the diagonal corners are under 5 nm past and under 5 nm inside contact_reach} -body {
+    set result {}
+    foreach degrees {22.5 45} {
+        set offsets [diagonal $degrees]
+        set past [dict get $offsets past_nm]
+        set inside [dict get $offsets inside_nm]
+        lappend result [expr {$past > 0 && $past < 5}] [expr {$inside < 0 && $inside > -5}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test guard-4.8 {p+ ring corner at 22.5 degrees just past contact_reach fails GR.4} -body {
+    counts pring_slant_past {*}[slanted 22.5 past inside]
+} -result [expect GR.4 1]
+
+test guard-4.9 {n+ ring corner at 22.5 degrees just past contact_reach fails GR.4} -body {
+    counts nring_slant_past {*}[slanted 22.5 inside past]
+} -result [expect GR.4 1]
+
+test guard-4.10 {p+ and n+ ring corners at 22.5 degrees just inside contact_reach pass} -body {
+    counts slant_inside {*}[slanted 22.5 inside inside]
+} -result [expect]
+
+test guard-4.11 {p+ and n+ ring corners at 45 degrees just past contact_reach fail GR.4 once each} -body {
+    counts diagonal_past {*}[slanted 45 past past]
+} -result [expect GR.4 2]
+
+test guard-4.12 {p+ and n+ ring corners at 45 degrees just inside contact_reach pass} -body {
+    counts diagonal_inside {*}[slanted 45 inside inside]
+} -result [expect]
+
 # GR.5
 
 test guard-5.1 {n+ Activ at np_space on both sides of the PMOS passes} -body {
@@ -255,5 +313,10 @@ test guard-6.8 {a report that is not a report database fails} -body {
 test guard-6.9 {a missing report fails} -body {
     expect_fail timecell::guard::read_report [file join $work none.lyrdb]
 } -match glob -result {guard: the deck wrote no report */none.lyrdb}
+
+test guard-6.10 {the deck fails with contact_reach under one database unit} -body {
+    deck_message tiny_reach gds=[base_gds] topcell=guard_case report=[file join $work tiny_reach.lyrdb] \
+        ring_width=$width contact_reach=0.0004 np_space=$space
+} -result {contact_reach 0.0004 um is under one database unit (0.001 um)}
 
 cleanupTests

@@ -29,6 +29,7 @@ DEFAULTS = {
     "nring_gap": 0.0,
     "nring_tie": "rail",
     "ties": "row",              # row of kit contacts, or one bar across the rail side
+    "bar_inset": 0.0,           # bar start right of the rings' left outer side
     "nmos_across": 0,           # NMOS strip across the ring's inner side, channel half out
     "pmos_across": 0,
     "stray_nmos": 0,            # an NMOS outside every ring, right of the cell
@@ -98,13 +99,15 @@ def ring(left, bottom, right, top, sides, gap, gap_side):
     return result, hole
 
 
-def ties(style, left, right, bottom):
+def ties(style, left, right, bottom, inset):
     """Tie contacts along a rail side whose lower contact edge is at bottom."""
     result = db.Region()
     if style == "bar":
-        # One bar flush with both outer sides: every ring point then has its
-        # nearest tie point straight below or above it.
-        result.insert(db.Box(left, bottom, right, bottom + CONT_SIZE))
+        # With no inset the bar is flush with both outer sides, and every ring
+        # point has its nearest tie point straight below or above it. With an
+        # inset the farthest ring point is the ring's far outer corner on the
+        # left, at (inset, reach) from the bar's nearest corner.
+        result.insert(db.Box(left + inset, bottom, right, bottom + CONT_SIZE))
         return result
     x = left + CONT_INSET
     while x + CONT_SIZE <= right - CONT_INSET:
@@ -157,7 +160,7 @@ def build(values):
     psd -= db.Region(nmos)
     case.shapes(PSD, psd)
     if values["pring_tie"] != "none":
-        case.shapes(CONT, ties(values["ties"], 0, width, CONT_INSET))
+        case.shapes(CONT, ties(values["ties"], 0, width, CONT_INSET, nm(values["bar_inset"])))
     rail(case, values, "VSS", 0, width, values["pring_tie"], True)
 
     if int(values["stray_nmos"]):
@@ -182,7 +185,8 @@ def build(values):
     pmos = transistor(case, 600, 2400, middle - 200, middle + 200, 1500)
     case.box(PSD, pmos.left - 30, pmos.bottom - 300, pmos.right + 30, pmos.top + 300)
     if values["nring_tie"] != "none":
-        case.shapes(CONT, ties(values["ties"], 0, width, nring_top - CONT_INSET - CONT_SIZE))
+        case.shapes(CONT, ties(values["ties"], 0, width, nring_top - CONT_INSET - CONT_SIZE,
+                               nm(values["bar_inset"])))
     rail(case, values, "VDD", nring_top - RAIL_SIDE, width, values["nring_tie"], False)
 
     # n+ Activ islands beside the PMOS, outside the NWell
