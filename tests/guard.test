@@ -83,6 +83,7 @@ test guard-0.1 {the NMOS and PMOS case with every dimension at its limit has no 
 } -result [list 0 [expect] 1 1]
 
 # GR.1
+# shard guard-1.* guard-2.*
 
 test guard-1.1 {a closed p+ ring passes} -body {
     dict get [counts limits {*}$limits] GR.1
@@ -115,6 +116,7 @@ test guard-2.3 {a PMOS across the n+ ring's inner side fails GR.2} -body {
 } -result [expect GR.2 1]
 
 # GR.3
+# shard guard-3.* guard-5.*
 
 test guard-3.1 {every ring side at ring_width passes} -body {
     dict get [counts limits {*}$limits] GR.3
@@ -133,6 +135,7 @@ test guard-3.4 {n+ ring inner side 5 nm under ring_width fails GR.3} -body {
 } -result [expect GR.3 1]
 
 # GR.4
+# shard guard-4.[1-6]
 
 test guard-4.1 {both rings with their far sides at contact_reach pass} -body {
     dict get [counts limits {*}$limits] GR.4
@@ -159,6 +162,7 @@ test guard-4.6 {rail labels on Metal1 pin shapes tie the rings} -body {
 } -result [expect]
 
 # GR.4 DIAGONAL
+# shard guard-4.[7-9] guard-4.1?
 
 # Grid offsets from a tie corner at the given angle off the ring side normal:
 # the inset and the first height past contact_reach (nm).

@@ -224,6 +224,7 @@ test measure-3.7 {the bench's own corner lines give way to the corner's} -body {
 } -result {1 0 1 0 0 1 1}
 
 # MISMATCH, KNOWN DELAYS
+# shard measure-4.* measure-5.*
 
 # Rise waits for the later of two copies with min, for the earlier with max.
 # The kit's cells are 1.92 um (buf_1) and 2.88 um (inv_4) wide in its LEF.
@@ -305,6 +306,7 @@ test measure-5.8 {a code whose output never switches fails the measurement} -bod
 } -result 1
 
 # ENERGY
+# shard measure-6.* measure-7.*
 
 # Switched capacitance of the stand-in plus the bench's register load on X
 # (3.1 fF), times VDD squared; the leakage resistors draw 4.8 uA that must
