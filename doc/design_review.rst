@@ -4,7 +4,8 @@ Design review
 Findings R1 to R12 come from the design review of the plan, held before
 design work, and a second review of the plan and the specification added two
 cases for the DICE flip-flop (S1 and S2). Findings made while the first cells were drawn are
-kept as D rows. Each row gives the failing case, its severity, the fix or
+kept as D rows. The first review of the landed work (the two ringed cells,
+the row template, the guard deck and the plan check) gave rows L1 to L4. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -191,3 +192,45 @@ not built yet, the row names the pending row that holds it.
      - The rule skips figures that are differences (``mismatch_ps``).
      - ``measure-5.1`` (a stand-in with equal rise and fall);
        ``measure-2.4`` and ``measure-2.5`` for delays and energy.
+   * - L1
+     - The plan check carried its own TOML parser, about 450 of its 900
+       lines, beside ``timecell::read_toml``, so two readers could disagree
+       on one configuration.
+     - low
+     - ``timecell plan`` reads both files with ``timecell::read_toml -typed
+       1`` (tomllib in ``$PYTHON_EXE``, JSON into tcllib's json, each value
+       with its TOML type). The parser is deleted. A syntax error still fails
+       with the file name and tomllib's line on one line.
+     - ``plan-files-1`` to ``plan-files-10`` (missing, unclosed, duplicate
+       key, garbled string, wrong types), ``plan-config-6`` (every TOML
+       type), ``plan-config-7`` to ``plan-config-9`` (a scalar where a table
+       belongs, benches as a string, a Python without tomllib).
+   * - L2
+     - GR.4 sized each tie contact as an octagon, whose corners lie up to 8 %
+       outside the circle of radius contact_reach. A ring point 1.9 nm past
+       the 2.0 um reach, 22.5 degrees off the ring side's normal, passed.
+     - medium
+     - The ties are grown by a 120-sided polygon (Minkowski sum) with every
+       vertex on a database grid point on or inside the circle, at most
+       0.91 nm short of it. A point past the reach always fails, and one a
+       5 nm grid step inside passes.
+     - ``guard-4.7`` to ``guard-4.12``: a diagonal point just past and just
+       inside the reach at 22.5 and 45 degrees, on the p+ and the n+ ring.
+       ``guard-4.8`` and ``guard-4.9`` failed on the octagon deck.
+   * - L3
+     - The unit tests ran one file at a time: 91 s of the 110 s of
+       ``make test`` on 8 cores, and every new cell adds two ``timecell
+       check`` runs at its widest fingers.
+     - medium
+     - ``tests/all.tcl`` runs ``JOBS`` jobs side by side, one a file plus one
+       a ``# shard`` line, each with its own ``-tmpdir`` under
+       ``build/tests/``. It keeps the summary line, the known misses and the
+       stale-row check, and fails when two shards run one test.
+     - ``runner-1.1`` to ``runner-2.4`` on case suites; the times in
+       ``doc/budget.md``.
+   * - L4
+     - The plan inventory cited the thesis as "thesis section 4.3" and
+       "thesis section 9.1.2".
+     - low
+     - Both items cite the thesis by its title and section.
+     - ``plan-project-5``, which failed on the old inventory.
