@@ -166,9 +166,9 @@ proc report {job} {
         }
     }
     set closed [regexp {Total\s+\d+\s+Passed\s+\d+} $output]
-    if {!$closed || ($ran == 0 && ![dict get $job may_be_empty])} {
+    if {!$closed || [dict get $job status] || ($ran == 0 && ![dict get $job may_be_empty])} {
         lappend broken $name
-        puts "---- $name did not run to its end, or ran no test:"
+        puts "---- $name did not run to its end, exited with an error, or ran no test:"
         puts $output
     } else {
         puts [format "%-20s %3d passed %3d failed %6.1f s" $name \

@@ -53,6 +53,10 @@ test runner-1.7 {a file that stops before its end is broken} -body {
     suite crash {crash sharded} "" -jobs 2
 } -result {1 {4 passed, 0 failed} {{BROKEN: crash}}}
 
+test runner-1.11 {a file that exits with an error after its summary is broken} -body {
+    suite late_exit {late_exit} "" -jobs 1
+} -result {1 {1 passed, 0 failed} {{BROKEN: late_exit}}}
+
 test runner-1.8 {a skipped test fails the run} -body {
     suite skipped {skipped} "" -jobs 1
 } -result {1 {0 passed, 0 failed} {{SKIPPED, which fails the run: skipped-1.1}}}
