@@ -219,8 +219,9 @@ not built yet, the row names the pending row that holds it.
        ``guard-4.8`` and ``guard-4.9`` failed on the octagon deck.
    * - L3
      - The unit tests ran one file at a time: 91 s of the 110 s of
-       ``make test`` on 8 cores, and every new cell adds two ``timecell
-       check`` runs at its widest fingers.
+       ``make test`` on 8 cores in the review's clean-clone run of main,
+       and every new cell adds two ``timecell check`` runs at its widest
+       fingers.
      - medium
      - ``tests/all.tcl`` runs ``JOBS`` jobs side by side, one a file plus one
        a ``# shard`` line, each with its own ``-tmpdir`` under
