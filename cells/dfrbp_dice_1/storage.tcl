@@ -1,0 +1,11 @@
+latches {
+    master {m1 m2 m3 m4}
+    slave {s1 s2 s3 s4}
+}
+nets {
+    clock {ckm1 ckm2 ckm3 ckm4 cks1 cks2 cks3 cks4}
+    reset {rm2 rm4 rs1 rs3}
+    data {dn dr dns}
+    write {nwm1 nwm2 nwm3 nwm4 pwm1 pwm2 pwm3 pwm4 nws1 nws2 nws3 nws4 pws1 pws2 pws3 pws4}
+    output {Q Q_N}
+}
