@@ -527,6 +527,10 @@ proc tc::port_label {name x0 y0 x1 y1 class use} {
 # Labels a stage input or output, or a varactor net, that is a cell port,
 # on a piece of Metal1 that covers a Metal1 track.
 proc tc::pin {name class} {
+    if {[llength $tc::placed]} {
+        column_pin $name $class
+        return
+    }
     variable devices
     variable strips
     variable m1_width
@@ -584,3 +588,5 @@ proc tc::finish {} {
         }
     }
 }
+
+source [file join [file dirname [info script]] columns.tcl]

@@ -41,7 +41,8 @@ proc timecell::layout::make {cell sizesFile build} {
 
     set driver [file join $work driver.tcl]
     set status [file join $work status]
-    set values [list @SIZES@ [list $sizes] @STATUS@ [list $status] @CELL@ $cell \
+    set nets [schematic_nets [file join $build cdl $cell.cdl]]
+    set values [list @SIZES@ [list $sizes] @STATUS@ [list $status] @CELL@ $cell @NETS@ [list $nets] \
         @ROW@ [list [timecell::path tech row.tcl]] @GUARD@ [list [timecell::path rules guard.tcl]] \
         @PROCS@ [list [timecell::path lib magic cell.tcl]] @SCRIPT@ [list $script]]
     timecell::write_file $driver [string map $values {
@@ -51,6 +52,7 @@ if {[catch {
     source @ROW@
     source @GUARD@
     source @PROCS@
+    set tc::schematic_nets @NETS@
     source @SCRIPT@
     tc::finish
     save @CELL@
@@ -96,6 +98,23 @@ quit -noprompt
     }
     dict set abstract gds [file join $out $cell.gds]
     return $abstract
+}
+
+# Nets of the schematic netlist, ports and device terminals; none when
+# the netlist is not built.
+proc timecell::layout::schematic_nets {cdl} {
+    if {![file isfile $cdl]} {
+        return {}
+    }
+    set nets {}
+    foreach line [split [timecell::read_file $cdl] \n] {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            lappend nets {*}$ports
+        } elseif {[regexp {^M\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> drain gate source bulk]} {
+            lappend nets $drain $gate $source $bulk
+        }
+    }
+    return [lsort -unique $nets]
 }
 
 # Size and pins of a cell's LEF abstract; fails on a size off the site grid.

@@ -1,0 +1,821 @@
+namespace eval tc {
+    variable schematic_nets {}
+    variable via_size 0.19
+    variable via_end 0.05           ;# V1.c1 and M2.c1
+    variable m2_width 0.20
+    variable m2_space 0.21
+    variable m2_length 0.72         ;# M2 area 0.144 um2 on a 0.20 um wire
+    variable m2_edge 0.105          ;# half of M2.b from a cell side
+    variable track_pitch 0.41
+    variable track_count 7
+    variable gate_space 0.25        ;# Gat.b1, gates on one Activ
+    variable pad_pitch 0.48         ;# two pad columns side by side
+    variable tie_gap 9.0            ;# n+ ring ties, keeps LU.d
+    variable placed {}
+    variable shapes {}
+    variable routes {}
+}
+
+# A column holds an NMOS chain under a PMOS chain, both starting at one x:
+# {nmos CHAIN pmos CHAIN ?flip 1?}. A chain is net, gate, net, ..., net
+# along one Activ, each gate an {instance net} pair; a net between two
+# gates that nothing else uses is left without contact. A chain takes at
+# most two gate nets, the first from a pad left of the Activ and the last
+# from a pad right of it. With flip the column is drawn mirrored, and
+# pad_right names chains whose one gate net takes the right pad. Nets that
+# span columns are wired on Metal2 tracks, reached by Metal1 stubs over
+# contacts and pads.
+proc tc::columns {list} {
+    variable stack
+    variable width
+    variable pad
+    variable placed {}
+    variable shapes {}
+    variable routes {}
+    variable schematic_nets
+    if {![llength $schematic_nets]} {
+        error "no schematic netlist of the cell to check the layout's nets against"
+    }
+
+    # parse
+    set parsed {}
+    set fingers {}
+    set index 0
+    foreach column $list {
+        incr index
+        if {[catch {dict size $column}] || ![llength $column]} {
+            error "column $index is not a dict of chains: $column"
+        }
+        foreach key [dict keys $column] {
+            if {$key ni {nmos pmos flip pad_right}} {
+                error "column $index: unknown key '$key'"
+            }
+        }
+        set flip [expr {[dict exists $column flip] && [dict get $column flip]}]
+        set padRight [expr {[dict exists $column pad_right] ? [dict get $column pad_right] : {}}]
+        set entry [dict create index $index flip $flip]
+        foreach kind {nmos pmos} {
+            if {![dict exists $column $kind]} {
+                continue
+            }
+            set chain [parse_chain "column $index $kind" [dict get $column $kind] $flip [expr {$kind in $padRight}]]
+            lappend fingers $kind [dict get $chain w] [dict get $chain first]
+            dict set entry $kind $chain
+        }
+        if {![dict exists $entry nmos] && ![dict exists $entry pmos]} {
+            error "column $index has no chain"
+        }
+        lappend parsed $entry
+    }
+    check_fingers $parsed
+    set uses [net_uses $parsed]
+
+    set stack [stack_for $fingers]
+    set pmosTop [expr {[dict get $stack vdd_tap_bottom] - $guard::psd_d1 - $guard::psd_i}]
+
+    # left keep-outs
+    set rw $guard::ring_width
+    set insets [guard::side_insets]
+    set pInner [expr {[dict get $insets p] + $rw}]
+    set nInner [expr {[dict get $insets n] + $rw}]
+    set padLeft [expr {max($pInner, $nInner) + $guard::gat_d}]
+    set pmosEdge [expr {$nInner + $guard::act_b}]
+    set halfPad [expr {$pad / 2.0}]
+    set padToActiv [padding]
+
+    # place columns from the left
+    set previous ""
+    set previousPad 0
+    set needed 0
+    foreach entry $parsed {
+        if {$previous eq ""} {
+            set leftPad [up [expr {$padLeft + $halfPad}]]
+            set nmosTop [dict get $stack nmos_top]
+            set activX [up [expr {max($leftPad + $padToActiv, [edge_margin $pInner $nmosTop], $pmosEdge)}]]
+        } elseif {$previousPad} {
+            set leftPad [up [expr {$previous + $tc::pad_pitch}]]
+            set activX [up [expr {$leftPad + $padToActiv}]]
+        } else {
+            set leftPad [up [expr {$previous + $padToActiv}]]
+            set activX [up [expr {$leftPad + $padToActiv}]]
+        }
+        set right $activX
+        set rightPad 0
+        foreach kind {nmos pmos} {
+            if {![dict exists $entry $kind]} {
+                continue
+            }
+            set chain [chain_positions [dict get $entry $kind] $activX $uses]
+            if {$kind eq "nmos"} {
+                dict set chain y [dict get $stack nmos_bottom]
+            } else {
+                dict set chain y [expr {$pmosTop - [dict get $chain w]}]
+            }
+            dict set entry $kind $chain
+            set right [expr {max($right, $activX + [dict get $chain length])}]
+            if {[dict get $chain right] ne ""} {
+                set rightPad 1
+            }
+        }
+        dict set entry leftPad $leftPad
+        dict set entry activX $activX
+        dict set entry right $right
+        if {$rightPad} {
+            set previous [up [expr {$right + $padToActiv}]]
+            dict set entry rightPad $previous
+            set needed [expr {max($needed, $previous + $padLeft + $halfPad)}]
+        } else {
+            dict set entry rightPad ""
+            set previous $right
+        }
+        set previousPad $rightPad
+        if {[dict exists $entry nmos]} {
+            set nmosTop [expr {[dict get $stack nmos_bottom] + [dict get $entry nmos w]}]
+            set needed [expr {max($needed, $right + [edge_margin $pInner $nmosTop])}]
+        }
+        set needed [expr {max($needed, $right + $pmosEdge)}]
+        lappend placed $entry
+    }
+    set width [expr {ceil($needed / $row::site - 1e-6) * $row::site}]
+
+    draw_rings [dict get $insets p] [dict get $insets n]
+    foreach entry $placed {
+        foreach kind {nmos pmos} {
+            if {[dict exists $entry $kind]} {
+                draw_chain $kind [dict get $entry $kind] [dict get $entry leftPad] [dict get $entry rightPad]
+            }
+        }
+    }
+    draw_ties
+    route
+}
+
+# One chain: terminals, gates, the finger width and the pad nets.
+proc tc::parse_chain {where chain flip padRight} {
+    variable schematic_nets
+    if {[llength $chain] < 3 || [llength $chain] % 2 == 0} {
+        error "$where: a chain runs net, gate, net and ends on a net: $chain"
+    }
+    if {$flip} {
+        set chain [lreverse $chain]
+    }
+    set terminals {}
+    set gates {}
+    set w ""
+    foreach {terminal gate} $chain {
+        lappend terminals $terminal
+        if {$gate eq ""} {
+            continue
+        }
+        if {[llength $gate] != 2} {
+            error "$where: gate '$gate' is not an instance and its net"
+        }
+        lassign $gate instance net
+        set info [device_info $instance]
+        if {$w ne "" && abs([dict get $info w] - $w) > 1e-9} {
+            error "$where: $instance has a [dict get $info w] um finger, the chain $w um"
+        }
+        set w [dict get $info w]
+        lappend gates [dict create instance $instance net $net l [dict get $info l] nf [dict get $info nf]]
+    }
+    foreach net [concat $terminals [lmap gate $gates {dict get $gate net}]] {
+        if {$net ni $schematic_nets} {
+            error "$where: net $net is not in the schematic"
+        }
+    }
+    foreach gate $gates {
+        if {[dict get $gate net] in {VDD VSS}} {
+            error "$where: gate of [dict get $gate instance] on a rail"
+        }
+    }
+
+    # gate nets: one run from the left pad, one from the right
+    set nets {}
+    foreach gate $gates {
+        set net [dict get $gate net]
+        if {[lindex $nets end] ne $net} {
+            if {$net in $nets} {
+                error "$where: gates on $net are not side by side"
+            }
+            lappend nets $net
+        }
+    }
+    if {[llength $nets] > 2} {
+        error "$where: gates on more than two nets ([join $nets {, }]), a chain has two pads"
+    }
+    set left [lindex $nets 0]
+    set right [expr {[llength $nets] == 2 ? [lindex $nets 1] : ""}]
+    if {($flip ^ $padRight) && $right eq ""} {
+        set right $left
+        set left ""
+    }
+    return [dict create terminals $terminals gates $gates w $w left $left right $right \
+        first [dict get [lindex $gates 0] instance]]
+}
+
+# Every instance is drawn with as many fingers as the sizes file gives it.
+proc tc::check_fingers {parsed} {
+    variable sizes
+    set count {}
+    foreach entry $parsed {
+        foreach kind {nmos pmos} {
+            if {[dict exists $entry $kind]} {
+                foreach gate [dict get $entry $kind gates] {
+                    dict incr count [dict get $gate instance]
+                }
+            }
+        }
+    }
+    dict for {instance n} $count {
+        set ng [dict get $sizes $instance ng]
+        if {$n != $ng} {
+            error "$instance has ng $ng in the sizes file and $n fingers in the layout"
+        }
+    }
+}
+
+proc tc::net_uses {parsed} {
+    set uses {}
+    foreach entry $parsed {
+        foreach kind {nmos pmos} {
+            if {[dict exists $entry $kind]} {
+                foreach net [dict get $entry $kind terminals] {
+                    dict incr uses $net
+                }
+                foreach gate [dict get $entry $kind gates] {
+                    dict incr uses [dict get $gate net]
+                }
+            }
+        }
+    }
+    return $uses
+}
+
+# Contact and gate positions of a chain whose Activ starts at x.
+proc tc::chain_positions {chain x uses} {
+    variable gate_space
+    set terminals [dict get $chain terminals]
+    set gates [dict get $chain gates]
+    set last [expr {[llength $terminals] - 1}]
+    set start $x
+    set contacts {}
+    set placedGates {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set net [lindex $terminals $i]
+        if {$i == 0} {
+            lappend contacts [list [expr {$x + $guard::cnt_c + $guard::cnt_a / 2.0}] $net]
+            set x [expr {$x + [end_length]}]
+            continue
+        }
+        set gate [lindex $gates [expr {$i - 1}]]
+        dict set gate x $x
+        lappend placedGates $gate
+        set x [expr {$x + [dict get $gate l]}]
+        set contacted [expr {$i == $last || $net in {VDD VSS} || [dict get $uses $net] > 1}]
+        if {$contacted} {
+            lappend contacts [list [expr {$x + $guard::cnt_f + $guard::cnt_a / 2.0}] $net]
+            set x [expr {$x + ($i == $last ? [end_length] : [between_length])}]
+        } else {
+            set x [expr {$x + $gate_space}]
+        }
+    }
+    dict set chain x $start
+    dict set chain length [expr {$x - $start}]
+    dict set chain contacts $contacts
+    dict set chain gates $placedGates
+    return $chain
+}
+
+# DEVICES
+
+proc tc::draw_chain {kind chain leftPad rightPad} {
+    variable stack
+    variable pad
+    set w [dict get $chain w]
+    set y [dict get $chain y]
+    set x [dict get $chain x]
+    set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+    set side [expr {$kind eq "nmos" ? "n" : "p"}]
+    rect $diffusion $x $y [expr {$x + [dict get $chain length]}] [expr {$y + $w}]
+
+    # gates, with poly to the comb
+    if {$kind eq "nmos"} {
+        set combBottom [dict get $stack nmos_comb_bottom]
+        set combTop [expr {$combBottom + $guard::gat_a}]
+    } else {
+        set combTop [dict get $stack pmos_comb_top]
+        set combBottom [expr {$combTop - $guard::gat_a}]
+    }
+    foreach gate [dict get $chain gates] {
+        set gx [dict get $gate x]
+        set gr [expr {$gx + [dict get $gate l]}]
+        rect $kind $gx $y $gr [expr {$y + $w}]
+        if {$kind eq "nmos"} {
+            rect poly $gx $combBottom $gr $y
+            rect poly $gx [expr {$y + $w}] $gr [expr {$y + $w + $guard::gat_c}]
+        } else {
+            rect poly $gx [expr {$y - $guard::gat_c}] $gr $y
+            rect poly $gx [expr {$y + $w}] $gr $combTop
+        }
+    }
+
+    # contacts: rails run to the rail, the rest are stubs
+    set low [expr {$y + $guard::cnt_c}]
+    set high [expr {$y + $w - $guard::cnt_c}]
+    foreach item [dict get $chain contacts] {
+        lassign $item cx net
+        rect $contact [expr {$cx - $guard::cnt_a / 2.0}] $low [expr {$cx + $guard::cnt_a / 2.0}] $high
+        if {$net eq "VSS" && $kind eq "nmos"} {
+            add_shape VSS $cx $side 0.0 $high fixed
+        } elseif {$net eq "VDD" && $kind eq "pmos"} {
+            add_shape VDD $cx $side $low $row::height fixed
+        } elseif {$net in {VDD VSS}} {
+            error "$net on a [string toupper $kind] chain at x [fmt $cx]"
+        } else {
+            add_shape $net $cx $side $low $high contact
+        }
+    }
+
+    # combs and pads
+    set gates [dict get $chain gates]
+    set leftNet [dict get $chain left]
+    set rightNet [dict get $chain right]
+    if {$leftNet ne ""} {
+        set end ""
+        foreach gate $gates {
+            if {[dict get $gate net] eq $leftNet} {
+                set end [expr {[dict get $gate x] + [dict get $gate l]}]
+            }
+        }
+        rect poly [expr {$leftPad - $pad / 2.0}] $combBottom $end $combTop
+        gate_pad $kind $leftPad $leftNet
+    }
+    if {$rightNet ne ""} {
+        set start ""
+        foreach gate [lreverse $gates] {
+            if {[dict get $gate net] eq $rightNet} {
+                set start [dict get $gate x]
+            }
+        }
+        rect poly $start $combBottom [expr {$rightPad + $pad / 2.0}] $combTop
+        gate_pad $kind $rightPad $rightNet
+    }
+}
+
+# Poly pad and contact at the rail end of the comb, beside the Activ.
+proc tc::gate_pad {kind x net} {
+    variable pad
+    variable stack
+    set half [expr {$pad / 2.0}]
+    set cut [expr {$guard::cnt_a / 2.0}]
+    if {$kind eq "nmos"} {
+        set bottom [expr {$row::rail_width / 2.0 + $guard::m1_b}]
+        set top [expr {$bottom + $guard::cnt_a}]
+        rect poly [expr {$x - $half}] [dict get $stack nmos_comb_bottom] [expr {$x + $half}] [expr {$top + $guard::cnt_d}]
+        add_shape $net $x n $bottom $top pad
+    } else {
+        set top [expr {$row::height - $row::rail_width / 2.0 - $guard::m1_b}]
+        set bottom [expr {$top - $guard::cnt_a}]
+        rect poly [expr {$x - $half}] [expr {$bottom - $guard::cnt_d}] [expr {$x + $half}] [dict get $stack pmos_comb_top]
+        add_shape $net $x p $bottom $top pad
+    }
+    rect polycont [expr {$x - $cut}] $bottom [expr {$x + $cut}] $top
+}
+
+# Metal1 verticals of the cell, one record each: net, x, side (n from
+# the NMOS, p from the PMOS, t through both), extent, and a kind.
+proc tc::add_shape {net x side low high kind} {
+    variable shapes
+    lappend shapes [dict create net $net x $x side $side low $low high $high kind $kind]
+}
+
+# RING TIES
+
+# The n+ ring is tied to VDD at columns where a VSS contact sits under a VDD
+# contact, often enough that no stretch of the ring's bottom side is far
+# from a contact (the kit's LU.d).
+proc tc::draw_ties {} {
+    variable shapes
+    variable width
+    variable tie_gap
+    variable stack
+    set candidates {}
+    foreach top $shapes {
+        if {[dict get $top net] ne "VDD" || [dict get $top kind] ne "fixed"} {
+            continue
+        }
+        foreach bottom $shapes {
+            if {[dict get $bottom net] eq "VSS" && [dict get $bottom kind] eq "fixed" &&
+                abs([dict get $bottom x] - [dict get $top x]) < 1e-6} {
+                lappend candidates [dict get $top x]
+            }
+        }
+    }
+    set candidates [lsort -real -unique $candidates]
+    set last 0.0
+    set ties {}
+    while {$width - $last > $tie_gap} {
+        set best ""
+        foreach x $candidates {
+            if {$x > $last + 1e-6 && $x <= $last + $tie_gap} {
+                set best $x
+            }
+        }
+        if {$best eq ""} {
+            error "no VSS and VDD contact pair within $tie_gap um after x [fmt $last] to tie the n+ ring"
+        }
+        lappend ties $best
+        set last $best
+    }
+
+    set bottom [expr {[dict get $stack nring_bottom] - $tc::via_end}]
+    set top [dict get $stack nring_top]
+    set half [expr {$guard::cnt_a / 2.0 + $guard::cnt_c}]
+    set cut [expr {$guard::cnt_a / 2.0}]
+    foreach x $ties {
+        rect nsd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect nsc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
+        set reach [expr {$half + $guard::nw_e}]
+        rect nwell [expr {$x - $reach}] [expr {$bottom - $guard::nw_e}] [expr {$x + $reach}] [dict get $stack nwell_bottom]
+        set index 0
+        foreach shape $shapes {
+            if {[dict get $shape net] eq "VDD" && abs([dict get $shape x] - $x) < 1e-6} {
+                lset shapes $index [dict set shape low [expr {$bottom + $guard::cnt_c}]]
+            }
+            incr index
+        }
+    }
+    variable tie_points $ties
+}
+
+# ROUTING
+
+proc tc::track_y {index} {
+    variable track_pitch
+    variable track_count
+    set low [expr {$row::rail_width / 2.0 + $guard::m1_b + $tc::via_size / 2.0 + $tc::via_end}]
+    set high [expr {$row::height - $low}]
+    set spare [expr {$high - $low - ($track_count - 1) * $track_pitch}]
+    return [expr {round(($low + $spare / 2.0 + $index * $track_pitch) * 200.0) / 200.0}]
+}
+
+# Joins an NMOS and a PMOS stub of one net at one x into a through stub.
+proc tc::merge_shapes {} {
+    variable shapes
+    set merged {}
+    set used {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i in $used} {
+            continue
+        }
+        set shape [lindex $shapes $i]
+        if {[dict get $shape side] eq "n" && [dict get $shape kind] ne "fixed"} {
+            for {set j 0} {$j < $count} {incr j} {
+                set other [lindex $shapes $j]
+                if {$j ni $used && [dict get $other side] eq "p" && [dict get $other kind] ne "fixed" &&
+                    [dict get $other net] eq [dict get $shape net] &&
+                    abs([dict get $other x] - [dict get $shape x]) < 1e-6} {
+                    lappend used $j
+                    dict set shape side t
+                    dict set shape high [dict get $other high]
+                    break
+                }
+            }
+        }
+        lappend merged $shape
+    }
+    set shapes $merged
+}
+
+# Extent of a shape with a via at y.
+proc tc::reach {shape y} {
+    set margin [expr {$tc::via_size / 2.0 + $tc::via_end}]
+    return [list [expr {min([dict get $shape low], $y - $margin)}] [expr {max([dict get $shape high], $y + $margin)}]]
+}
+
+# Every net with more than one stub gets one Metal2 track, searched in
+# order of the nets' left ends and backed up on a dead end.
+proc tc::route {} {
+    variable shapes
+    variable routes
+    variable track_count
+    merge_shapes
+
+    set byNet {}
+    set index 0
+    foreach shape $shapes {
+        if {[dict get $shape kind] ne "fixed"} {
+            dict lappend byNet [dict get $shape net] $index
+        }
+        incr index
+    }
+    set nets {}
+    dict for {net members} $byNet {
+        if {[llength $members] > 1} {
+            set xs [lmap member $members {dict get [lindex $shapes $member] x}]
+            lappend nets [list $net [tcl::mathfunc::min {*}$xs] $members]
+        }
+    }
+    set nets [lsort -real -index 1 $nets]
+
+    variable extents
+    variable segments
+    set extents {}
+    set index 0
+    foreach shape $shapes {
+        dict set extents $index [list [dict get $shape low] [dict get $shape high]]
+        incr index
+    }
+    set segments {}
+    variable tries 0
+    variable deepest {0 ""}
+    set chosen [assign $nets 0 {}]
+    if {$chosen eq "fail"} {
+        lassign $deepest depth net
+        error "no Metal2 track plan for the cell's nets after $tries tries; net $net found no track with [expr {$depth}] of [llength $nets] nets placed"
+    }
+    set routes $chosen
+    draw_routes
+}
+
+proc tc::track_order {members} {
+    variable shapes
+    variable track_count
+    set sides {}
+    foreach member $members {
+        lappend sides [dict get [lindex $shapes $member] side]
+    }
+    set sides [lsort -unique $sides]
+    set all {}
+    for {set i 0} {$i < $track_count} {incr i} {
+        lappend all $i
+    }
+    if {$sides eq "n"} {
+        return $all
+    }
+    if {$sides eq "p"} {
+        return [lreverse $all]
+    }
+    set middle [expr {($track_count - 1) / 2.0}]
+    return [lsort -command [list apply {{middle a b} {
+        set da [expr {abs($a - $middle)}]
+        set db [expr {abs($b - $middle)}]
+        expr {$da < $db ? -1 : ($da > $db ? 1 : ($a < $b ? -1 : 1))}
+    }} $middle] $all]
+}
+
+proc tc::assign {nets position chosen} {
+    variable extents
+    variable segments
+    variable tries
+    if {$position == [llength $nets]} {
+        return $chosen
+    }
+    lassign [lindex $nets $position] net left members
+    variable deepest
+    if {$position >= [lindex $deepest 0]} {
+        set deepest [list $position $net]
+    }
+    foreach track [track_order $members] {
+        incr tries
+        if {$tries > 200000} {
+            return fail
+        }
+        set trial [try_track $net $members $track]
+        if {$trial eq ""} {
+            continue
+        }
+        lassign $trial segment newExtents
+        set savedExtents $extents
+        set savedSegments $segments
+        dict for {member extent} $newExtents {
+            dict set extents $member $extent
+        }
+        dict lappend segments $track $segment
+        set result [assign $nets [expr {$position + 1}] [concat $chosen [list [list $net $track $segment $members]]]]
+        if {$result ne "fail"} {
+            return $result
+        }
+        set extents $savedExtents
+        set segments $savedSegments
+    }
+    return fail
+}
+
+# The segment and new stub extents for a net on a track, or "" when the
+# track is taken or a stub would come too close to another net's Metal1.
+proc tc::try_track {net members track} {
+    variable shapes
+    variable extents
+    variable segments
+    variable width
+    set y [track_y $track]
+    set margin [expr {$tc::via_size / 2.0 + $tc::via_end}]
+    set floor [expr {$row::rail_width / 2.0 + $guard::m1_b}]
+    set ceiling [expr {$row::height - $floor}]
+
+    set xs [lmap member $members {dict get [lindex $shapes $member] x}]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $margin}]
+    set short [expr {$tc::m2_length - ($x1 - $x0)}]
+    if {$short > 0} {
+        set x0 [expr {$x0 - $short / 2.0}]
+        set x1 [expr {$x1 + $short / 2.0}]
+        if {$x0 < $tc::m2_edge} {
+            set x1 [expr {$x1 + $tc::m2_edge - $x0}]
+            set x0 $tc::m2_edge
+        }
+        if {$x1 > $width - $tc::m2_edge} {
+            set x0 [expr {$x0 - ($x1 - $width + $tc::m2_edge)}]
+            set x1 [expr {$width - $tc::m2_edge}]
+        }
+    }
+    set x0 [expr {floor($x0 * 200.0 + 1e-6) / 200.0}]
+    set x1 [expr {ceil($x1 * 200.0 - 1e-6) / 200.0}]
+    if {[dict exists $segments $track]} {
+        foreach other [dict get $segments $track] {
+            lassign $other ox0 ox1
+            if {$x0 < $ox1 + $tc::m2_space - 1e-9 && $x1 > $ox0 - $tc::m2_space + 1e-9} {
+                variable why "track $track is taken near x [fmt $x0]"
+                return ""
+            }
+        }
+    }
+
+    set newExtents {}
+    foreach member $members {
+        set shape [lindex $shapes $member]
+        lassign [dict get $extents $member] low high
+        set low [expr {min($low, $y - $margin)}]
+        set high [expr {max($high, $y + $margin)}]
+        if {$low < $floor - 1e-9 || $high > $ceiling + 1e-9} {
+            variable why "the stub at x [fmt [dict get $shape x]] cannot reach track $track"
+            return ""
+        }
+        set x [dict get $shape x]
+        set index 0
+        foreach other $shapes {
+            if {[dict get $other net] ne $net && abs([dict get $other x] - $x) < $tc::m1_width + $guard::m1_b - 1e-9} {
+                lassign [dict get $extents $index] otherLow otherHigh
+                if {$low < $otherHigh + $guard::m1_b - 1e-9 && $high > $otherLow - $guard::m1_b + 1e-9} {
+                    variable why "the stub at x [fmt $x] meets [dict get $other net] on track $track"
+                    return ""
+                }
+            }
+            incr index
+        }
+        dict set newExtents $member [list $low $high]
+    }
+    return [list [list $x0 $x1] $newExtents]
+}
+
+proc tc::draw_routes {} {
+    variable shapes
+    variable extents
+    variable routes
+    variable width
+    variable m1_width
+    set half [expr {$m1_width / 2.0}]
+    set index 0
+    foreach shape $shapes {
+        lassign [dict get $extents $index] low high
+        set x [dict get $shape x]
+        rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        incr index
+    }
+
+    # same-net stubs that end up closer than M1.b are bridged
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set a [lindex $shapes $i]
+            set b [lindex $shapes $j]
+            if {[dict get $a net] ne [dict get $b net]} {
+                continue
+            }
+            set dx [expr {abs([dict get $a x] - [dict get $b x])}]
+            if {$dx < 1e-6 || $dx >= $m1_width + $guard::m1_b - 1e-9} {
+                continue
+            }
+            lassign [dict get $extents $i] aLow aHigh
+            lassign [dict get $extents $j] bLow bHigh
+            set low [expr {max($aLow, $bLow)}]
+            set high [expr {min($aHigh, $bHigh)}]
+            if {$high > $low - $guard::m1_b} {
+                set left [expr {min([dict get $a x], [dict get $b x])}]
+                rect metal1 $left [expr {min($low, $high)}] [expr {$left + $dx}] [expr {max($low, $high)}]
+            }
+        }
+    }
+
+    # Metal2 tracks and their vias
+    set via [expr {$tc::via_size / 2.0}]
+    foreach route $routes {
+        lassign $route net track segment members
+        set y [track_y $track]
+        lassign $segment x0 x1
+        metal2 $net $x0 [expr {$y - $tc::m2_width / 2.0}] $x1 [expr {$y + $tc::m2_width / 2.0}]
+        foreach member $members {
+            set x [dict get [lindex $shapes $member] x]
+            rect via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+        }
+    }
+}
+
+# Metal2 inside the cell, which the abstract keeps as an obstruction.
+proc tc::metal2 {net x0 y0 x1 y1} {
+    variable width
+    set edge $tc::m2_edge
+    if {$x0 < $edge - 1e-9 || $x1 > $width - $edge + 1e-9 || $y0 < $edge - 1e-9 || $y1 > $row::height - $edge + 1e-9} {
+        error "Metal2 of $net from ([fmt $x0], [fmt $y0]) to ([fmt $x1], [fmt $y1]) leaves the cell"
+    }
+    rect metal2 $x0 $y0 $x1 $y1
+}
+
+# LABELS
+
+# A port on a stub of the net, widened to cover a Metal1 track.
+proc tc::column_pin {name class} {
+    variable shapes
+    variable extents
+    variable width
+    variable m1_width
+    set half [expr {$m1_width / 2.0}]
+    set margin [expr {$row::metal1_side_min}]
+    set candidates {}
+    set index 0
+    foreach shape $shapes {
+        if {[dict get $shape net] eq $name} {
+            lassign [dict get $extents $index] low high
+            lappend candidates [list $index [expr {$high - $low}]]
+        }
+        incr index
+    }
+    if {![llength $candidates]} {
+        error "no stub of net $name to carry its pin"
+    }
+    foreach candidate [lsort -real -decreasing -index 1 $candidates] {
+        set index [lindex $candidate 0]
+        set shape [lindex $shapes $index]
+        set x [dict get $shape x]
+        lassign [dict get $extents $index] low high
+        set below [expr {floor(($x - $row::m1_track_offset) / $row::m1_track_pitch + 1e-6) * $row::m1_track_pitch + $row::m1_track_offset}]
+        foreach track [list $below [expr {$below + $row::m1_track_pitch}]] {
+            set x0 [expr {min($x - $half, $track - $half)}]
+            set x1 [expr {max($x + $half, $track + $half)}]
+            if {$x0 < $margin || $x1 > $width - $margin} {
+                continue
+            }
+            if {[metal1_clear $name $x0 $low $x1 $high]} {
+                rect metal1 $x0 $low $x1 $high
+                port_label $name $x0 $low $x1 $high $class signal
+                return
+            }
+        }
+    }
+    error "no stub of net $name can be widened over a Metal1 track for its pin"
+}
+
+proc tc::metal1_clear {net x0 y0 x1 y1} {
+    variable shapes
+    variable extents
+    variable m1_width
+    set half [expr {$m1_width / 2.0}]
+    set space $guard::m1_b
+    set index 0
+    foreach shape $shapes {
+        if {[dict get $shape net] ne $net} {
+            set x [dict get $shape x]
+            lassign [dict get $extents $index] low high
+            if {$x - $half < $x1 + $space - 1e-9 && $x + $half > $x0 - $space + 1e-9 &&
+                $low < $y1 + $space - 1e-9 && $high > $y0 - $space + 1e-9} {
+                return 0
+            }
+        }
+        incr index
+    }
+    return 1
+}
+
+# Plain Metal1 labels, not ports, on the first contact of each named net.
+proc tc::node_labels {names} {
+    variable shapes
+    foreach name $names {
+        set found ""
+        foreach shape $shapes {
+            if {[dict get $shape net] eq $name && [dict get $shape kind] eq "contact"} {
+                set found $shape
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "storage node $name has no drain contact in the layout"
+        }
+        set x [dict get $found x]
+        set y [expr {([dict get $found low] + [dict get $found high]) / 2.0}]
+        box [fmt [expr {$x - 0.05}]] [fmt [expr {$y - 0.05}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$y + 0.05}]]
+        label $name FreeSans 0.1 0 0 0 c metal1
+    }
+}
