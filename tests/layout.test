@@ -271,6 +271,22 @@ test layout-5.3 {a sizes file missing an instance of the schematic fails} -body 
     list $code [expr {[string match "*MP1*" $output] && $code != 0}]
 } -result {1 1}
 
+test layout-5.4 {a dfrbp_dice_1 device that the sizes file lacks fails in one line that names it} -body {
+    set file [sizes_with no_mpws3b dfrbp_dice_1 {MPWS3B ""}]
+    lassign [timecell_cli netlist dfrbp_dice_1 -sizes $file -build $work/b54] code output
+    set lines [split [string trim $output] \n]
+    list $code [llength $lines] \
+        [string match "timecell: instance MPWS3B of dfrbp_dice_1 has no entry in *no_mpws3b.tcl" [lindex $lines 0]] \
+        [file exists [file join $work b54 cdl dfrbp_dice_1.cdl]]
+} -result {1 1 1 0}
+
+test layout-5.5 {the netlist of dfrbp_dice_1 has the symbol's port order and 100 devices} -body {
+    lassign [timecell_cli netlist dfrbp_dice_1 -build $work/b55] code output
+    set cdl [timecell::read_file [file join $work b55 cdl dfrbp_dice_1.cdl]]
+    set ports [lrange [lindex [regexp -inline -line {^\.subckt\s.*$} $cdl] 0] 2 end]
+    list $code $ports [regexp -all -line {^M\S+\s} $cdl]
+} -result {0 {CLK D RESET_B Q Q_N VDD VSS} 100}
+
 # CHECK
 test layout-6.1 {check refuses a cell that the configuration does not list} -body {
     expect_fail timecell::check::narrowed_config dfrbp_dice_1
