@@ -64,8 +64,8 @@ MNS1 {w 0.36 l 0.13 ng 1}
 MNRS1 {w 0.36 l 0.13 ng 1}
 MPS1 {w 0.30 l 0.13 ng 1}
 MPRS1 {w 0.30 l 0.13 ng 1}
-MNSR2 {w 0.30 l 0.13 ng 1}
-MPSR2 {w 0.45 l 0.13 ng 1}
+MNSR1 {w 0.30 l 0.13 ng 1}
+MPSR1 {w 0.45 l 0.13 ng 1}
 MNCS2 {w 0.30 l 0.13 ng 1}
 MPCS2 {w 0.45 l 0.13 ng 1}
 MNWS2A {w 0.36 l 0.13 ng 1}
@@ -84,8 +84,8 @@ MNS3 {w 0.36 l 0.13 ng 1}
 MNRS3 {w 0.36 l 0.13 ng 1}
 MPS3 {w 0.30 l 0.13 ng 1}
 MPRS3 {w 0.30 l 0.13 ng 1}
-MNSR4 {w 0.30 l 0.13 ng 1}
-MPSR4 {w 0.45 l 0.13 ng 1}
+MNSR3 {w 0.30 l 0.13 ng 1}
+MPSR3 {w 0.45 l 0.13 ng 1}
 MNCS4 {w 0.30 l 0.13 ng 1}
 MPCS4 {w 0.45 l 0.13 ng 1}
 MNWS4A {w 0.36 l 0.13 ng 1}

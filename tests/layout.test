@@ -76,8 +76,8 @@ test layout-1.1 {an unknown cell fails and names it} -body {
 } -result {1 1}
 
 test layout-1.2 {a planned cell that is not drawn yet fails plainly} -body {
-    lassign [timecell_cli layout dfrbp_dice_1] code output
-    list $code [string match "*'dfrbp_dice_1' is not built yet*" $output]
+    lassign [timecell_cli layout tdc_dly_2] code output
+    list $code [string match "*'tdc_dly_2' is not built yet*" $output]
 } -result {1 1}
 
 test layout-1.3 {a missing sizes file fails and names it} -body {
