@@ -1,7 +1,10 @@
 namespace eval tc {
     variable schematic_nets {}
     variable via_size 0.19
+    variable via_area 0.20          ;# Magic cuts one 0.19 um via from 0.20 um
+    variable stub_height 0.35       ;# M1.d, 0.09 um2 on a 0.26 um stub
     variable via_end 0.05           ;# V1.c1 and M2.c1
+    variable via_space 0.22         ;# V1.b
     variable m2_width 0.20
     variable m2_space 0.21
     variable m2_length 0.72         ;# M2 area 0.144 um2 on a 0.20 um wire
@@ -10,6 +13,7 @@ namespace eval tc {
     variable track_count 7
     variable gate_space 0.25        ;# Gat.b1, gates on one Activ
     variable pad_pitch 0.48         ;# two pad columns side by side
+    variable pin_height 0.40        ;# least widened Metal1 under a pin label
     variable tie_gap 9.0            ;# n+ ring ties, keeps LU.d
     variable placed {}
     variable shapes {}
@@ -392,9 +396,12 @@ proc tc::add_shape {net x side low high kind} {
 
 # RING TIES
 
-# The n+ ring is tied to VDD at columns where a VSS contact sits under a VDD
-# contact, often enough that no stretch of the ring's bottom side is far
-# from a contact (the kit's LU.d).
+# Both rings are tied inside the cell, often enough that no stretch of the
+# ring sides in the middle band is far from a contact (the kit's LU.d and
+# LU.d1). An n+ tie sits where a VSS contact lies under a VDD contact, and
+# the VDD column runs down to it; a p+ tie sits on any VSS column, which
+# runs up to it. The two kinds never share an
+# x, because an n+ tie's NWell comes too close to a p+ tie.
 proc tc::draw_ties {} {
     variable shapes
     variable width
@@ -413,40 +420,85 @@ proc tc::draw_ties {} {
         }
     }
     set candidates [lsort -real -unique $candidates]
+    set nTies [tie_points $candidates {} n+]
+
+    # any VSS column serves the p+ ring; a PMOS stub over it stays clear
+    # of the longer VSS Metal1 in routing
+    set pCandidates {}
+    foreach bottom $shapes {
+        if {[dict get $bottom net] eq "VSS" && [dict get $bottom kind] eq "fixed"} {
+            lappend pCandidates [dict get $bottom x]
+        }
+    }
+    set pTies [tie_points [lsort -real -unique $pCandidates] $nTies p+]
+
+    set half [expr {$guard::cnt_a / 2.0 + $guard::cnt_c}]
+    set cut [expr {$guard::cnt_a / 2.0}]
+    set bulge [expr {2 * $half - $guard::ring_width}]
+
+    # n+ ring: bulge down, NWell grown around it
+    set bottom [expr {[dict get $stack nring_bottom] - $bulge}]
+    set top [dict get $stack nring_top]
+    foreach x $nTies {
+        rect nsd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect nsc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
+        set reach [expr {$half + $guard::nw_e}]
+        rect nwell [expr {$x - $reach}] [expr {$bottom - $guard::nw_e}] [expr {$x + $reach}] [dict get $stack nwell_bottom]
+        set_fixed VDD $x low [expr {$bottom + $guard::cnt_c}]
+    }
+
+    # p+ ring: bulge up, still NW.f under the NWell
+    set bottom [dict get $stack pring_bottom]
+    set top [expr {[dict get $stack pring_top] + $bulge}]
+    if {[dict get $stack nwell_bottom] - $top < $guard::nw_f - 1e-9} {
+        error "no room for a p+ ring tie under the NWell"
+    }
+    foreach x $pTies {
+        rect psd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect psc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
+        set_fixed VSS $x high [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
+    }
+    variable ties [dict create n $nTies p $pTies]
+}
+
+# Tie positions from the candidates, no gap wider than tie_gap from the
+# left side to the right side, away from the positions to avoid.
+proc tc::tie_points {candidates avoid kind} {
+    variable width
+    variable tie_gap
     set last 0.0
     set ties {}
     while {$width - $last > $tie_gap} {
         set best ""
         foreach x $candidates {
-            if {$x > $last + 1e-6 && $x <= $last + $tie_gap} {
+            set clear 1
+            foreach other $avoid {
+                if {abs($other - $x) < 1.0} {
+                    set clear 0
+                }
+            }
+            if {$clear && $x > $last + 1e-6 && $x <= $last + $tie_gap} {
                 set best $x
             }
         }
         if {$best eq ""} {
-            error "no VSS and VDD contact pair within $tie_gap um after x [fmt $last] to tie the n+ ring"
+            error "no column to tie the $kind ring within $tie_gap um after x [fmt $last]"
         }
         lappend ties $best
         set last $best
     }
+    return $ties
+}
 
-    set bottom [expr {[dict get $stack nring_bottom] - $tc::via_end}]
-    set top [dict get $stack nring_top]
-    set half [expr {$guard::cnt_a / 2.0 + $guard::cnt_c}]
-    set cut [expr {$guard::cnt_a / 2.0}]
-    foreach x $ties {
-        rect nsd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        rect nsc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
-        set reach [expr {$half + $guard::nw_e}]
-        rect nwell [expr {$x - $reach}] [expr {$bottom - $guard::nw_e}] [expr {$x + $reach}] [dict get $stack nwell_bottom]
-        set index 0
-        foreach shape $shapes {
-            if {[dict get $shape net] eq "VDD" && abs([dict get $shape x] - $x) < 1e-6} {
-                lset shapes $index [dict set shape low [expr {$bottom + $guard::cnt_c}]]
-            }
-            incr index
+proc tc::set_fixed {net x key value} {
+    variable shapes
+    set index 0
+    foreach shape $shapes {
+        if {[dict get $shape net] eq $net && [dict get $shape kind] eq "fixed" && abs([dict get $shape x] - $x) < 1e-6} {
+            lset shapes $index [dict set shape $key $value]
         }
+        incr index
     }
-    variable tie_points $ties
 }
 
 # ROUTING
@@ -489,6 +541,18 @@ proc tc::merge_shapes {} {
     set shapes $merged
 }
 
+# A stub stretched toward the middle of the row to the least Metal1 area.
+proc tc::tall {side low high} {
+    variable stub_height
+    if {$high - $low >= $stub_height - 1e-9} {
+        return [list $low $high]
+    }
+    if {$side eq "p"} {
+        return [list [expr {$high - $stub_height}] $high]
+    }
+    return [list $low [expr {$low + $stub_height}]]
+}
+
 # Extent of a shape with a via at y.
 proc tc::reach {shape y} {
     set margin [expr {$tc::via_size / 2.0 + $tc::via_end}]
@@ -525,7 +589,11 @@ proc tc::route {} {
     set extents {}
     set index 0
     foreach shape $shapes {
-        dict set extents $index [list [dict get $shape low] [dict get $shape high]]
+        set extent [list [dict get $shape low] [dict get $shape high]]
+        if {[dict get $shape kind] ne "fixed"} {
+            set extent [tall [dict get $shape side] {*}$extent]
+        }
+        dict set extents $index $extent
         incr index
     }
     set segments {}
@@ -650,6 +718,7 @@ proc tc::try_track {net members track} {
         lassign [dict get $extents $member] low high
         set low [expr {min($low, $y - $margin)}]
         set high [expr {max($high, $y + $margin)}]
+        lassign [tall [dict get $shape side] $low $high] low high
         if {$low < $floor - 1e-9 || $high > $ceiling + 1e-9} {
             variable why "the stub at x [fmt [dict get $shape x]] cannot reach track $track"
             return ""
@@ -717,9 +786,22 @@ proc tc::draw_routes {} {
         set y [track_y $track]
         lassign $segment x0 x1
         metal2 $net $x0 [expr {$y - $tc::m2_width / 2.0}] $x1 [expr {$y + $tc::m2_width / 2.0}]
+        set placedVias {}
         foreach member $members {
             set x [dict get [lindex $shapes $member] x]
-            rect via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]
+            # a stub closer than V1.b to one with a via is bridged to it
+            set near 0
+            foreach other $placedVias {
+                if {abs($other - $x) < $tc::via_size + $tc::via_space - 1e-9} {
+                    set near 1
+                }
+            }
+            if {$near} {
+                continue
+            }
+            lappend placedVias $x
+            set area [expr {$tc::via_area / 2.0}]
+            rect via1 [expr {$x - $area}] [expr {$y - $area}] [expr {$x + $area}] [expr {$y + $area}]
         }
     }
 }
@@ -768,14 +850,57 @@ proc tc::column_pin {name class} {
             if {$x0 < $margin || $x1 > $width - $margin} {
                 continue
             }
-            if {[metal1_clear $name $x0 $low $x1 $high]} {
-                rect metal1 $x0 $low $x1 $high
-                port_label $name $x0 $low $x1 $high $class signal
+            set window [metal1_window $name $x0 $x1 $low $high]
+            if {$window ne ""} {
+                lassign $window y0 y1
+                rect metal1 $x0 $y0 $x1 $y1
+                port_label $name $x0 $y0 $x1 $y1 $class signal
                 return
             }
         }
     }
     error "no stub of net $name can be widened over a Metal1 track for its pin"
+}
+
+# Tallest stretch of y0 to y1 where Metal1 from x0 to x1 keeps M1.b from
+# every other net; "" when none is as tall as the pad minimum.
+proc tc::metal1_window {net x0 x1 y0 y1} {
+    variable shapes
+    variable extents
+    variable m1_width
+    set half [expr {$m1_width / 2.0}]
+    set space $guard::m1_b
+    set blocked {}
+    set index 0
+    foreach shape $shapes {
+        if {[dict get $shape net] ne $net} {
+            set x [dict get $shape x]
+            if {$x - $half < $x1 + $space - 1e-9 && $x + $half > $x0 - $space + 1e-9} {
+                lassign [dict get $extents $index] low high
+                lappend blocked [list [expr {$low - $space}] [expr {$high + $space}]]
+            }
+        }
+        incr index
+    }
+    set best ""
+    set bestHeight 0.0
+    set start $y0
+    foreach interval [lsort -real -index 0 $blocked] {
+        lassign $interval low high
+        if {$low > $start && min($low, $y1) - $start > $bestHeight} {
+            set best [list $start [expr {min($low, $y1)}]]
+            set bestHeight [expr {min($low, $y1) - $start}]
+        }
+        set start [expr {max($start, $high)}]
+    }
+    if {$y1 - $start > $bestHeight} {
+        set best [list $start $y1]
+        set bestHeight [expr {$y1 - $start}]
+    }
+    if {$bestHeight < $tc::pin_height - 1e-9} {
+        return ""
+    }
+    return [list [up [lindex $best 0]] [expr {floor([lindex $best 1] * 200.0 + 1e-6) / 200.0}]]
 }
 
 proc tc::metal1_clear {net x0 y0 x1 y1} {
