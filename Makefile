@@ -31,7 +31,8 @@ measure/%:
 build/cdl/%.cdl: cells/$$*/$$*.sch sizes/$$*.tcl $(BUILD_SOURCES)
 	@$(TIMECELL) netlist $*
 
-build/layout/%.gds: cells/$$*/layout.tcl sizes/$$*.tcl $(BUILD_SOURCES)
+# a cell with a storage list needs its netlist when its layout is written
+build/layout/%.gds: cells/$$*/layout.tcl sizes/$$*.tcl $(BUILD_SOURCES) $$(if $$(wildcard cells/$$*/storage.tcl),cells/$$*/storage.tcl build/cdl/$$*.cdl lib/klayout/nodes.py)
 	@$(TIMECELL) layout $*
 
 test: tools

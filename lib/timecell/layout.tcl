@@ -91,11 +91,59 @@ quit -noprompt
     }
     clear_dates [file join $work $cell.gds]
     set abstract [read_abstract [file join $work $cell.lef] $cell]
+    write_nodes $cell [file join $work $cell.gds] $build
     foreach suffix {mag gds lef} {
         file rename -force [file join $work $cell.$suffix] [file join $out $cell.$suffix]
     }
     dict set abstract gds [file join $out $cell.gds]
     return $abstract
+}
+
+# BUILD/layout/CELL.nodes: drain diffusions of each storage node and the
+# least spacing of each pair in one latch, for a cell with a storage list.
+# The list is checked against the cell's netlist first, so a node that the
+# schematic lost fails here rather than as a missing label.
+proc timecell::layout::write_nodes {cell gds build} {
+    global env
+    set out [file join $build layout $cell.nodes]
+    file delete -force $out
+    set listFile [timecell::path cells $cell storage.tcl]
+    if {![file isfile $listFile]} {
+        return ""
+    }
+
+    set cdl [file join $build cdl $cell.cdl]
+    if {![file isfile $cdl]} {
+        timecell::fail "storage nodes of $cell need its netlist $cdl (timecell netlist $cell)"
+    }
+    set schematic [timecell::path cells $cell $cell.sch]
+    if {[file isfile $schematic] && [file mtime $schematic] > [file mtime $cdl]} {
+        timecell::fail "netlist $cdl is older than the schematic of $cell (timecell netlist $cell)"
+    }
+    set storage [timecell::storage::read $cell $cdl]
+    set script [timecell::path lib klayout nodes.py]
+    if {![file isfile $script]} {
+        timecell::fail "lib/klayout/nodes.py is missing"
+    }
+
+    set python python3
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    }
+    set command [list $python $script $gds $cell --out $out --storage cells/$cell/storage.tcl]
+    dict for {latch nodes} [dict get $storage latches] {
+        lappend command --latch $latch {*}$nodes
+    }
+    if {[catch {exec {*}$command 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set reason [lindex [split [string trim $output] \n] end]
+        regsub {^nodes: } $reason {} reason
+        timecell::fail "storage nodes of $cell: $reason"
+    }
+    if {![file isfile $out]} {
+        timecell::fail "storage nodes of $cell: [file tail $script] wrote no $out"
+    }
+    return $out
 }
 
 # Size and pins of a cell's LEF abstract; fails on a size off the site grid.

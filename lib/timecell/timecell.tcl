@@ -17,7 +17,7 @@ proc timecell::usage {} {
 
 proc timecell::help {} {
     puts {timecell netlist CELL [-sizes FILE] [-build DIR]   CDL from the xschem schematic
-timecell layout CELL [-sizes FILE] [-build DIR]    Magic layout, GDS and abstract LEF
+timecell layout CELL [-sizes FILE] [-build DIR]    Magic layout, GDS, abstract LEF and storage node spacings
 timecell check CELL [-build DIR]                   guard deck, then signoff drc and lvs for CELL
 timecell guard CELL ... | -gds FILE [-build DIR]   guard deck alone
 timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory

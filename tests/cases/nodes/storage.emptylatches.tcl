@@ -1,0 +1,4 @@
+latches {}
+nets {
+    clock {ck ckb}
+}

@@ -1,0 +1,6 @@
+latches {
+    one {m1 m2 m3 m4 m5}
+}
+nets {
+    clock {ck ckb}
+}

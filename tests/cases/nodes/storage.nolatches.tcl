@@ -1,0 +1,3 @@
+nets {
+    clock {ck ckb}
+}

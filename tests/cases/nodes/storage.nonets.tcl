@@ -1,0 +1,3 @@
+latches {
+    one {m1 m2 m3 m4}
+}

@@ -1,0 +1,4 @@
+latches {
+    one {m1 m2 m3 m4}
+}
+nets

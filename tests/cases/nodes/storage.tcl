@@ -1,0 +1,7 @@
+latches {
+    one {m1 m2 m3 m4}
+}
+nets {
+    clock {ck ckb}
+    output {Q}
+}

@@ -1,0 +1,6 @@
+latches {
+    one {m1 m2 m3 m4}
+}
+nets {
+    clock {ck m3}
+}

@@ -1,0 +1,9 @@
+latches {
+    one {m1 m2 m3 m4}
+}
+nets {
+    clock {ck ckb}
+}
+wells {
+    nwell {VDD}
+}

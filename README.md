@@ -38,7 +38,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 | tclsh 8.6 with tcllib | `timecell`, tests (tcltest, json) | 8.6.16, tcllib 2.0 |
 | xschem | CDL from the schematics | 3.4.7 (the plan names 3.4) |
 | Magic | layouts, with the kit's device generators | 8.3.629 |
-| KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader | 0.30.8 |
+| KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader, storage node spacings | 0.30.8 |
 | Netgen | signoff's lvs | 1.5.321 |
 | signoff | sign-off | 1.6c |
 | ngspice | `timecell measure`, signoff's spec benches | 45 |
@@ -52,7 +52,7 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | Command | Does |
 |---|---|
 | `timecell netlist CELL [-sizes FILE] [-build DIR]` | writes `build/cdl/CELL.cdl` from `cells/CELL/CELL.sch` with the sizes of `sizes/CELL.tcl` or FILE |
-| `timecell layout CELL [-sizes FILE] [-build DIR]` | runs `cells/CELL/layout.tcl` in Magic and writes `build/layout/CELL.mag`, `.gds` and `.lef` |
+| `timecell layout CELL [-sizes FILE] [-build DIR]` | runs `cells/CELL/layout.tcl` in Magic and writes `build/layout/CELL.mag`, `.gds` and `.lef`, and `CELL.nodes` for a cell with a storage list |
 | `timecell guard CELL ... \| -gds FILE [-top NAME]` | runs the guard deck `rules/guard.drc`; any marker fails |
 | `timecell check CELL [-build DIR]` | the guard deck, then signoff's drc and lvs for that cell alone, reported in `build/check/CELL/` |
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |

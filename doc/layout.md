@@ -46,6 +46,19 @@ Near the sides the p+ ring may therefore rise only to 1.42 um. A cell whose ring
 
 The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um, 0.16 um (fill_1) to 0.20 um from their sides, which the 0.185 um p+ ring inset clears. sg13g2_fill_2 has its NWell bottom at 1.75 um, which sets the NWell floor. The inset itself comes from the same cell mirrored beside itself (half of pSD.b plus pSD.c1), which is larger than what the kit's closest Activ (0.11 um) asks for. Signoff's abutment check places the fill cells beside ours (`library.abuts`).
 
+## Storage nodes
+
+A DICE cell lists its storage nodes in `cells/CELL/storage.tcl`, four to a latch, beside the other internal nets that qcrit hits. Each storage node carries a plain Metal1 label with its schematic name on Metal1 of that net. Magic streams a plain label, like a port's, as text on GDS layer 8/25 (Metal1.text), and a port adds only a Metal1.pin box on 8/2. When a cell has a storage list, `timecell layout` first checks every name in it against the cell's netlist `build/cdl/CELL.cdl`, then runs `lib/klayout/nodes.py` on the new GDS and writes `build/layout/CELL.nodes`.
+
+A node's net is followed from its label through Metal1, Cont, Via1 and Metal2, and also through GatPoly and source/drain Activ, since either can join two pieces of Metal1. Its drains are the pieces of Activ outside GatPoly that the net contacts and that touch a channel, so the ring and tap Activ is never one. The file has one line for each drain and one for each pair of nodes in a latch.
+
+| Line | Fields |
+|---|---|
+| `node LATCH NODE X0 Y0 X1 Y1` | bounding box of one drain, um |
+| `pair LATCH NODE NODE SPACING` | least edge-to-edge distance between any drain of one node and any drain of the other, um |
+
+The run fails when a node has no label, a label lies on no Metal1, a node reaches no drain, two labels of one name sit on different nets, or two nodes are one net. Labels count only in the top cell, because Magic gives a label in a subcell a hierarchical name.
+
 ## Area
 
 The areas below are those of the LEF abstracts that `timecell layout` wrote, and signoff's lvs gives the same figures in the run of `make test` on 2026-12-19 (build/signoff/timecell/report.json). They stand beside the kit reference's LEF size.
