@@ -12,7 +12,7 @@ T {master DICE latch} 1060 1310 0 0 0.5 0.5 {}
 T {node k is pulled up by node k-1 and down by node k+1} 1060 1355 0 0 0.3 0.3 {}
 T {RESET_B low holds m2 and m4 high} 1060 1375 0 0 0.3 0.3 {}
 T {slave write paths, open while CLK is high} -140 2170 0 0 0.5 0.5 {}
-T {every path reads m3, nodes 2 and 4 through sr2 and sr4} -140 2215 0 0 0.3 0.3 {}
+T {every path reads m4, nodes 1 and 3 through sr1 and sr3} -140 2215 0 0 0.3 0.3 {}
 T {slave DICE latch} 1580 2170 0 0 0.5 0.5 {}
 T {node k is pulled up by node k-1 and down by node k+1} 1580 2215 0 0 0.3 0.3 {}
 T {RESET_B low holds s1 and s3 high} 1580 2235 0 0 0.3 0.3 {}
@@ -319,24 +319,24 @@ N 1060 1430 2540 1430 {lab=VDD}
 N 1060 2010 2540 2010 {lab=VSS}
 N 20 2460 20 2290 {lab=VDD}
 N 20 2700 20 2870 {lab=VSS}
-N 20 2520 20 2580 {lab=sr2}
-N 20 2580 20 2640 {lab=sr2}
-N 20 2580 80 2580 {lab=sr2}
-N -20 2490 -20 2580 {lab=m3}
-N -20 2580 -20 2670 {lab=m3}
-N -60 2580 -20 2580 {lab=m3}
+N 20 2520 20 2580 {lab=sr1}
+N 20 2580 20 2640 {lab=sr1}
+N 20 2580 80 2580 {lab=sr1}
+N -20 2490 -20 2580 {lab=m4}
+N -20 2580 -20 2670 {lab=m4}
+N -60 2580 -20 2580 {lab=m4}
 N 20 2490 30 2490 {lab=VDD}
 N 30 2490 30 2290 {lab=VDD}
 N 20 2670 30 2670 {lab=VSS}
 N 30 2670 30 2870 {lab=VSS}
 N 280 2460 280 2290 {lab=VDD}
 N 280 2700 280 2870 {lab=VSS}
-N 280 2520 280 2580 {lab=sr4}
-N 280 2580 280 2640 {lab=sr4}
-N 280 2580 340 2580 {lab=sr4}
-N 240 2490 240 2580 {lab=m3}
-N 240 2580 240 2670 {lab=m3}
-N 200 2580 240 2580 {lab=m3}
+N 280 2520 280 2580 {lab=sr3}
+N 280 2580 280 2640 {lab=sr3}
+N 280 2580 340 2580 {lab=sr3}
+N 240 2490 240 2580 {lab=m4}
+N 240 2580 240 2670 {lab=m4}
+N 200 2580 240 2580 {lab=m4}
 N 280 2490 290 2490 {lab=VDD}
 N 290 2490 290 2290 {lab=VDD}
 N 280 2670 290 2670 {lab=VSS}
@@ -466,9 +466,9 @@ N 3720 2700 3720 2870 {lab=VSS}
 N 3720 2520 3720 2580 {lab=Q_N}
 N 3720 2580 3720 2640 {lab=Q_N}
 N 3720 2580 3780 2580 {lab=Q_N}
-N 3680 2490 3680 2580 {lab=s2}
-N 3680 2580 3680 2670 {lab=s2}
-N 3640 2580 3680 2580 {lab=s2}
+N 3680 2490 3680 2580 {lab=s4}
+N 3680 2580 3680 2670 {lab=s4}
+N 3640 2580 3680 2580 {lab=s4}
 N 3720 2490 3730 2490 {lab=VDD}
 N 3730 2490 3730 2290 {lab=VDD}
 N 3720 2670 3730 2670 {lab=VSS}
@@ -987,34 +987,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2490 0 0 {name=MPSR2
-l="tcleval([timecell_size MPSR2 l])"
-w="tcleval([timecell_size MPSR2 w])"
-ng="tcleval([timecell_size MPSR2 ng])"
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2490 0 0 {name=MPSR1
+l="tcleval([timecell_size MPSR1 l])"
+w="tcleval([timecell_size MPSR1 w])"
+ng="tcleval([timecell_size MPSR1 ng])"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2670 0 0 {name=MNSR2
-l="tcleval([timecell_size MNSR2 l])"
-w="tcleval([timecell_size MNSR2 w])"
-ng="tcleval([timecell_size MNSR2 ng])"
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2670 0 0 {name=MNSR1
+l="tcleval([timecell_size MNSR1 l])"
+w="tcleval([timecell_size MNSR1 w])"
+ng="tcleval([timecell_size MNSR1 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2490 0 0 {name=MPSR4
-l="tcleval([timecell_size MPSR4 l])"
-w="tcleval([timecell_size MPSR4 w])"
-ng="tcleval([timecell_size MPSR4 ng])"
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2490 0 0 {name=MPSR3
+l="tcleval([timecell_size MPSR3 l])"
+w="tcleval([timecell_size MPSR3 w])"
+ng="tcleval([timecell_size MPSR3 ng])"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2670 0 0 {name=MNSR4
-l="tcleval([timecell_size MNSR4 l])"
-w="tcleval([timecell_size MNSR4 w])"
-ng="tcleval([timecell_size MNSR4 ng])"
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2670 0 0 {name=MNSR3
+l="tcleval([timecell_size MNSR3 l])"
+w="tcleval([timecell_size MNSR3 w])"
+ng="tcleval([timecell_size MNSR3 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1373,38 +1373,38 @@ C {lab_pin.sym} 2220 1810 0 0 {name=l95 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2220 1930 0 0 {name=l96 sig_type=std_logic lab=RESET_B}
 C {lab_pin.sym} 1060 1430 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 2010 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 2580 0 1 {name=l99 sig_type=std_logic lab=sr2}
-C {lab_pin.sym} -60 2580 0 0 {name=l100 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 340 2580 0 1 {name=l101 sig_type=std_logic lab=sr4}
-C {lab_pin.sym} 200 2580 0 0 {name=l102 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 80 2580 0 1 {name=l99 sig_type=std_logic lab=sr1}
+C {lab_pin.sym} -60 2580 0 0 {name=l100 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 340 2580 0 1 {name=l101 sig_type=std_logic lab=sr3}
+C {lab_pin.sym} 200 2580 0 0 {name=l102 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 540 2430 0 0 {name=l103 sig_type=std_logic lab=pws1}
 C {lab_pin.sym} 600 2580 0 1 {name=l104 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 540 2730 0 0 {name=l105 sig_type=std_logic lab=nws1}
-C {lab_pin.sym} 500 2370 0 0 {name=l106 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 500 2370 0 0 {name=l106 sig_type=std_logic lab=sr1}
 C {lab_pin.sym} 500 2490 0 0 {name=l107 sig_type=std_logic lab=cks1}
 C {lab_pin.sym} 500 2670 0 0 {name=l108 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 500 2790 0 0 {name=l109 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 500 2790 0 0 {name=l109 sig_type=std_logic lab=sr1}
 C {lab_pin.sym} 800 2430 0 0 {name=l110 sig_type=std_logic lab=pws2}
 C {lab_pin.sym} 860 2580 0 1 {name=l111 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 800 2730 0 0 {name=l112 sig_type=std_logic lab=nws2}
-C {lab_pin.sym} 760 2370 0 0 {name=l113 sig_type=std_logic lab=sr2}
+C {lab_pin.sym} 760 2370 0 0 {name=l113 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 760 2490 0 0 {name=l114 sig_type=std_logic lab=cks2}
 C {lab_pin.sym} 760 2670 0 0 {name=l115 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 760 2790 0 0 {name=l116 sig_type=std_logic lab=sr2}
+C {lab_pin.sym} 760 2790 0 0 {name=l116 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 1060 2430 0 0 {name=l117 sig_type=std_logic lab=pws3}
 C {lab_pin.sym} 1120 2580 0 1 {name=l118 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1060 2730 0 0 {name=l119 sig_type=std_logic lab=nws3}
-C {lab_pin.sym} 1020 2370 0 0 {name=l120 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 1020 2370 0 0 {name=l120 sig_type=std_logic lab=sr3}
 C {lab_pin.sym} 1020 2490 0 0 {name=l121 sig_type=std_logic lab=cks3}
 C {lab_pin.sym} 1020 2670 0 0 {name=l122 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1020 2790 0 0 {name=l123 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 1020 2790 0 0 {name=l123 sig_type=std_logic lab=sr3}
 C {lab_pin.sym} 1320 2430 0 0 {name=l124 sig_type=std_logic lab=pws4}
 C {lab_pin.sym} 1380 2580 0 1 {name=l125 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1320 2730 0 0 {name=l126 sig_type=std_logic lab=nws4}
-C {lab_pin.sym} 1280 2370 0 0 {name=l127 sig_type=std_logic lab=sr4}
+C {lab_pin.sym} 1280 2370 0 0 {name=l127 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 1280 2490 0 0 {name=l128 sig_type=std_logic lab=cks4}
 C {lab_pin.sym} 1280 2670 0 0 {name=l129 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1280 2790 0 0 {name=l130 sig_type=std_logic lab=sr4}
+C {lab_pin.sym} 1280 2790 0 0 {name=l130 sig_type=std_logic lab=m4}
 C {lab_pin.sym} -140 2290 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -140 2870 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 2580 0 1 {name=l133 sig_type=std_logic lab=s1}
@@ -1428,7 +1428,7 @@ C {lab_pin.sym} 3000 2670 0 0 {name=l150 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1580 2290 0 0 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2870 0 0 {name=l152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3380 2580 0 0 {name=l153 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 3640 2580 0 0 {name=l154 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 3640 2580 0 0 {name=l154 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 3300 2290 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3300 2870 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {ipin.sym} -480 -200 0 0 {name=p1 lab=CLK}
