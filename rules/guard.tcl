@@ -29,6 +29,7 @@ namespace eval guard {
     variable psd_i 0.30             ;# pSD.i, pSD around a PFET gate
     variable psd_j 0.30             ;# pSD.j, pSD to an NFET gate
     variable finger_min 0.30        ;# one contact row: Cnt.a + 2 Cnt.c
+    variable tie_width 0.30         ;# ring side that carries tie contacts: Cnt.a + 2 Cnt.c
 }
 
 # Rounds up to the 5 nm grid.
@@ -37,9 +38,12 @@ proc guard::grid {value} {
 }
 
 # The vertical stack of a ringed cell for its widest NMOS and PMOS fingers (um).
-# Needs tech/row.tcl. Fails when the fingers do not fit the row.
-proc guard::stack {nmos pmos} {
+# With ties, the ring sides in the middle band are wide enough to take tie
+# contacts. Needs tech/row.tcl. Fails when the fingers do not fit the row.
+proc guard::stack {nmos pmos {ties 0}} {
     variable ring_width
+    variable tie_width
+    set inner [expr {$ties ? $tie_width : $ring_width}]
     foreach name {gat_d psd_b psd_c1 psd_d1 psd_i psd_j nw_e nw_f finger_min} {
         variable $name
     }
@@ -60,14 +64,14 @@ proc guard::stack {nmos pmos} {
     # p+ ring around the NMOS
     set nmosBottom [grid [expr {$tapTop + $psd_c1 + $psd_j}]]
     set nmosTop [grid [expr {$nmosBottom + $nmos}]]
-    set ringTop [grid [expr {$nmosTop + $psd_j + $psd_c1 + $ring_width}]]
+    set ringTop [grid [expr {$nmosTop + $psd_j + $psd_c1 + $inner}]]
 
     # Near the sides the ring stays NW.f below a neighbour's NWell and
     # pSD.b below a neighbour's pSD, both of which reach into the cell.
     # Higher up the ring steps in (the ledge).
     set edgeTop [grid [expr {min($nwell_side_bottom_min - $nw_f, $psd_side_bottom_min - $psd_b - $psd_c1)}]]
     set ledge [expr {$ringTop > $edgeTop + 1e-9}]
-    if {$ringTop > $edgeTop + $ring_width + 1e-9} {
+    if {$ringTop > $edgeTop + $inner + 1e-9} {
         error "NMOS finger $nmos um is too wide for the row"
     }
     set ledgeInset [grid [expr {max($nwell_side_reach + $nw_f, $psd_core_overhang + $psd_b + $psd_c1)}]]
@@ -82,7 +86,7 @@ proc guard::stack {nmos pmos} {
     # highest, so that a narrow kit cell between two of ours leaves no notch.
     set nwellBottom [grid [expr {max($ringTop + $nw_f, $nwell_bottom_max)}]]
     set nringBottom [grid [expr {$nwellBottom + $nw_e}]]
-    set nringTop [grid [expr {$nringBottom + $ring_width}]]
+    set nringTop [grid [expr {$nringBottom + $inner}]]
     set pmosBottom [grid [expr {$nringTop + $psd_d1 + $psd_i}]]
     set pmosTop [grid [expr {$pmosBottom + $pmos}]]
     set pmosLimit [expr {$vddTapBottom - $psd_d1 - $psd_i}]
@@ -97,7 +101,7 @@ proc guard::stack {nmos pmos} {
     return [dict create \
         tap_top $tapTop vdd_tap_bottom $vddTapBottom \
         nmos_bottom $nmosBottom nmos_top $nmosTop \
-        pring_top $ringTop pring_bottom [expr {$ringTop - $ring_width}] \
+        pring_top $ringTop pring_bottom [expr {$ringTop - $inner}] ties $ties \
         ledge $ledge edge_top $edgeTop ledge_inset $ledgeInset \
         nwell_bottom $nwellBottom \
         nring_bottom $nringBottom nring_top $nringTop \
@@ -122,14 +126,14 @@ proc guard::side_insets {} {
 
 # Largest fingers that the row holds: each alone beside the least other finger,
 # and the largest sum of one NMOS and one PMOS finger.
-proc guard::finger_limits {} {
+proc guard::finger_limits {{ties 0}} {
     variable finger_min
-    set nmos [largest [list apply {{width} {guard::stack $width $::guard::finger_min}}]]
-    set pmos [largest [list apply {{width} {guard::stack $::guard::finger_min $width}}]]
+    set nmos [largest [list apply {{ties width} {guard::stack $width $::guard::finger_min $ties}} $ties]]
+    set pmos [largest [list apply {{ties width} {guard::stack $::guard::finger_min $width $ties}} $ties]]
     set sum 0
     for {set n [expr {round($finger_min * 200)}]} {$n <= round($nmos * 200)} {incr n} {
         set width [expr {$n / 200.0}]
-        set other [largest [list apply {{width nmos} {guard::stack $nmos $width}} ] $width]
+        set other [largest [list apply {{ties width nmos} {guard::stack $nmos $width $ties}} $ties] $width]
         set sum [expr {max($sum, $width + $other)}]
     }
     return [dict create nmos_max $nmos pmos_max $pmos sum_max [expr {round($sum * 200) / 200.0}]]

@@ -218,12 +218,12 @@ proc tc::stages {list} {
 
 # The stack for the widest fingers, from a list of kind, width and instance;
 # a failure names the instances that set the widths.
-proc tc::stack_for {fingers} {
+proc tc::stack_for {fingers {ties 0}} {
     set widest {nmos 0 pmos 0}
     foreach {kind width instance} $fingers {
         dict set widest $kind [expr {max([dict get $widest $kind], $width)}]
     }
-    if {[catch {guard::stack [dict get $widest nmos] [dict get $widest pmos]} stack]} {
+    if {[catch {guard::stack [dict get $widest nmos] [dict get $widest pmos] $ties} stack]} {
         set names {nmos {} pmos {}}
         foreach {kind width instance} $fingers {
             if {abs($width - [dict get $widest $kind]) < 1e-9} {
@@ -294,11 +294,11 @@ proc tc::draw_rings {pOuter nOuter} {
             rect psd $x0 -$half $x1 $edgeTop
             rect psd $s0 [expr {$edgeTop - $rw}] $s1 $edgeTop
         }
-        rect psd $inset [expr {$top - $rw}] [expr {$width - $inset}] $top
+        rect psd $inset [dict get $stack pring_bottom] [expr {$width - $inset}] $top
     } else {
         rect psd $pOuter -$half [expr {$pOuter + $rw}] $top
         rect psd [expr {$width - $pOuter - $rw}] -$half [expr {$width - $pOuter}] $top
-        rect psd $pOuter [expr {$top - $rw}] [expr {$width - $pOuter}] $top
+        rect psd $pOuter [dict get $stack pring_bottom] [expr {$width - $pOuter}] $top
     }
 
     # n+ ring: rail tap, sides, bottom
@@ -306,7 +306,7 @@ proc tc::draw_rings {pOuter nOuter} {
     rect nsd 0 [expr {$height - $half}] $width [expr {$height + $half}]
     rect nsd $nOuter $bottom [expr {$nOuter + $rw}] [expr {$height + $half}]
     rect nsd [expr {$width - $nOuter - $rw}] $bottom [expr {$width - $nOuter}] [expr {$height + $half}]
-    rect nsd $nOuter $bottom [expr {$width - $nOuter}] [expr {$bottom + $rw}]
+    rect nsd $nOuter $bottom [expr {$width - $nOuter}] [dict get $stack nring_top]
 
     # NWell reaches past the sides as far as NW.e needs around the rail
     # tap, which ends on the side as in every kit cell.

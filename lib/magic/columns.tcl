@@ -74,7 +74,7 @@ proc tc::columns {list} {
     check_fingers $parsed
     set uses [net_uses $parsed]
 
-    set stack [stack_for $fingers]
+    set stack [stack_for $fingers 1]
     set pmosTop [expr {[dict get $stack vdd_tap_bottom] - $guard::psd_d1 - $guard::psd_i}]
 
     # left keep-outs
@@ -398,87 +398,75 @@ proc tc::add_shape {net x side low high kind} {
 
 # Both rings are tied inside the cell, often enough that no stretch of the
 # ring sides in the middle band is far from a contact (the kit's LU.d and
-# LU.d1). An n+ tie sits where a VSS contact lies under a VDD contact, and
-# the VDD column runs down to it; a p+ tie sits on any VSS column, which
-# runs up to it. The two kinds never share an
-# x, because an n+ tie's NWell comes too close to a p+ tie.
+# LU.d1). Those sides are drawn wide enough for a contact. The n+ ring is
+# tied where a VDD column runs down to it, the p+ ring where a VSS column
+# runs up to it, at columns that have the other rail under or over them
+# where there is one.
 proc tc::draw_ties {} {
     variable shapes
-    variable width
-    variable tie_gap
     variable stack
-    set candidates {}
-    foreach top $shapes {
-        if {[dict get $top net] ne "VDD" || [dict get $top kind] ne "fixed"} {
-            continue
-        }
-        foreach bottom $shapes {
-            if {[dict get $bottom net] eq "VSS" && [dict get $bottom kind] eq "fixed" &&
-                abs([dict get $bottom x] - [dict get $top x]) < 1e-6} {
-                lappend candidates [dict get $top x]
-            }
-        }
-    }
-    set candidates [lsort -real -unique $candidates]
-    set nTies [tie_points $candidates {} n+]
+    set nTies [tie_points [rail_columns VDD VSS] n+]
+    set pTies [tie_points [rail_columns VSS VDD] p+]
 
-    # any VSS column serves the p+ ring; a PMOS stub over it stays clear
-    # of the longer VSS Metal1 in routing
-    set pCandidates {}
-    foreach bottom $shapes {
-        if {[dict get $bottom net] eq "VSS" && [dict get $bottom kind] eq "fixed"} {
-            lappend pCandidates [dict get $bottom x]
-        }
-    }
-    set pTies [tie_points [lsort -real -unique $pCandidates] $nTies p+]
-
-    set half [expr {$guard::cnt_a / 2.0 + $guard::cnt_c}]
     set cut [expr {$guard::cnt_a / 2.0}]
-    set bulge [expr {2 * $half - $guard::ring_width}]
-
-    # n+ ring: bulge down, NWell grown around it
-    set bottom [expr {[dict get $stack nring_bottom] - $bulge}]
-    set top [dict get $stack nring_top]
+    set bottom [expr {[dict get $stack nring_bottom] + $guard::cnt_c}]
     foreach x $nTies {
-        rect nsd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        rect nsc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
-        set reach [expr {$half + $guard::nw_e}]
-        rect nwell [expr {$x - $reach}] [expr {$bottom - $guard::nw_e}] [expr {$x + $reach}] [dict get $stack nwell_bottom]
-        set_fixed VDD $x low [expr {$bottom + $guard::cnt_c}]
+        rect nsc [expr {$x - $cut}] $bottom [expr {$x + $cut}] [expr {$bottom + $guard::cnt_a}]
+        set_fixed VDD $x low $bottom
     }
-
-    # p+ ring: bulge up, still NW.f under the NWell
-    set bottom [dict get $stack pring_bottom]
-    set top [expr {[dict get $stack pring_top] + $bulge}]
-    if {[dict get $stack nwell_bottom] - $top < $guard::nw_f - 1e-9} {
-        error "no room for a p+ ring tie under the NWell"
-    }
+    set bottom [expr {[dict get $stack pring_bottom] + $guard::cnt_c}]
     foreach x $pTies {
-        rect psd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        rect psc [expr {$x - $cut}] [expr {$bottom + $guard::cnt_c}] [expr {$x + $cut}] [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
-        set_fixed VSS $x high [expr {$bottom + $guard::cnt_c + $guard::cnt_a}]
+        rect psc [expr {$x - $cut}] $bottom [expr {$x + $cut}] [expr {$bottom + $guard::cnt_a}]
+        set_fixed VSS $x high [expr {$bottom + $guard::cnt_a}]
     }
     variable ties [dict create n $nTies p $pTies]
 }
 
-# Tie positions from the candidates, no gap wider than tie_gap from the
-# left side to the right side, away from the positions to avoid.
-proc tc::tie_points {candidates avoid kind} {
+# Rail columns of one net, those with the other rail across the row first.
+proc tc::rail_columns {net other} {
+    variable shapes
+    set paired {}
+    set single {}
+    foreach shape $shapes {
+        if {[dict get $shape net] ne $net || [dict get $shape kind] ne "fixed"} {
+            continue
+        }
+        set x [dict get $shape x]
+        set found 0
+        foreach across $shapes {
+            if {[dict get $across net] eq $other && [dict get $across kind] eq "fixed" &&
+                abs([dict get $across x] - $x) < 1e-6} {
+                set found 1
+            }
+        }
+        if {$found} {
+            lappend paired $x
+        } else {
+            lappend single $x
+        }
+    }
+    return [list [lsort -real -unique $paired] [lsort -real -unique $single]]
+}
+
+# Tie positions, no gap wider than tie_gap from the left side to the right
+# side; a column with the other rail across the row is taken where one is
+# in reach.
+proc tc::tie_points {columns kind} {
     variable width
     variable tie_gap
+    lassign $columns paired single
     set last 0.0
     set ties {}
     while {$width - $last > $tie_gap} {
         set best ""
-        foreach x $candidates {
-            set clear 1
-            foreach other $avoid {
-                if {abs($other - $x) < 1.0} {
-                    set clear 0
+        foreach list [list $paired $single] {
+            foreach x $list {
+                if {$x > $last + 1e-6 && $x <= $last + $tie_gap} {
+                    set best $x
                 }
             }
-            if {$clear && $x > $last + 1e-6 && $x <= $last + $tie_gap} {
-                set best $x
+            if {$best ne ""} {
+                break
             }
         }
         if {$best eq ""} {
@@ -608,30 +596,23 @@ proc tc::route {} {
     draw_routes
 }
 
+# Tracks in the order that needs the least Metal1 beyond the stubs' own
+# contacts and pads, so that a stub blocks as little of its column as it can.
 proc tc::track_order {members} {
     variable shapes
     variable track_count
-    set sides {}
-    foreach member $members {
-        lappend sides [dict get [lindex $shapes $member] side]
+    set costs {}
+    for {set track 0} {$track < $track_count} {incr track} {
+        set y [track_y $track]
+        set cost 0.0
+        foreach member $members {
+            set shape [lindex $shapes $member]
+            lassign [reach $shape $y] low high
+            set cost [expr {$cost + ($high - $low) - ([dict get $shape high] - [dict get $shape low])}]
+        }
+        lappend costs [list $track $cost]
     }
-    set sides [lsort -unique $sides]
-    set all {}
-    for {set i 0} {$i < $track_count} {incr i} {
-        lappend all $i
-    }
-    if {$sides eq "n"} {
-        return $all
-    }
-    if {$sides eq "p"} {
-        return [lreverse $all]
-    }
-    set middle [expr {($track_count - 1) / 2.0}]
-    return [lsort -command [list apply {{middle a b} {
-        set da [expr {abs($a - $middle)}]
-        set db [expr {abs($b - $middle)}]
-        expr {$da < $db ? -1 : ($da > $db ? 1 : ($a < $b ? -1 : 1))}
-    }} $middle] $all]
+    return [lmap item [lsort -real -index 1 [lsort -integer -index 0 $costs]] {lindex $item 0}]
 }
 
 proc tc::assign {nets position chosen} {
@@ -924,6 +905,44 @@ proc tc::metal1_clear {net x0 y0 x1 y1} {
     return 1
 }
 
+# A y on a stub away from its via, since Magic moves a label that touches
+# Via1 onto the via.
+proc tc::label_y {shape} {
+    variable routes
+    set x [dict get $shape x]
+    set vias {}
+    foreach route $routes {
+        lassign $route net track
+        if {$net eq [dict get $shape net]} {
+            lappend vias [track_y $track]
+        }
+    }
+    set low [dict get $shape low]
+    set high [dict get $shape high]
+    set middle [expr {($low + $high) / 2.0}]
+    set steps [expr {int(($high - $low) / 0.05)}]
+    set best ""
+    for {set i 0} {$i <= $steps} {incr i} {
+        set y [expr {$low + 0.05 + $i * 0.05}]
+        if {$y > $high - 0.05 + 1e-9} {
+            break
+        }
+        set clear 1
+        foreach via $vias {
+            if {abs($via - $y) < $tc::via_area / 2.0 + 0.05 + 1e-9} {
+                set clear 0
+            }
+        }
+        if {$clear && ($best eq "" || abs($y - $middle) < abs($best - $middle))} {
+            set best $y
+        }
+    }
+    if {$best eq ""} {
+        error "no room for the label of [dict get $shape net] beside its via"
+    }
+    return $best
+}
+
 # Plain Metal1 labels, not ports, on the first contact of each named net.
 proc tc::node_labels {names} {
     variable shapes
@@ -939,7 +958,7 @@ proc tc::node_labels {names} {
             error "storage node $name has no drain contact in the layout"
         }
         set x [dict get $found x]
-        set y [expr {([dict get $found low] + [dict get $found high]) / 2.0}]
+        set y [label_y $found]
         box [fmt [expr {$x - 0.05}]] [fmt [expr {$y - 0.05}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$y + 0.05}]]
         label $name FreeSans 0.1 0 0 0 c metal1
     }
