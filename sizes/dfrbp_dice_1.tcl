@@ -12,7 +12,7 @@ MNM1 {w 0.30 l 0.13 ng 1}
 MPM1 {w 0.30 l 0.13 ng 1}
 MNIM1 {w 0.30 l 0.13 ng 1}
 MPIM1 {w 0.30 l 0.13 ng 1}
-MNRM1 {w 0.36 l 0.13 ng 1}
+MNRM1 {w 0.30 l 0.13 ng 1}
 MND2A {w 0.36 l 0.13 ng 1}
 MND2B {w 0.36 l 0.13 ng 1}
 MPD2A {w 0.30 l 0.13 ng 1}
@@ -41,7 +41,7 @@ MNM3 {w 0.30 l 0.13 ng 1}
 MPM3 {w 0.30 l 0.13 ng 1}
 MNIM3 {w 0.30 l 0.13 ng 1}
 MPIM3 {w 0.30 l 0.13 ng 1}
-MNRM3 {w 0.36 l 0.13 ng 1}
+MNRM3 {w 0.30 l 0.13 ng 1}
 MND4A {w 0.36 l 0.13 ng 1}
 MND4B {w 0.36 l 0.13 ng 1}
 MPD4A {w 0.30 l 0.13 ng 1}
@@ -76,7 +76,7 @@ MNS2 {w 0.30 l 0.13 ng 1}
 MPS2 {w 0.30 l 0.13 ng 1}
 MNIS2 {w 0.30 l 0.13 ng 1}
 MPIS2 {w 0.30 l 0.13 ng 1}
-MNRS2 {w 0.36 l 0.13 ng 1}
+MNRS2 {w 0.30 l 0.13 ng 1}
 MNCS3 {w 0.30 l 0.13 ng 1}
 MPCS3 {w 0.45 l 0.13 ng 1}
 MNWS3A {w 0.36 l 0.13 ng 1}
@@ -97,7 +97,7 @@ MNS4 {w 0.30 l 0.13 ng 1}
 MPS4 {w 0.30 l 0.13 ng 1}
 MNIS4 {w 0.30 l 0.13 ng 1}
 MPIS4 {w 0.30 l 0.13 ng 1}
-MNRS4 {w 0.36 l 0.13 ng 1}
+MNRS4 {w 0.30 l 0.13 ng 1}
 MNQ {w 0.72 l 0.13 ng 2}
 MPQ {w 1.12 l 0.13 ng 2}
 MNQN {w 0.72 l 0.13 ng 2}

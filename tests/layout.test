@@ -188,19 +188,23 @@ test layout-2.4 {the largest sum of fingers holds at both ends of the NMOS range
 } -result {0 0 1 1}
 
 # Each cell at its largest fingers passes the guard deck and signoff's drc and lvs.
-# Each cell runs as a job of its own in tests/all.tcl.
+# Each cell runs as a job of its own in tests/all.tcl. A cell drawn in columns
+# has tie contacts on its inner ring sides, which take some of the row.
 # shard layout-3.inv_gr_4.*
 # shard layout-3.tdc_dly_1.*
 # shard layout-3.dco_stage_1.*
-foreach cell {inv_gr_4 tdc_dly_1 dco_stage_1} {
+# shard layout-3.dfrbp_dice_1.*
+set tieLimits [guard::finger_limits 1]
+foreach cell {inv_gr_4 tdc_dly_1 dco_stage_1 dfrbp_dice_1} {
     foreach end {nmos pmos} {
         test layout-3.$cell.$end "$cell with its widest $end fingers is clean" -body {
-            set sum [dict get $limits sum_max]
+            set cellLimits [expr {$cell eq "dfrbp_dice_1" ? $tieLimits : $limits}]
+            set sum [dict get $cellLimits sum_max]
             if {$end eq "nmos"} {
-                set nmos [dict get $limits nmos_max]
+                set nmos [dict get $cellLimits nmos_max]
                 set pmos [expr {$sum - $nmos}]
             } else {
-                set pmos [dict get $limits pmos_max]
+                set pmos [dict get $cellLimits pmos_max]
                 set nmos [expr {$sum - $pmos}]
             }
             set root [file join $work largest_${cell}_$end]
@@ -289,8 +293,8 @@ test layout-5.5 {the netlist of dfrbp_dice_1 has the symbol's port order and 100
 
 # CHECK
 test layout-6.1 {check refuses a cell that the configuration does not list} -body {
-    expect_fail timecell::check::narrowed_config dfrbp_dice_1
-} -result {dfrbp_dice_1 is not in the library of signoff/timecell.toml}
+    expect_fail timecell::check::narrowed_config tdc_dly_2
+} -result {tdc_dly_2 is not in the library of signoff/timecell.toml}
 
 test layout-6.2 {the narrowed configuration keeps one cell and its own table} -body {
     set text [timecell::check::narrowed_config tdc_dly_1]
@@ -361,5 +365,120 @@ test layout-7.8 {a bus that would cross a trim strip fails and names the strip} 
     set status [catch {exec tclsh [file join $root bin timecell] layout dco_stage_1 -build [file join $root build] 2>@1} output]
     list $status [string match "*bus Y would cross the T0 strip of MV0*" $output]
 } -result {1 1}
+
+# COLUMNS OF CHAINS
+# shard layout-8.*
+
+# A copy of the project whose dfrbp_dice_1 script is edited, with the
+# netlist built, ready for a layout run.
+proc dice_project {name edit {storage ""}} {
+    set script [timecell::read_file [timecell::path cells dfrbp_dice_1 layout.tcl]]
+    set root [project_with_script $name dfrbp_dice_1 [{*}$edit $script]]
+    if {$storage ne ""} {
+        set channel [open [file join $root cells dfrbp_dice_1 storage.tcl] w]
+        puts -nonewline $channel $storage
+        close $channel
+    }
+    exec tclsh [file join $root bin timecell] netlist dfrbp_dice_1 -build [file join $root build]
+    return $root
+}
+
+proc dice_layout {root} {
+    set status [catch {exec tclsh [file join $root bin timecell] layout dfrbp_dice_1 -build [file join $root build] 2>@1} output]
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    return [list $status [llength $lines] [lindex $lines 0]]
+}
+
+test layout-8.1 {an NMOS finger one step past the tie rings' limit fails} -body {
+    set nmos [expr {[dict get $tieLimits nmos_max] + 0.005}]
+    set root [file join $work dice_wide_nmos]
+    set built [build_cell dfrbp_dice_1 [sizes_at dfrbp_dice_1 $nmos $guard::finger_min] $root]
+    list [string match "layout: *NMOS finger [format %.3f $nmos] um is too wide for the row*" $built]
+} -result {1}
+
+test layout-8.2 {a PMOS finger one step past the tie rings' limit fails, though the plain rings hold it} -body {
+    set pmos [expr {[dict get $tieLimits pmos_max] + 0.005}]
+    set root [file join $work dice_wide_pmos]
+    set built [build_cell dfrbp_dice_1 [sizes_at dfrbp_dice_1 $guard::finger_min $pmos] $root]
+    list [expr {$pmos <= [dict get $limits pmos_max]}] [string match "layout: *PMOS finger * does not fit*" $built]
+} -result {1 1}
+
+test layout-8.3 {a net that the schematic lacks fails in one line that names it} -body {
+    set root [dice_project stray_net {apply {{text} {string map {"nwm1 {MNWM1B dn1}" "nwm1 {MNWM1B dnx}"} $text}}}]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "timecell: *net dnx is not in the schematic*" $first]
+} -result {1 1 1}
+
+test layout-8.4 {a storage node that the schematic lacks fails in one line that names it} -body {
+    set storage [string map {"master {m1 m2 m3 m4}" "master {m1 m2 m3 m9}"} [timecell::read_file [timecell::path cells dfrbp_dice_1 storage.tcl]]]
+    set root [dice_project stray_node {apply {{text} {set text}}} $storage]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "timecell: *m9*" $first] [file exists [file join $root build layout dfrbp_dice_1.nodes]]
+} -result {1 1 1 0}
+
+test layout-8.5 {Metal2 that would leave the cell fails in one line that names the net} -body {
+    set root [dice_project metal2_out {apply {{text} {
+        string map {"tc::pin CLK input" "tc::metal2 m1 -0.200 1.000 0.600 1.200\ntc::pin CLK input"} $text
+    }}}]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "timecell: *Metal2 of m1 from (-0.200, 1.000) to (0.600, 1.200) leaves the cell*" $first]
+} -result {1 1 1}
+
+test layout-8.6 {a chain with gates on three nets fails and says why} -body {
+    set root [dice_project three_nets {apply {{text} {
+        string map {"{nmos {m1 {MNM1 m2} VSS}}" "{nmos {m1 {MNM1 m2} VSS {MNWM1B dn1} nwm1 {MNWM1A ckm1} m1}}"} $text
+    }}}]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "*gates on more than two nets (m2, dn1, ckm1)*" $first]
+} -result {1 1 1}
+
+test layout-8.7 {an instance drawn with fewer fingers than the sizes give fails} -body {
+    set root [dice_project one_finger {apply {{text} {
+        string map {"{nmos {VSS {MNQ s1} Q {MNQ s1} VSS}" "{nmos {VSS {MNQ s1} Q}"} $text
+    }}}]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "*MNQ has ng 2 in the sizes file and 1 fingers in the layout*" $first]
+} -result {1 1 1}
+
+test layout-8.8 {a rebuilt dfrbp_dice_1 is the same GDS and the same node file} -body {
+    set sizes [timecell::path sizes dfrbp_dice_1.tcl]
+    set first [build_cell dfrbp_dice_1 $sizes [file join $work dice_again1]]
+    set second [build_cell dfrbp_dice_1 $sizes [file join $work dice_again2]]
+    set same {}
+    foreach suffix {gds nodes lef} {
+        set one [timecell::read_file [file join $work dice_again1 layout dfrbp_dice_1.$suffix]]
+        set two [timecell::read_file [file join $work dice_again2 layout dfrbp_dice_1.$suffix]]
+        lappend same [expr {$one eq $two}]
+    }
+    list $first $second $same
+} -result {ok ok {1 1 1}}
+
+test layout-8.9 {the node file has every storage node and the six pairs of each latch} -body {
+    set root [file join $work dice_again1]
+    if {![file isfile [file join $root layout dfrbp_dice_1.nodes]]} {
+        build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $root
+    }
+    set nodes {}
+    set pairs 0
+    foreach line [split [timecell::read_file [file join $root layout dfrbp_dice_1.nodes]] \n] {
+        if {[regexp {^node (\S+) (\S+) } $line -> latch node]} {
+            lappend nodes $node
+        } elseif {[regexp {^pair } $line]} {
+            incr pairs
+        }
+    }
+    list [lsort -unique $nodes] $pairs
+} -result {{m1 m2 m3 m4 s1 s2 s3 s4} 12}
+
+test layout-8.10 {the abstract has the cell's pins and keeps Metal2 as an obstruction} -body {
+    set root [file join $work dice_again1]
+    if {![file isfile [file join $root layout dfrbp_dice_1.lef]]} {
+        build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $root
+    }
+    set lef [file join $root layout dfrbp_dice_1.lef]
+    set text [timecell::read_file $lef]
+    set obstruction [expr {[regexp {OBS(.*?)END} $text -> body] && [regexp {LAYER Metal2} $body]}]
+    list [lsort [dict get [timecell::layout::read_abstract $lef dfrbp_dice_1] pins]] $obstruction
+} -result {{CLK D Q Q_N RESET_B VDD VSS} 1}
 
 cleanupTests
