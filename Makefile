@@ -6,7 +6,7 @@ REFERENCES := $(foreach cell,$(CELLS),$(shell awk -v cell=$(cell) '$$1 == "cell"
 JOBS ?= $(shell nproc)
 BUILD_SOURCES := bin/timecell $(wildcard lib/timecell/*.tcl lib/magic/*.tcl) tech/row.tcl rules/guard.tcl
 
-.PHONY: all tools cells extract measure test unit guard signoff plan views clean
+.PHONY: all tools cells extract measure test unit guard signoff plan probe views clean
 
 all: cells
 
@@ -48,6 +48,11 @@ signoff:
 
 plan:
 	@$(TIMECELL) plan
+
+# lone hits on every listed net of dfrbp_dice_1, too long for CI
+PROBE_NETLIST ?= build/cdl/dfrbp_dice_1.cdl
+probe: $(PROBE_NETLIST)
+	@tclsh tests/cases/dfrbp_dice_1/probe.tcl $(PROBE_NETLIST) -jobs $(JOBS)
 
 views:
 	@echo "make views: timecell views is not built yet, so there is nothing to copy into views/" >&2

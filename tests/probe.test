@@ -1,0 +1,226 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch probe]
+set here [file join $projectRoot tests cases dfrbp_dice_1]
+set runner [file join $here probe.tcl]
+set circuit [file join $projectRoot tests fixtures dfrbp_dice_1.cir]
+source $runner
+
+proc write {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# Runs the probe; returns the exit code, the standard output and the standard error.
+proc probe_cli {args} {
+    set errors [file join $::work stderr.txt]
+    set status [catch {exec tclsh $::runner {*}$args 2> $errors} output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output [string trim [timecell::read_file $errors]]]
+}
+
+# The circuit with one word replaced wherever it stands alone.
+proc circuit_with {name from to} {
+    set text [regsub -all "\\m${from}\\M" [timecell::read_file $::circuit] $to]
+    return [write [file join $::work $name] $text]
+}
+
+# The circuit as xschem writes CDL: MOSFET lines, an m factor, pin
+# information and one continuation line.
+proc cdl_copy {name} {
+    set lines {}
+    foreach line [split [timecell::read_file $::circuit] \n] {
+        if {[regexp {^X(\S+)(.*)$} $line -> instance rest]} {
+            set line "MM$instance$rest m=1"
+        }
+        lappend lines $line
+        if {[string match .subckt* $line]} {
+            lappend lines "*.PININFO CLK:I D:I RESET_B:I Q:O Q_N:O VDD:B VSS:B"
+        }
+    }
+    set text [join $lines \n]
+    regsub {(\nMMPM3 \S+ \S+ \S+ \S+) } $text "\\1\n+ " text
+    return [write [file join $::work $name] $text]
+}
+
+proc case_line {output net case} {
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq $net && [lindex $line 1] eq $case} {
+            return $line
+        }
+    }
+    return "no line for $net $case"
+}
+
+# BAD INPUT
+
+test probe-1.1 {a storage net that the netlist lacks fails on one line naming it} -body {
+    set netlist [circuit_with nopws3.cir pws3 pws9]
+    probe_cli $netlist -build [file join $work nopws3]
+} -result {2 {} {probe: net pws3 (write) of the storage list is not in nopws3.cir}}
+
+test probe-1.2 {a garbled storage list fails on one line} -body {
+    set storage [write [file join $work garbled storage.tcl] "latches \{\n    master {m1 m2 m3 m4}\n"]
+    probe_cli $circuit -storage $storage -build [file join $work garbled]
+} -result {2 {} {probe: storage.tcl is garbled: it is no Tcl dict}}
+
+test probe-1.3 {a missing storage list fails} -body {
+    lassign [probe_cli $circuit -storage [file join $work none storage.tcl]] code output errors
+    list $code [llength [split $errors \n]] [string match "probe: storage.tcl is missing (*)" $errors]
+} -result {2 1 1}
+
+test probe-1.4 {a latch of three nodes fails and names the latch} -body {
+    set storage [write [file join $work three storage.tcl] \
+        "latches {master {m1 m2 m3} slave {s1 s2 s3 s4}}\nnets {output {Q Q_N}}\n"]
+    probe_cli $circuit -storage $storage
+} -result {2 {} {probe: storage.tcl: latch master needs four storage nodes, not 'm1 m2 m3'}}
+
+test probe-1.5 {a net listed twice, in another case, fails} -body {
+    set storage [write [file join $work twice storage.tcl] \
+        "latches {master {m1 m2 m3 m4} slave {s1 s2 s3 s4}}\nnets {output {Q M1}}\n"]
+    probe_cli $circuit -storage $storage
+} -result {2 {} {probe: storage.tcl lists net M1 twice}}
+
+test probe-1.6 {a storage list without nets fails} -body {
+    set storage [write [file join $work nonets storage.tcl] "latches {master {m1 m2 m3 m4} slave {s1 s2 s3 s4}}\n"]
+    probe_cli $circuit -storage $storage
+} -result {2 {} {probe: storage.tcl has no 'nets' entry}}
+
+test probe-1.7 {a missing netlist fails} -body {
+    lassign [probe_cli [file join $work none.cir]] code output errors
+    list $code [string match "probe: netlist *none.cir is missing" $errors]
+} -result {2 1}
+
+test probe-1.8 {a netlist without the cell fails} -body {
+    set netlist [write [file join $work other.cir] ".subckt other A Y VDD VSS\nXM1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1\n.ends\n"]
+    probe_cli $netlist
+} -result {2 {} {probe: other.cir has no .subckt dfrbp_dice_1}}
+
+test probe-1.9 {an unknown net or case in the subset fails} -body {
+    list [lindex [probe_cli $circuit -nets m5] 2] [lindex [probe_cli $circuit -cases high-q2-equal] 2]
+} -result {{probe: -nets: m5 is not in the storage list} {probe: unknown case 'high-q2-equal' (cases are high-q0-equal, high-q0-opposite, high-q1-equal, high-q1-opposite, low-q0-equal, low-q0-opposite, low-q1-equal, low-q1-opposite)}}
+
+test probe-1.10 {a job count below one fails} -body {
+    probe_cli $circuit -jobs 0
+} -result {2 {} {probe: -jobs needs a whole number of at least 1, not '0'}}
+
+test probe-1.11 {no ngspice on PATH fails} -body {
+    set status [catch {exec env PATH=/usr/bin:/bin tclsh $runner $circuit 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {probe: missing tool: ngspice is not on PATH}}
+
+# JUDGING
+
+test probe-2.1 {levels just inside and past 0.3 and 0.7 VDD} -body {
+    lmap volts {0.359 0.361 0.6 0.839 0.841} {probe::level $volts 1.2}
+} -result {0 mid mid mid 1}
+
+test probe-2.2 {the charge agrees within 1 % and not just past it, either sign} -body {
+    list [probe::charge_agrees 6.059e-12 6e-12] [probe::charge_agrees 6.061e-12 6e-12] \
+        [probe::charge_agrees 5.941e-12 6e-12] [probe::charge_agrees 5.939e-12 6e-12] \
+        [probe::charge_agrees -6.059e-12 -6e-12] [probe::charge_agrees -6.061e-12 -6e-12] \
+        [probe::charge_agrees 6e-12 -6e-12]
+} -result {1 0 1 0 1 0 0}
+
+test probe-2.3 {the current direction follows VDD/2} -body {
+    lmap volts {0.59 0.61 1.2 0.0} {probe::direction $volts 1.2}
+} -result {push draw draw push}
+
+test probe-2.4 {a node left undecided or at the other level is a flip} -body {
+    set expected {m1 1 m2 0}
+    set figures {post_m1 1.19 low_m1 0.7 high_m1 1.2 post_m2 0.01 low_m2 0.0 high_m2 0.5}
+    set steady [probe::judge $figures $expected 1.2]
+    dict set figures post_m2 0.37
+    set undecided [probe::judge $figures $expected 1.2]
+    dict set figures post_m2 0.35
+    dict set figures post_m1 0.2
+    dict set figures low_m1 0.1
+    set flipped [probe::judge $figures $expected 1.2]
+    list $steady $undecided $flipped
+} -result {{flips {} crossed {}} {flips {m2 0.37} crossed {}} {flips {m1 0.2} crossed {m1 0.1}}}
+
+test probe-2.5 {a node past VDD/2 and back is listed as crossed, not flipped} -body {
+    probe::judge {post_s1 0.0 low_s1 0.0 high_s1 0.61 post_s2 1.2 low_s2 0.59 high_s2 1.2} {s1 0 s2 1} 1.2
+} -result {flips {} crossed {s1 0.61 s2 0.59}}
+
+test probe-2.6 {stored values before the hit in both phases} -body {
+    set storage [probe::read_storage [file join $projectRoot cells dfrbp_dice_1 storage.tcl]]
+    lmap case {high-q1-opposite low-q1-opposite low-q0-equal} {
+        dict values [probe::expected $storage [probe::case_settings $case]]
+    }
+} -result {{1 0 1 0 0 1 0 1} {0 1 0 1 0 1 0 1} {0 1 0 1 1 0 1 0}}
+
+test probe-2.7 {a storage node away from its value before the hit fails the case} -body {
+    expect_fail probe::check_setup {pre_m1 1.1 pre_m2 0.5} {m1 1 m2 0} 1.2 m1/high-q1-equal
+} -result {m1/high-q1-equal: m2 is at 0.500 V before the hit, not at 0}
+
+test probe-2.8 {CDL lines become instances and give the same nets} -body {
+    set cir [probe::read_netlist $circuit]
+    set cdl [probe::read_netlist [cdl_copy form.cdl]]
+    list [expr {[dict get $cdl nets] eq [dict get $cir nets]}] [dict get $cdl ports] \
+        [regexp -all -line {^M} [dict get $cdl text]] [regexp -all -line {^XMM} [dict get $cdl text]]
+} -result {1 {CLK D RESET_B Q Q_N VDD VSS} 0 100}
+
+test probe-2.9 {ngspice output without its measures fails} -body {
+    set probe::vdd 1.2
+    set folder [file join $work nomeasures]
+    file mkdir $folder
+    set job [dict create name reference/high-q1-equal folder $folder net "" case high-q1-equal \
+        wanted {pre_m1 post_m1} expected {m1 1}]
+    expect_fail probe::finish $job "No. of Data Rows : 1904\npre_m1 = 1.2\n" 0 {}
+} -result "the bench printed no post_m1 in [file join $work nomeasures run.log]"
+
+test probe-2.10 {a measure that ngspice could not take fails} -body {
+    set folder [file join $work failedmeasure]
+    file mkdir $folder
+    set job [dict create name reference/high-q1-equal folder $folder net "" case high-q1-equal \
+        wanted {pre_m1} expected {m1 1}]
+    expect_fail probe::finish $job "pre_m1 = failed\n" 0 {}
+} -result "failed measure in [file join $work failedmeasure run.log]: pre_m1 = failed"
+
+# SIMULATED
+
+# shard probe-3.1
+test probe-3.1 {a hit on m1 of the plain-latch stand-in flips it} -body {
+    lassign [probe_cli [file join $here plain_master.cir] -nets m1 -cases high-q1-equal -jobs 2 \
+        -build [file join $work standin]] code output errors
+    set line [case_line $output m1 high-q1-equal]
+    list $code [string match "*FLIP m1 *" $line] [lindex [split $output \n] end] $errors
+} -result {1 1 {dfrbp_dice_1: 1 cases, 1 flips} {}}
+
+# shard probe-3.2
+test probe-3.2 {a hit on m1 of the DICE circuit does not flip it} -body {
+    lassign [probe_cli $circuit -nets m1 -cases high-q1-equal -jobs 2 -build [file join $work dice]] code output errors
+    set line [case_line $output m1 high-q1-equal]
+    list $code [string match "*no flip*" $line] [lindex [split $output \n] end] $errors
+} -result {0 1 {dfrbp_dice_1: 1 cases, 0 flips} {}}
+
+# The runner already fails a case whose charge is off by more than 1 %;
+# here the printed charge of a push is read back against 6 pC.
+# shard probe-3.3
+test probe-3.3 {the integrated charge of a hit on a CDL copy is 6 pC} -body {
+    lassign [probe_cli [cdl_copy charge.cdl] -nets m2 -cases high-q1-equal -jobs 2 -build [file join $work charge]] \
+        code output errors
+    set line [case_line $output m2 high-q1-equal]
+    regexp {(push|draw)\s+(\S+) pC\s+(\S+) pC} $line -> direction integrated nominal
+    list $code $direction [expr {abs($integrated - 6.0) <= 0.06}] $nominal $errors
+} -result {0 push 1 6.000 {}}
+
+# shard probe-3.4
+test probe-3.4 {an ngspice failure fails the run on one line} -body {
+    set netlist [circuit_with nokit.cir sg13_lv_nmos nokit_nmos]
+    lassign [probe_cli $netlist -nets m1 -cases high-q1-equal -build [file join $work nokit]] code output errors
+    list $code [llength [split $errors \n]] \
+        [string match "probe: ngspice exited with 1 on reference/high-q1-equal (*nokit_nmos*), see *run.log" $errors] \
+        [string match "*cases, * flips*" $output]
+} -result {2 1 1 0}
+
+cleanupTests
