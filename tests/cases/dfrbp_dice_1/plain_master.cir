@@ -71,49 +71,49 @@ XMPRM4 m4 RESET_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMNCS1 cks1 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPCS1 cks1 CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNWS1A s1 CLK nws1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
-XMNWS1B nws1 m3 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XMNWS1B nws1 sr1 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPWS1A s1 cks1 pws1 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XMPWS1B pws1 m3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPWS1B pws1 sr1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XMNS1 s1 s2 rs1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMNRS1 rs1 RESET_B VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPS1 s1 s4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMPRS1 s1 RESET_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * slave node 2
-XMNSR2 sr2 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMPSR2 sr2 m3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMNSR1 sr1 m4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMPSR1 sr1 m4 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNCS2 cks2 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPCS2 cks2 CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNWS2A s2 CLK nws2 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
-XMNWS2B nws2 sr2 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XMNWS2B nws2 m4 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPWS2A s2 cks2 pws2 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XMPWS2B pws2 sr2 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPWS2B pws2 m4 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XMNS2 s2 s3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPS2 s2 s1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * slave node 3
 XMNCS3 cks3 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPCS3 cks3 CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNWS3A s3 CLK nws3 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
-XMNWS3B nws3 m3 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XMNWS3B nws3 sr3 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPWS3A s3 cks3 pws3 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XMPWS3B pws3 m3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPWS3B pws3 sr3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XMNS3 s3 s4 rs3 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMNRS3 rs3 RESET_B VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPS3 s3 s2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMPRS3 s3 RESET_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * slave node 4
-XMNSR4 sr4 m3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMPSR4 sr4 m3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMNSR3 sr3 m4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMPSR3 sr3 m4 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNCS4 cks4 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPCS4 cks4 CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMNWS4A s4 CLK nws4 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
-XMNWS4B nws4 sr4 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XMNWS4B nws4 m4 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMPWS4A s4 cks4 pws4 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XMPWS4B pws4 sr4 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPWS4B pws4 m4 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XMNS4 s4 s1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMPS4 s4 s3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * outputs
 XMNQ Q s1 VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=2
 XMPQ Q s1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
-XMNQN Q_N s2 VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=2
-XMPQN Q_N s2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
+XMNQN Q_N s4 VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=2
+XMPQN Q_N s4 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
 .ends
