@@ -186,6 +186,10 @@ test probe-2.10 {a measure that ngspice could not take fails} -body {
     expect_fail probe::finish $job "pre_m1 = failed\n" 0 {}
 } -result "failed measure in [file join $work failedmeasure run.log]: pre_m1 = failed"
 
+test probe-2.11 {a small negative number prints as zero} -body {
+    list [probe::number %.3f -0.0004] [probe::number %.2f -0.004] [probe::number %.2f -0.006] [probe::number %.3f 0.0]
+} -result {0.000 0.00 -0.01 0.000}
+
 # SIMULATED
 
 # shard probe-3.1

@@ -355,17 +355,26 @@ proc probe::judge {figures expected vdd} {
 proc probe::format_nodes {pairs} {
     set words {}
     foreach {node volts} $pairs {
-        lappend words "$node [format %.2f $volts]"
+        lappend words "$node [number %.2f $volts]"
     }
     return [join $words ", "]
 }
 
+# rounds without the sign of a negative zero
+proc probe::number {pattern value} {
+    set text [format $pattern $value]
+    if {[regexp {^\s*-[0.]+$} $text]} {
+        set text [format $pattern 0.0]
+    }
+    return $text
+}
+
 proc probe::case_line {result} {
-    set line [format "%-6s %-17s %6.3f V %-3s  %-4s %8.3f pC %8.3f pC  %6.2f %6.2f V" \
-        [dict get $result net] [dict get $result case] [dict get $result level] \
+    set line [format "%-6s %-17s %6s V %-3s  %-4s %8s pC %8s pC  %6s %6s V" \
+        [dict get $result net] [dict get $result case] [number %.3f [dict get $result level]] \
         [level [dict get $result level] [dict get $result vdd]] [dict get $result direction] \
-        [expr {[dict get $result charge] * 1e12}] [expr {[dict get $result nominal] * 1e12}] \
-        [dict get $result low] [dict get $result high]]
+        [number %.3f [expr {[dict get $result charge] * 1e12}]] [number %.3f [expr {[dict get $result nominal] * 1e12}]] \
+        [number %.2f [dict get $result low]] [number %.2f [dict get $result high]]]
     set judgement [dict get $result judgement]
     if {[llength [dict get $judgement flips]]} {
         append line "  FLIP [format_nodes [dict get $judgement flips]]"
