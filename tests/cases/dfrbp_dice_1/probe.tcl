@@ -675,7 +675,7 @@ proc probe::main {argv} {
         set highest [expr {max($highest, [dict get $result high])}]
     }
     puts "cases whose hit net sat between 0.3 and 0.7 VDD before the hit: $middle"
-    puts [format "hit net swing over every case: %.2f V to %.2f V" $lowest $highest]
+    puts "hit net swing over every case: [number %.2f $lowest] V to [number %.2f $highest] V"
     puts "$cell: [llength $order] cases, $flips flips"
     return [expr {$flips ? 1 : 0}]
 }
