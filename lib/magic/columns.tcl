@@ -11,6 +11,7 @@ namespace eval tc {
     variable m2_edge 0.105          ;# half of M2.b from a cell side
     variable track_pitch 0.41
     variable track_count 7
+    variable route_tries 300000     ;# track trials before the search gives up
     variable gate_space 0.25        ;# Gat.b1, gates on one Activ
     variable pad_pitch 0.48         ;# two pad columns side by side
     variable pin_height 0.40        ;# least widened Metal1 under a pin label
@@ -587,7 +588,7 @@ proc tc::route {} {
     set segments {}
     variable tries 0
     variable deepest {0 ""}
-    set chosen [assign $nets 0 {}]
+    set chosen [assign $nets {}]
     if {$chosen eq "fail"} {
         lassign $deepest depth net
         error "no Metal2 track plan for the cell's nets after $tries tries; net $net found no track with [expr {$depth}] of [llength $nets] nets placed"
@@ -615,40 +616,61 @@ proc tc::track_order {members} {
     return [lmap item [lsort -real -index 1 [lsort -integer -index 0 $costs]] {lindex $item 0}]
 }
 
-proc tc::assign {nets position chosen} {
+# Depth-first search that always takes the net with the fewest tracks left,
+# and backs up as soon as some net has none.
+proc tc::assign {remaining chosen} {
     variable extents
     variable segments
     variable tries
-    if {$position == [llength $nets]} {
+    variable deepest
+    if {![llength $remaining]} {
         return $chosen
     }
-    lassign [lindex $nets $position] net left members
-    variable deepest
-    if {$position >= [lindex $deepest 0]} {
-        set deepest [list $position $net]
-    }
-    foreach track [track_order $members] {
-        incr tries
-        if {$tries > 200000} {
+    set pick ""
+    set pickOptions {}
+    foreach item $remaining {
+        lassign $item net left members
+        set options {}
+        foreach track [track_order $members] {
+            incr tries
+            set trial [try_track $net $members $track]
+            if {$trial ne ""} {
+                lappend options [list $track {*}$trial]
+            }
+        }
+        if {![llength $options]} {
+            if {[llength $chosen] >= [lindex $deepest 0]} {
+                set deepest [list [llength $chosen] $net]
+            }
             return fail
         }
-        set trial [try_track $net $members $track]
-        if {$trial eq ""} {
-            continue
+        if {$pick eq "" || [llength $options] < [llength $pickOptions]} {
+            set pick $item
+            set pickOptions $options
         }
-        lassign $trial segment newExtents
+    }
+    if {$tries > $tc::route_tries} {
+        return fail
+    }
+    lassign $pick net left members
+    set rest [lsearch -all -inline -not -exact $remaining $pick]
+    foreach option $pickOptions {
+        lassign $option track segment newExtents
         set savedExtents $extents
         set savedSegments $segments
         dict for {member extent} $newExtents {
             dict set extents $member $extent
         }
         dict lappend segments $track $segment
-        set result [assign $nets [expr {$position + 1}] [concat $chosen [list [list $net $track $segment $members]]]]
+        set result [assign $rest [concat $chosen [list [list $net $track $segment $members]]]]
         if {$result ne "fail"} {
             return $result
         }
         set extents $savedExtents
         set segments $savedSegments
+        if {$tries > $tc::route_tries} {
+            return fail
+        }
     }
     return fail
 }
@@ -907,7 +929,7 @@ proc tc::metal1_clear {net x0 y0 x1 y1} {
 
 # A y on a stub away from its via, since Magic moves a label that touches
 # Via1 onto the via.
-proc tc::label_y {shape} {
+proc tc::label_y {shape extent} {
     variable routes
     set x [dict get $shape x]
     set vias {}
@@ -917,9 +939,8 @@ proc tc::label_y {shape} {
             lappend vias [track_y $track]
         }
     }
-    set low [dict get $shape low]
-    set high [dict get $shape high]
-    set middle [expr {($low + $high) / 2.0}]
+    lassign $extent low high
+    set middle [expr {([dict get $shape low] + [dict get $shape high]) / 2.0}]
     set steps [expr {int(($high - $low) / 0.05)}]
     set best ""
     for {set i 0} {$i <= $steps} {incr i} {
@@ -937,29 +958,31 @@ proc tc::label_y {shape} {
             set best $y
         }
     }
-    if {$best eq ""} {
-        error "no room for the label of [dict get $shape net] beside its via"
-    }
     return $best
 }
 
 # Plain Metal1 labels, not ports, on the first contact of each named net.
 proc tc::node_labels {names} {
     variable shapes
+    variable extents
     foreach name $names {
-        set found ""
+        set placed 0
+        set index 0
         foreach shape $shapes {
             if {[dict get $shape net] eq $name && [dict get $shape kind] eq "contact"} {
-                set found $shape
-                break
+                set y [label_y $shape [dict get $extents $index]]
+                if {$y ne ""} {
+                    set x [dict get $shape x]
+                    box [fmt [expr {$x - 0.05}]] [fmt [expr {$y - 0.05}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$y + 0.05}]]
+                    label $name FreeSans 0.1 0 0 0 c metal1
+                    set placed 1
+                    break
+                }
             }
+            incr index
         }
-        if {$found eq ""} {
-            error "storage node $name has no drain contact in the layout"
+        if {!$placed} {
+            error "storage node $name has no drain contact with room for its label"
         }
-        set x [dict get $found x]
-        set y [label_y $found]
-        box [fmt [expr {$x - 0.05}]] [fmt [expr {$y - 0.05}]] [fmt [expr {$x + 0.05}]] [fmt [expr {$y + 0.05}]]
-        label $name FreeSans 0.1 0 0 0 c metal1
     }
 }
