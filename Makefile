@@ -2,7 +2,9 @@ SHELL := /bin/bash
 TIMECELL := tclsh bin/timecell
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/timecell.toml | tr -d '",')
 CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1; next} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/timecell.limits.toml)
-REFERENCES := $(foreach cell,$(CELLS),$(shell awk -v cell=$(cell) '$$1 == "cell" {inside = ($$2 == cell)} inside && $$1 == "reference" {print $$2; exit}' signoff/plan.tcl))
+# cells with a bench of their own are measured beside their kit references
+MEASURED := $(foreach cell,$(CELLS),$(if $(wildcard benches/$(cell).sp),$(cell)))
+REFERENCES := $(foreach cell,$(MEASURED),$(shell awk -v cell=$(cell) '$$1 == "cell" {inside = ($$2 == cell)} inside && $$1 == "reference" {print $$2; exit}' signoff/plan.tcl))
 JOBS ?= $(shell nproc)
 BUILD_SOURCES := bin/timecell $(wildcard lib/timecell/*.tcl lib/magic/*.tcl) tech/row.tcl rules/guard.tcl
 
@@ -22,7 +24,7 @@ extract:
 	@signoff extract signoff/timecell.toml $(CELLS) $(REFERENCES)
 
 measure: cells
-	@$(MAKE) --no-print-directory -j$(JOBS) -O $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),measure/$(cell)/$(corner)))
+	@$(MAKE) --no-print-directory -j$(JOBS) -O $(foreach cell,$(MEASURED),$(foreach corner,$(CORNERS),measure/$(cell)/$(corner)))
 
 measure/%:
 	@$(TIMECELL) measure $(word 1,$(subst /, ,$*)) -corner $(word 2,$(subst /, ,$*))

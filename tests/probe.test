@@ -3,7 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set work [scratch probe]
 set here [file join $projectRoot tests cases dfrbp_dice_1]
 set runner [file join $here probe.tcl]
-set circuit [file join $projectRoot tests fixtures dfrbp_dice_1.cir]
 source $runner
 
 proc write {file text} {
@@ -13,6 +12,25 @@ proc write {file text} {
     close $channel
     return $file
 }
+
+# The schematic's netlist as a simulation circuit with X devices, built
+# here so that the tests follow the schematic.
+lassign [timecell_cli netlist dfrbp_dice_1 -build [file join $work schematic]] code output
+if {$code} {
+    error "timecell netlist dfrbp_dice_1 failed: $output"
+}
+set lines {}
+foreach line [split [timecell::read_file [file join $work schematic cdl dfrbp_dice_1.cdl]] \n] {
+    if {[string match {\**} $line]} {
+        continue
+    }
+    if {[string match M* $line]} {
+        set line X[string range $line 1 end]
+    }
+    lappend lines $line
+}
+set circuit [write [file join $work dfrbp_dice_1.cir] [join $lines \n]]
+
 
 # Runs the probe; returns the exit code, the standard output and the standard error.
 proc probe_cli {args} {

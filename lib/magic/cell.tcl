@@ -526,9 +526,9 @@ proc tc::port_label {name x0 y0 x1 y1 class use} {
 
 # Labels a stage input or output, or a varactor net, that is a cell port,
 # on a piece of Metal1 that covers a Metal1 track.
-proc tc::pin {name class} {
+proc tc::pin {name class {net ""}} {
     if {[llength $tc::placed]} {
-        column_pin $name $class
+        column_pin $name $class $net
         return
     }
     variable devices

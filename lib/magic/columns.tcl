@@ -821,8 +821,12 @@ proc tc::metal2 {net x0 y0 x1 y1} {
 
 # LABELS
 
-# A port on a stub of the net, widened to cover a Metal1 track.
-proc tc::column_pin {name class} {
+# A port on a stub of the net, widened to cover a Metal1 track. The net is
+# the port's own unless another is named.
+proc tc::column_pin {name class {net ""}} {
+    if {$net eq ""} {
+        set net $name
+    }
     variable shapes
     variable extents
     variable width
@@ -832,14 +836,14 @@ proc tc::column_pin {name class} {
     set candidates {}
     set index 0
     foreach shape $shapes {
-        if {[dict get $shape net] eq $name} {
+        if {[dict get $shape net] eq $net} {
             lassign [dict get $extents $index] low high
             lappend candidates [list $index [expr {$high - $low}]]
         }
         incr index
     }
     if {![llength $candidates]} {
-        error "no stub of net $name to carry its pin"
+        error "no stub of net $net to carry the $name pin"
     }
     foreach candidate [lsort -real -decreasing -index 1 $candidates] {
         set index [lindex $candidate 0]
@@ -853,7 +857,7 @@ proc tc::column_pin {name class} {
             if {$x0 < $margin || $x1 > $width - $margin} {
                 continue
             }
-            set window [metal1_window $name $x0 $x1 $low $high]
+            set window [metal1_window $net $x0 $x1 $low $high]
             if {$window ne ""} {
                 lassign $window y0 y1
                 rect metal1 $x0 $y0 $x1 $y1
@@ -862,7 +866,7 @@ proc tc::column_pin {name class} {
             }
         }
     }
-    error "no stub of net $name can be widened over a Metal1 track for its pin"
+    error "no stub of net $net can be widened over a Metal1 track for the $name pin"
 }
 
 # Tallest stretch of y0 to y1 where Metal1 from x0 to x1 keeps M1.b from
@@ -904,27 +908,6 @@ proc tc::metal1_window {net x0 x1 y0 y1} {
         return ""
     }
     return [list [up [lindex $best 0]] [expr {floor([lindex $best 1] * 200.0 + 1e-6) / 200.0}]]
-}
-
-proc tc::metal1_clear {net x0 y0 x1 y1} {
-    variable shapes
-    variable extents
-    variable m1_width
-    set half [expr {$m1_width / 2.0}]
-    set space $guard::m1_b
-    set index 0
-    foreach shape $shapes {
-        if {[dict get $shape net] ne $net} {
-            set x [dict get $shape x]
-            lassign [dict get $extents $index] low high
-            if {$x - $half < $x1 + $space - 1e-9 && $x + $half > $x0 - $space + 1e-9 &&
-                $low < $y1 + $space - 1e-9 && $high > $y0 - $space + 1e-9} {
-                return 0
-            }
-        }
-        incr index
-    }
-    return 1
 }
 
 # A y on a stub away from its via, since Magic moves a label that touches
