@@ -284,12 +284,12 @@ test layout-5.4 {a dfrbp_dice_1 device that the sizes file lacks fails in one li
         [file exists [file join $work b54 cdl dfrbp_dice_1.cdl]]
 } -result {1 1 1 0}
 
-test layout-5.5 {the netlist of dfrbp_dice_1 has the symbol's port order and 100 devices} -body {
+test layout-5.5 {the netlist of dfrbp_dice_1 has the symbol's port order and 104 devices} -body {
     lassign [timecell_cli netlist dfrbp_dice_1 -build $work/b55] code output
     set cdl [timecell::read_file [file join $work b55 cdl dfrbp_dice_1.cdl]]
     set ports [lrange [lindex [regexp -inline -line {^\.subckt\s.*$} $cdl] 0] 2 end]
     list $code $ports [regexp -all -line {^M\S+\s} $cdl]
-} -result {0 {CLK D RESET_B Q Q_N VDD VSS} 100}
+} -result {0 {CLK D RESET_B Q Q_N VDD VSS} 104}
 
 # CHECK
 test layout-6.1 {check refuses a cell that the configuration does not list} -body {

@@ -10,13 +10,15 @@ T {clock inverters, one for each write path} -140 450 0 0 0.5 0.5 {}
 T {master write paths, open while CLK is low} -140 1310 0 0 0.5 0.5 {}
 T {master DICE latch} 1060 1310 0 0 0.5 0.5 {}
 T {node k is pulled up by node k-1 and down by node k+1} 1060 1355 0 0 0.3 0.3 {}
-T {RESET_B low holds m2 and m4 high} 1060 1375 0 0 0.3 0.3 {}
+T {RESET_B low pulls m1 and m3 low, each through its own inverter and pull-down,} 1060 1375 0 0 0.3 0.3 {}
+T {so no reset net reaches two nodes of the latch} 1060 1395 0 0 0.3 0.3 {}
 T {slave write paths, open while CLK is high} -140 2170 0 0 0.5 0.5 {}
 T {every path reads m4, nodes 1 and 3 through sr1 and sr3} -140 2215 0 0 0.3 0.3 {}
 T {slave DICE latch} 1580 2170 0 0 0.5 0.5 {}
 T {node k is pulled up by node k-1 and down by node k+1} 1580 2215 0 0 0.3 0.3 {}
-T {RESET_B low holds s1 and s3 high} 1580 2235 0 0 0.3 0.3 {}
-T {outputs} 3300 2170 0 0 0.5 0.5 {}
+T {RESET_B low pulls s2 and s4 low, each through its own inverter and pull-down,} 1580 2235 0 0 0.3 0.3 {}
+T {so no reset net reaches two nodes of the latch} 1580 2255 0 0 0.3 0.3 {}
+T {outputs} 4100 2170 0 0 0.5 0.5 {}
 N 20 -120 20 -290 {lab=VDD}
 N 280 -120 280 -290 {lab=VDD}
 N 20 -60 20 -30 {lab=dn1}
@@ -265,58 +267,78 @@ N -140 1430 820 1430 {lab=VDD}
 N -140 2010 820 2010 {lab=VSS}
 N 1220 1600 1220 1430 {lab=VDD}
 N 1220 1840 1220 2010 {lab=VSS}
-N 1220 1660 1220 1720 {lab=m1}
-N 1220 1720 1220 1780 {lab=m1}
-N 1220 1720 1280 1720 {lab=m1}
+N 1220 1660 1220 1720 {lab=rm1}
+N 1220 1720 1220 1780 {lab=rm1}
+N 1220 1720 1280 1720 {lab=rm1}
+N 1180 1630 1180 1720 {lab=RESET_B}
+N 1180 1720 1180 1810 {lab=RESET_B}
+N 1140 1720 1180 1720 {lab=RESET_B}
 N 1220 1630 1230 1630 {lab=VDD}
 N 1230 1630 1230 1430 {lab=VDD}
 N 1220 1810 1230 1810 {lab=VSS}
 N 1230 1810 1230 2010 {lab=VSS}
 N 1480 1600 1480 1430 {lab=VDD}
-N 1740 1600 1740 1430 {lab=VDD}
-N 1480 1660 1480 1690 {lab=m2}
-N 1480 1690 1480 1720 {lab=m2}
-N 1480 1720 1480 1780 {lab=m2}
-N 1480 1690 1740 1690 {lab=m2}
-N 1740 1660 1740 1690 {lab=m2}
-N 1480 1720 1540 1720 {lab=m2}
-N 1480 1840 1480 1900 {lab=rm2}
-N 1480 1960 1480 2010 {lab=VSS}
+N 1480 1840 1480 2010 {lab=VSS}
+N 1740 1840 1740 2010 {lab=VSS}
+N 1480 1660 1480 1720 {lab=m1}
+N 1480 1720 1480 1750 {lab=m1}
+N 1480 1750 1480 1780 {lab=m1}
+N 1480 1750 1740 1750 {lab=m1}
+N 1740 1750 1740 1780 {lab=m1}
+N 1480 1720 1540 1720 {lab=m1}
 N 1480 1630 1490 1630 {lab=VDD}
 N 1490 1630 1490 1430 {lab=VDD}
-N 1740 1630 1750 1630 {lab=VDD}
-N 1750 1630 1750 1430 {lab=VDD}
 N 1480 1810 1490 1810 {lab=VSS}
-N 1480 1930 1490 1930 {lab=VSS}
 N 1490 1810 1490 2010 {lab=VSS}
+N 1740 1810 1750 1810 {lab=VSS}
+N 1750 1810 1750 2010 {lab=VSS}
 N 2000 1600 2000 1430 {lab=VDD}
 N 2000 1840 2000 2010 {lab=VSS}
-N 2000 1660 2000 1720 {lab=m3}
-N 2000 1720 2000 1780 {lab=m3}
-N 2000 1720 2060 1720 {lab=m3}
+N 2000 1660 2000 1720 {lab=m2}
+N 2000 1720 2000 1780 {lab=m2}
+N 2000 1720 2060 1720 {lab=m2}
 N 2000 1630 2010 1630 {lab=VDD}
 N 2010 1630 2010 1430 {lab=VDD}
 N 2000 1810 2010 1810 {lab=VSS}
 N 2010 1810 2010 2010 {lab=VSS}
-N 2260 1600 2260 1430 {lab=VDD}
-N 2520 1600 2520 1430 {lab=VDD}
-N 2260 1660 2260 1690 {lab=m4}
-N 2260 1690 2260 1720 {lab=m4}
-N 2260 1720 2260 1780 {lab=m4}
-N 2260 1690 2520 1690 {lab=m4}
-N 2520 1660 2520 1690 {lab=m4}
-N 2260 1720 2320 1720 {lab=m4}
-N 2260 1840 2260 1900 {lab=rm4}
-N 2260 1960 2260 2010 {lab=VSS}
-N 2260 1630 2270 1630 {lab=VDD}
-N 2270 1630 2270 1430 {lab=VDD}
-N 2520 1630 2530 1630 {lab=VDD}
-N 2530 1630 2530 1430 {lab=VDD}
-N 2260 1810 2270 1810 {lab=VSS}
-N 2260 1930 2270 1930 {lab=VSS}
-N 2270 1810 2270 2010 {lab=VSS}
-N 1060 1430 2540 1430 {lab=VDD}
-N 1060 2010 2540 2010 {lab=VSS}
+N 2400 1600 2400 1430 {lab=VDD}
+N 2400 1840 2400 2010 {lab=VSS}
+N 2400 1660 2400 1720 {lab=rm3}
+N 2400 1720 2400 1780 {lab=rm3}
+N 2400 1720 2460 1720 {lab=rm3}
+N 2360 1630 2360 1720 {lab=RESET_B}
+N 2360 1720 2360 1810 {lab=RESET_B}
+N 2320 1720 2360 1720 {lab=RESET_B}
+N 2400 1630 2410 1630 {lab=VDD}
+N 2410 1630 2410 1430 {lab=VDD}
+N 2400 1810 2410 1810 {lab=VSS}
+N 2410 1810 2410 2010 {lab=VSS}
+N 2660 1600 2660 1430 {lab=VDD}
+N 2660 1840 2660 2010 {lab=VSS}
+N 2920 1840 2920 2010 {lab=VSS}
+N 2660 1660 2660 1720 {lab=m3}
+N 2660 1720 2660 1750 {lab=m3}
+N 2660 1750 2660 1780 {lab=m3}
+N 2660 1750 2920 1750 {lab=m3}
+N 2920 1750 2920 1780 {lab=m3}
+N 2660 1720 2720 1720 {lab=m3}
+N 2660 1630 2670 1630 {lab=VDD}
+N 2670 1630 2670 1430 {lab=VDD}
+N 2660 1810 2670 1810 {lab=VSS}
+N 2670 1810 2670 2010 {lab=VSS}
+N 2920 1810 2930 1810 {lab=VSS}
+N 2930 1810 2930 2010 {lab=VSS}
+N 3180 1600 3180 1430 {lab=VDD}
+N 3180 1840 3180 2010 {lab=VSS}
+N 3180 1660 3180 1720 {lab=m4}
+N 3180 1720 3180 1780 {lab=m4}
+N 3180 1720 3240 1720 {lab=m4}
+N 3180 1630 3190 1630 {lab=VDD}
+N 3190 1630 3190 1430 {lab=VDD}
+N 3180 1810 3190 1810 {lab=VSS}
+N 3190 1810 3190 2010 {lab=VSS}
+N 1060 1430 3200 1430 {lab=VDD}
+N 1060 2010 3200 2010 {lab=VSS}
 N 20 2460 20 2290 {lab=VDD}
 N 20 2700 20 2870 {lab=VSS}
 N 20 2520 20 2580 {lab=sr1}
@@ -396,85 +418,105 @@ N 1330 2670 1330 2870 {lab=VSS}
 N -140 2290 1340 2290 {lab=VDD}
 N -140 2870 1340 2870 {lab=VSS}
 N 1740 2460 1740 2290 {lab=VDD}
-N 2000 2460 2000 2290 {lab=VDD}
-N 1740 2520 1740 2550 {lab=s1}
-N 1740 2550 1740 2580 {lab=s1}
+N 1740 2700 1740 2870 {lab=VSS}
+N 1740 2520 1740 2580 {lab=s1}
 N 1740 2580 1740 2640 {lab=s1}
-N 1740 2550 2000 2550 {lab=s1}
-N 2000 2520 2000 2550 {lab=s1}
 N 1740 2580 1800 2580 {lab=s1}
-N 1740 2700 1740 2760 {lab=rs1}
-N 1740 2820 1740 2870 {lab=VSS}
 N 1740 2490 1750 2490 {lab=VDD}
 N 1750 2490 1750 2290 {lab=VDD}
-N 2000 2490 2010 2490 {lab=VDD}
-N 2010 2490 2010 2290 {lab=VDD}
 N 1740 2670 1750 2670 {lab=VSS}
-N 1740 2790 1750 2790 {lab=VSS}
 N 1750 2670 1750 2870 {lab=VSS}
-N 2260 2460 2260 2290 {lab=VDD}
-N 2260 2700 2260 2870 {lab=VSS}
-N 2260 2520 2260 2580 {lab=s2}
-N 2260 2580 2260 2640 {lab=s2}
-N 2260 2580 2320 2580 {lab=s2}
-N 2260 2490 2270 2490 {lab=VDD}
-N 2270 2490 2270 2290 {lab=VDD}
-N 2260 2670 2270 2670 {lab=VSS}
-N 2270 2670 2270 2870 {lab=VSS}
-N 2520 2460 2520 2290 {lab=VDD}
-N 2780 2460 2780 2290 {lab=VDD}
-N 2520 2520 2520 2550 {lab=s3}
-N 2520 2550 2520 2580 {lab=s3}
-N 2520 2580 2520 2640 {lab=s3}
-N 2520 2550 2780 2550 {lab=s3}
-N 2780 2520 2780 2550 {lab=s3}
-N 2520 2580 2580 2580 {lab=s3}
-N 2520 2700 2520 2760 {lab=rs3}
-N 2520 2820 2520 2870 {lab=VSS}
-N 2520 2490 2530 2490 {lab=VDD}
-N 2530 2490 2530 2290 {lab=VDD}
-N 2780 2490 2790 2490 {lab=VDD}
-N 2790 2490 2790 2290 {lab=VDD}
-N 2520 2670 2530 2670 {lab=VSS}
-N 2520 2790 2530 2790 {lab=VSS}
-N 2530 2670 2530 2870 {lab=VSS}
-N 3040 2460 3040 2290 {lab=VDD}
-N 3040 2700 3040 2870 {lab=VSS}
-N 3040 2520 3040 2580 {lab=s4}
-N 3040 2580 3040 2640 {lab=s4}
-N 3040 2580 3100 2580 {lab=s4}
-N 3040 2490 3050 2490 {lab=VDD}
-N 3050 2490 3050 2290 {lab=VDD}
-N 3040 2670 3050 2670 {lab=VSS}
-N 3050 2670 3050 2870 {lab=VSS}
-N 1580 2290 3060 2290 {lab=VDD}
-N 1580 2870 3060 2870 {lab=VSS}
-N 3460 2460 3460 2290 {lab=VDD}
-N 3460 2700 3460 2870 {lab=VSS}
-N 3460 2520 3460 2580 {lab=Q}
-N 3460 2580 3460 2640 {lab=Q}
-N 3460 2580 3520 2580 {lab=Q}
-N 3420 2490 3420 2580 {lab=s1}
-N 3420 2580 3420 2670 {lab=s1}
-N 3380 2580 3420 2580 {lab=s1}
-N 3460 2490 3470 2490 {lab=VDD}
-N 3470 2490 3470 2290 {lab=VDD}
-N 3460 2670 3470 2670 {lab=VSS}
-N 3470 2670 3470 2870 {lab=VSS}
-N 3720 2460 3720 2290 {lab=VDD}
-N 3720 2700 3720 2870 {lab=VSS}
-N 3720 2520 3720 2580 {lab=Q_N}
-N 3720 2580 3720 2640 {lab=Q_N}
-N 3720 2580 3780 2580 {lab=Q_N}
-N 3680 2490 3680 2580 {lab=s4}
-N 3680 2580 3680 2670 {lab=s4}
-N 3640 2580 3680 2580 {lab=s4}
-N 3720 2490 3730 2490 {lab=VDD}
-N 3730 2490 3730 2290 {lab=VDD}
-N 3720 2670 3730 2670 {lab=VSS}
-N 3730 2670 3730 2870 {lab=VSS}
-N 3300 2290 3740 2290 {lab=VDD}
-N 3300 2870 3740 2870 {lab=VSS}
+N 2140 2460 2140 2290 {lab=VDD}
+N 2140 2700 2140 2870 {lab=VSS}
+N 2140 2520 2140 2580 {lab=rs2}
+N 2140 2580 2140 2640 {lab=rs2}
+N 2140 2580 2200 2580 {lab=rs2}
+N 2100 2490 2100 2580 {lab=RESET_B}
+N 2100 2580 2100 2670 {lab=RESET_B}
+N 2060 2580 2100 2580 {lab=RESET_B}
+N 2140 2490 2150 2490 {lab=VDD}
+N 2150 2490 2150 2290 {lab=VDD}
+N 2140 2670 2150 2670 {lab=VSS}
+N 2150 2670 2150 2870 {lab=VSS}
+N 2400 2460 2400 2290 {lab=VDD}
+N 2400 2700 2400 2870 {lab=VSS}
+N 2660 2700 2660 2870 {lab=VSS}
+N 2400 2520 2400 2580 {lab=s2}
+N 2400 2580 2400 2610 {lab=s2}
+N 2400 2610 2400 2640 {lab=s2}
+N 2400 2610 2660 2610 {lab=s2}
+N 2660 2610 2660 2640 {lab=s2}
+N 2400 2580 2460 2580 {lab=s2}
+N 2400 2490 2410 2490 {lab=VDD}
+N 2410 2490 2410 2290 {lab=VDD}
+N 2400 2670 2410 2670 {lab=VSS}
+N 2410 2670 2410 2870 {lab=VSS}
+N 2660 2670 2670 2670 {lab=VSS}
+N 2670 2670 2670 2870 {lab=VSS}
+N 2920 2460 2920 2290 {lab=VDD}
+N 2920 2700 2920 2870 {lab=VSS}
+N 2920 2520 2920 2580 {lab=s3}
+N 2920 2580 2920 2640 {lab=s3}
+N 2920 2580 2980 2580 {lab=s3}
+N 2920 2490 2930 2490 {lab=VDD}
+N 2930 2490 2930 2290 {lab=VDD}
+N 2920 2670 2930 2670 {lab=VSS}
+N 2930 2670 2930 2870 {lab=VSS}
+N 3320 2460 3320 2290 {lab=VDD}
+N 3320 2700 3320 2870 {lab=VSS}
+N 3320 2520 3320 2580 {lab=rs4}
+N 3320 2580 3320 2640 {lab=rs4}
+N 3320 2580 3380 2580 {lab=rs4}
+N 3280 2490 3280 2580 {lab=RESET_B}
+N 3280 2580 3280 2670 {lab=RESET_B}
+N 3240 2580 3280 2580 {lab=RESET_B}
+N 3320 2490 3330 2490 {lab=VDD}
+N 3330 2490 3330 2290 {lab=VDD}
+N 3320 2670 3330 2670 {lab=VSS}
+N 3330 2670 3330 2870 {lab=VSS}
+N 3580 2460 3580 2290 {lab=VDD}
+N 3580 2700 3580 2870 {lab=VSS}
+N 3840 2700 3840 2870 {lab=VSS}
+N 3580 2520 3580 2580 {lab=s4}
+N 3580 2580 3580 2610 {lab=s4}
+N 3580 2610 3580 2640 {lab=s4}
+N 3580 2610 3840 2610 {lab=s4}
+N 3840 2610 3840 2640 {lab=s4}
+N 3580 2580 3640 2580 {lab=s4}
+N 3580 2490 3590 2490 {lab=VDD}
+N 3590 2490 3590 2290 {lab=VDD}
+N 3580 2670 3590 2670 {lab=VSS}
+N 3590 2670 3590 2870 {lab=VSS}
+N 3840 2670 3850 2670 {lab=VSS}
+N 3850 2670 3850 2870 {lab=VSS}
+N 1580 2290 3860 2290 {lab=VDD}
+N 1580 2870 3860 2870 {lab=VSS}
+N 4260 2460 4260 2290 {lab=VDD}
+N 4260 2700 4260 2870 {lab=VSS}
+N 4260 2520 4260 2580 {lab=Q}
+N 4260 2580 4260 2640 {lab=Q}
+N 4260 2580 4320 2580 {lab=Q}
+N 4220 2490 4220 2580 {lab=s1}
+N 4220 2580 4220 2670 {lab=s1}
+N 4180 2580 4220 2580 {lab=s1}
+N 4260 2490 4270 2490 {lab=VDD}
+N 4270 2490 4270 2290 {lab=VDD}
+N 4260 2670 4270 2670 {lab=VSS}
+N 4270 2670 4270 2870 {lab=VSS}
+N 4520 2460 4520 2290 {lab=VDD}
+N 4520 2700 4520 2870 {lab=VSS}
+N 4520 2520 4520 2580 {lab=Q_N}
+N 4520 2580 4520 2640 {lab=Q_N}
+N 4520 2580 4580 2580 {lab=Q_N}
+N 4480 2490 4480 2580 {lab=s4}
+N 4480 2580 4480 2670 {lab=s4}
+N 4440 2580 4480 2580 {lab=s4}
+N 4520 2490 4530 2490 {lab=VDD}
+N 4530 2490 4530 2290 {lab=VDD}
+N 4520 2670 4530 2670 {lab=VSS}
+N 4530 2670 4530 2870 {lab=VSS}
+N 4100 2290 4540 2290 {lab=VDD}
+N 4100 2870 4540 2870 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MPD1A
 l="tcleval([timecell_size MPD1A l])"
 w="tcleval([timecell_size MPD1A w])"
@@ -891,7 +933,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1630 0 0 {name=MPM1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1630 0 0 {name=MPIM1
+l="tcleval([timecell_size MPIM1 l])"
+w="tcleval([timecell_size MPIM1 w])"
+ng="tcleval([timecell_size MPIM1 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1810 0 0 {name=MNIM1
+l="tcleval([timecell_size MNIM1 l])"
+w="tcleval([timecell_size MNIM1 w])"
+ng="tcleval([timecell_size MNIM1 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1630 0 0 {name=MPM1
 l="tcleval([timecell_size MPM1 l])"
 w="tcleval([timecell_size MPM1 w])"
 ng="tcleval([timecell_size MPM1 ng])"
@@ -899,7 +957,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1810 0 0 {name=MNM1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1810 0 0 {name=MNM1
 l="tcleval([timecell_size MNM1 l])"
 w="tcleval([timecell_size MNM1 w])"
 ng="tcleval([timecell_size MNM1 ng])"
@@ -907,7 +965,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1630 0 0 {name=MPM2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1810 0 0 {name=MNRM1
+l="tcleval([timecell_size MNRM1 l])"
+w="tcleval([timecell_size MNRM1 w])"
+ng="tcleval([timecell_size MNRM1 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1630 0 0 {name=MPM2
 l="tcleval([timecell_size MPM2 l])"
 w="tcleval([timecell_size MPM2 w])"
 ng="tcleval([timecell_size MPM2 ng])"
@@ -915,15 +981,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 1630 0 0 {name=MPRM2
-l="tcleval([timecell_size MPRM2 l])"
-w="tcleval([timecell_size MPRM2 w])"
-ng="tcleval([timecell_size MPRM2 ng])"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1810 0 0 {name=MNM2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1810 0 0 {name=MNM2
 l="tcleval([timecell_size MNM2 l])"
 w="tcleval([timecell_size MNM2 w])"
 ng="tcleval([timecell_size MNM2 ng])"
@@ -931,15 +989,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1930 0 0 {name=MNRM2
-l="tcleval([timecell_size MNRM2 l])"
-w="tcleval([timecell_size MNRM2 w])"
-ng="tcleval([timecell_size MNRM2 ng])"
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 1630 0 0 {name=MPIM3
+l="tcleval([timecell_size MPIM3 l])"
+w="tcleval([timecell_size MPIM3 w])"
+ng="tcleval([timecell_size MPIM3 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1810 0 0 {name=MNIM3
+l="tcleval([timecell_size MNIM3 l])"
+w="tcleval([timecell_size MNIM3 w])"
+ng="tcleval([timecell_size MNIM3 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1630 0 0 {name=MPM3
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1630 0 0 {name=MPM3
 l="tcleval([timecell_size MPM3 l])"
 w="tcleval([timecell_size MPM3 w])"
 ng="tcleval([timecell_size MPM3 ng])"
@@ -947,7 +1013,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1810 0 0 {name=MNM3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1810 0 0 {name=MNM3
 l="tcleval([timecell_size MNM3 l])"
 w="tcleval([timecell_size MNM3 w])"
 ng="tcleval([timecell_size MNM3 ng])"
@@ -955,7 +1021,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1630 0 0 {name=MPM4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1810 0 0 {name=MNRM3
+l="tcleval([timecell_size MNRM3 l])"
+w="tcleval([timecell_size MNRM3 w])"
+ng="tcleval([timecell_size MNRM3 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1630 0 0 {name=MPM4
 l="tcleval([timecell_size MPM4 l])"
 w="tcleval([timecell_size MPM4 w])"
 ng="tcleval([timecell_size MPM4 ng])"
@@ -963,26 +1037,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1630 0 0 {name=MPRM4
-l="tcleval([timecell_size MPRM4 l])"
-w="tcleval([timecell_size MPRM4 w])"
-ng="tcleval([timecell_size MPRM4 ng])"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1810 0 0 {name=MNM4
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 1810 0 0 {name=MNM4
 l="tcleval([timecell_size MNM4 l])"
 w="tcleval([timecell_size MNM4 w])"
 ng="tcleval([timecell_size MNM4 ng])"
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1930 0 0 {name=MNRM4
-l="tcleval([timecell_size MNRM4 l])"
-w="tcleval([timecell_size MNRM4 w])"
-ng="tcleval([timecell_size MNRM4 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1155,14 +1213,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 2490 0 0 {name=MPRS1
-l="tcleval([timecell_size MPRS1 l])"
-w="tcleval([timecell_size MPRS1 w])"
-ng="tcleval([timecell_size MPRS1 ng])"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 2670 0 0 {name=MNS1
 l="tcleval([timecell_size MNS1 l])"
 w="tcleval([timecell_size MNS1 w])"
@@ -1171,15 +1221,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 2790 0 0 {name=MNRS1
-l="tcleval([timecell_size MNRS1 l])"
-w="tcleval([timecell_size MNRS1 w])"
-ng="tcleval([timecell_size MNRS1 ng])"
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 2490 0 0 {name=MPIS2
+l="tcleval([timecell_size MPIS2 l])"
+w="tcleval([timecell_size MPIS2 w])"
+ng="tcleval([timecell_size MPIS2 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2670 0 0 {name=MNIS2
+l="tcleval([timecell_size MNIS2 l])"
+w="tcleval([timecell_size MNIS2 w])"
+ng="tcleval([timecell_size MNIS2 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2490 0 0 {name=MPS2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 2490 0 0 {name=MPS2
 l="tcleval([timecell_size MPS2 l])"
 w="tcleval([timecell_size MPS2 w])"
 ng="tcleval([timecell_size MPS2 ng])"
@@ -1187,7 +1245,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2670 0 0 {name=MNS2
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2670 0 0 {name=MNS2
 l="tcleval([timecell_size MNS2 l])"
 w="tcleval([timecell_size MNS2 w])"
 ng="tcleval([timecell_size MNS2 ng])"
@@ -1195,7 +1253,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2490 0 0 {name=MPS3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 2670 0 0 {name=MNRS2
+l="tcleval([timecell_size MNRS2 l])"
+w="tcleval([timecell_size MNRS2 w])"
+ng="tcleval([timecell_size MNRS2 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2490 0 0 {name=MPS3
 l="tcleval([timecell_size MPS3 l])"
 w="tcleval([timecell_size MPS3 w])"
 ng="tcleval([timecell_size MPS3 ng])"
@@ -1203,15 +1269,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2490 0 0 {name=MPRS3
-l="tcleval([timecell_size MPRS3 l])"
-w="tcleval([timecell_size MPRS3 w])"
-ng="tcleval([timecell_size MPRS3 ng])"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2670 0 0 {name=MNS3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 2670 0 0 {name=MNS3
 l="tcleval([timecell_size MNS3 l])"
 w="tcleval([timecell_size MNS3 w])"
 ng="tcleval([timecell_size MNS3 ng])"
@@ -1219,15 +1277,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2790 0 0 {name=MNRS3
-l="tcleval([timecell_size MNRS3 l])"
-w="tcleval([timecell_size MNRS3 w])"
-ng="tcleval([timecell_size MNRS3 ng])"
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 2490 0 0 {name=MPIS4
+l="tcleval([timecell_size MPIS4 l])"
+w="tcleval([timecell_size MPIS4 w])"
+ng="tcleval([timecell_size MPIS4 ng])"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2670 0 0 {name=MNIS4
+l="tcleval([timecell_size MNIS4 l])"
+w="tcleval([timecell_size MNIS4 w])"
+ng="tcleval([timecell_size MNIS4 ng])"
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 2490 0 0 {name=MPS4
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 2490 0 0 {name=MPS4
 l="tcleval([timecell_size MPS4 l])"
 w="tcleval([timecell_size MPS4 w])"
 ng="tcleval([timecell_size MPS4 ng])"
@@ -1235,7 +1301,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 2670 0 0 {name=MNS4
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 2670 0 0 {name=MNS4
 l="tcleval([timecell_size MNS4 l])"
 w="tcleval([timecell_size MNS4 w])"
 ng="tcleval([timecell_size MNS4 ng])"
@@ -1243,7 +1309,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 2490 0 0 {name=MPQ
+C {sg13g2_pr/sg13_lv_nmos.sym} 3820 2670 0 0 {name=MNRS4
+l="tcleval([timecell_size MNRS4 l])"
+w="tcleval([timecell_size MNRS4 w])"
+ng="tcleval([timecell_size MNRS4 ng])"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 2490 0 0 {name=MPQ
 l="tcleval([timecell_size MPQ l])"
 w="tcleval([timecell_size MPQ w])"
 ng="tcleval([timecell_size MPQ ng])"
@@ -1251,7 +1325,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3440 2670 0 0 {name=MNQ
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 2670 0 0 {name=MNQ
 l="tcleval([timecell_size MNQ l])"
 w="tcleval([timecell_size MNQ w])"
 ng="tcleval([timecell_size MNQ ng])"
@@ -1259,7 +1333,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 2490 0 0 {name=MPQN
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 2490 0 0 {name=MPQN
 l="tcleval([timecell_size MPQN l])"
 w="tcleval([timecell_size MPQN w])"
 ng="tcleval([timecell_size MPQN ng])"
@@ -1267,7 +1341,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 2670 0 0 {name=MNQN
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 2670 0 0 {name=MNQN
 l="tcleval([timecell_size MNQN l])"
 w="tcleval([timecell_size MNQN w])"
 ng="tcleval([timecell_size MNQN ng])"
@@ -1353,24 +1427,24 @@ C {lab_pin.sym} 760 1810 0 0 {name=l75 sig_type=std_logic lab=ckm4}
 C {lab_pin.sym} 760 1930 0 0 {name=l76 sig_type=std_logic lab=dr4}
 C {lab_pin.sym} -140 1430 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -140 2010 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1720 0 1 {name=l79 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1180 1630 0 0 {name=l80 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 1180 1810 0 0 {name=l81 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1540 1720 0 1 {name=l82 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1480 1870 0 0 {name=l83 sig_type=std_logic lab=rm2}
-C {lab_pin.sym} 1440 1630 0 0 {name=l84 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1700 1630 0 0 {name=l85 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 1440 1810 0 0 {name=l86 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1440 1930 0 0 {name=l87 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 2060 1720 0 1 {name=l88 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1960 1630 0 0 {name=l89 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1960 1810 0 0 {name=l90 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 2320 1720 0 1 {name=l91 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 2260 1870 0 0 {name=l92 sig_type=std_logic lab=rm4}
-C {lab_pin.sym} 2220 1630 0 0 {name=l93 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 2480 1630 0 0 {name=l94 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 2220 1810 0 0 {name=l95 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2220 1930 0 0 {name=l96 sig_type=std_logic lab=RESET_B}
+C {lab_pin.sym} 1280 1720 0 1 {name=l79 sig_type=std_logic lab=rm1}
+C {lab_pin.sym} 1140 1720 0 0 {name=l80 sig_type=std_logic lab=RESET_B}
+C {lab_pin.sym} 1540 1720 0 1 {name=l81 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1440 1630 0 0 {name=l82 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 1440 1810 0 0 {name=l83 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1700 1810 0 0 {name=l84 sig_type=std_logic lab=rm1}
+C {lab_pin.sym} 2060 1720 0 1 {name=l85 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1960 1630 0 0 {name=l86 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1960 1810 0 0 {name=l87 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 2460 1720 0 1 {name=l88 sig_type=std_logic lab=rm3}
+C {lab_pin.sym} 2320 1720 0 0 {name=l89 sig_type=std_logic lab=RESET_B}
+C {lab_pin.sym} 2720 1720 0 1 {name=l90 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 2620 1630 0 0 {name=l91 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 2620 1810 0 0 {name=l92 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 2880 1810 0 0 {name=l93 sig_type=std_logic lab=rm3}
+C {lab_pin.sym} 3240 1720 0 1 {name=l94 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 3140 1630 0 0 {name=l95 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 3140 1810 0 0 {name=l96 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1060 1430 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 2010 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2580 0 1 {name=l99 sig_type=std_logic lab=sr1}
@@ -1408,33 +1482,33 @@ C {lab_pin.sym} 1280 2790 0 0 {name=l130 sig_type=std_logic lab=m4}
 C {lab_pin.sym} -140 2290 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -140 2870 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 2580 0 1 {name=l133 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1740 2730 0 0 {name=l134 sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 1700 2490 0 0 {name=l135 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1960 2490 0 0 {name=l136 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 1700 2670 0 0 {name=l137 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1700 2790 0 0 {name=l138 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 2320 2580 0 1 {name=l139 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 2220 2490 0 0 {name=l140 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 2220 2670 0 0 {name=l141 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 2580 2580 0 1 {name=l142 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 2520 2730 0 0 {name=l143 sig_type=std_logic lab=rs3}
-C {lab_pin.sym} 2480 2490 0 0 {name=l144 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 2740 2490 0 0 {name=l145 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 2480 2670 0 0 {name=l146 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 2480 2790 0 0 {name=l147 sig_type=std_logic lab=RESET_B}
-C {lab_pin.sym} 3100 2580 0 1 {name=l148 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 3000 2490 0 0 {name=l149 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 3000 2670 0 0 {name=l150 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1700 2490 0 0 {name=l134 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1700 2670 0 0 {name=l135 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2200 2580 0 1 {name=l136 sig_type=std_logic lab=rs2}
+C {lab_pin.sym} 2060 2580 0 0 {name=l137 sig_type=std_logic lab=RESET_B}
+C {lab_pin.sym} 2460 2580 0 1 {name=l138 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2360 2490 0 0 {name=l139 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 2360 2670 0 0 {name=l140 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2620 2670 0 0 {name=l141 sig_type=std_logic lab=rs2}
+C {lab_pin.sym} 2980 2580 0 1 {name=l142 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2880 2490 0 0 {name=l143 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2880 2670 0 0 {name=l144 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 3380 2580 0 1 {name=l145 sig_type=std_logic lab=rs4}
+C {lab_pin.sym} 3240 2580 0 0 {name=l146 sig_type=std_logic lab=RESET_B}
+C {lab_pin.sym} 3640 2580 0 1 {name=l147 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 3540 2490 0 0 {name=l148 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3540 2670 0 0 {name=l149 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 3800 2670 0 0 {name=l150 sig_type=std_logic lab=rs4}
 C {lab_pin.sym} 1580 2290 0 0 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2870 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 2580 0 0 {name=l153 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 3640 2580 0 0 {name=l154 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 3300 2290 0 0 {name=l155 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3300 2870 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4180 2580 0 0 {name=l153 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 4440 2580 0 0 {name=l154 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 4100 2290 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4100 2870 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {ipin.sym} -480 -200 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -480 -140 0 0 {name=p2 lab=D}
 C {ipin.sym} -480 -80 0 0 {name=p3 lab=RESET_B}
-C {opin.sym} 3520 2580 0 0 {name=p4 lab=Q}
-C {opin.sym} 3780 2580 0 0 {name=p5 lab=Q_N}
+C {opin.sym} 4320 2580 0 0 {name=p4 lab=Q}
+C {opin.sym} 4580 2580 0 0 {name=p5 lab=Q_N}
 C {iopin.sym} -520 40 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -520 100 0 1 {name=p7 lab=VSS}
