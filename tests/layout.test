@@ -426,15 +426,16 @@ test layout-8.5 {Metal2 that would leave the cell fails in one line that names t
 
 test layout-8.6 {a chain with gates on three nets fails and says why} -body {
     set root [dice_project three_nets {apply {{text} {
-        string map {"{nmos {m1 {MNM1 m2} VSS}}" "{nmos {m1 {MNM1 m2} VSS {MNWM1B dn1} nwm1 {MNWM1A ckm1} m1}}"} $text
+        string map {"{nmos {m1 {MNM1 m2} VSS}}" "{nmos {m1 {MNM1 m2} VSS {MNRM1 rm1} m1 {MNCM1 CLK} ckm1}}"} $text
     }}}]
     lassign [dice_layout $root] status lines first
-    list $status $lines [string match "*gates on more than two nets (m2, dn1, ckm1)*" $first]
+    list $status $lines [string match "*gates on more than two nets (m2, rm1, CLK)*" $first]
 } -result {1 1 1}
 
 test layout-8.7 {an instance drawn with fewer fingers than the sizes give fails} -body {
     set root [dice_project one_finger {apply {{text} {
-        string map {"{nmos {VSS {MNQ s1} Q {MNQ s1} VSS}" "{nmos {VSS {MNQ s1} Q}"} $text
+        string map {"{nmos {VSS {MNQ s1} Q {MNQ s1} VSS} pmos {VDD {MPQ s1} Q {MPQ s1} VDD}}"
+                    "{nmos {VSS {MNQ s1} Q} pmos {VDD {MPQ s1} Q {MPQ s1} VDD}}"} $text
     }}}]
     lassign [dice_layout $root] status lines first
     list $status $lines [string match "*MNQ has ng 2 in the sizes file and 1 fingers in the layout*" $first]
@@ -470,7 +471,7 @@ test layout-8.9 {the node file has every storage node and the six pairs of each 
     list [lsort -unique $nodes] $pairs
 } -result {{m1 m2 m3 m4 s1 s2 s3 s4} 12}
 
-test layout-8.10 {the abstract has the cell's pins and keeps Metal2 as an obstruction} -body {
+test layout-8.10 {the abstract has the cell's pins on Metal1 alone and keeps Metal2 as an obstruction} -body {
     set root [file join $work dice_again1]
     if {![file isfile [file join $root layout dfrbp_dice_1.lef]]} {
         build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $root
@@ -478,7 +479,11 @@ test layout-8.10 {the abstract has the cell's pins and keeps Metal2 as an obstru
     set lef [file join $root layout dfrbp_dice_1.lef]
     set text [timecell::read_file $lef]
     set obstruction [expr {[regexp {OBS(.*?)END} $text -> body] && [regexp {LAYER Metal2} $body]}]
-    list [lsort [dict get [timecell::layout::read_abstract $lef dfrbp_dice_1] pins]] $obstruction
-} -result {{CLK D Q Q_N RESET_B VDD VSS} 1}
+    set pinLayers {}
+    foreach {match pin} [regexp -all -inline {PIN .*?END \S+} $text] {
+        lappend pinLayers {*}[regexp -all -inline {LAYER \S+} $match]
+    }
+    list [lsort [dict get [timecell::layout::read_abstract $lef dfrbp_dice_1] pins]] $obstruction [lsort -unique $pinLayers]
+} -result {{CLK D Q Q_N RESET_B VDD VSS} 1 {{LAYER Metal1}}}
 
 cleanupTests

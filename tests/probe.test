@@ -31,6 +31,18 @@ foreach line [split [timecell::read_file [file join $work schematic cdl dfrbp_di
 }
 set circuit [write [file join $work dfrbp_dice_1.cir] [join $lines \n]]
 
+# Stand-in, not a cell: the same circuit with the master's cross-coupling cut
+# so that m1 and m2 form a plain latch. The PMOS of m1 is gated by m2 instead
+# of m4 and the NMOS of m2 by m1 instead of m3, so a lone hit on m1 or m2
+# while the master holds flips it.
+set standin [join $lines \n]
+foreach {from to} {{^XMPM1 m1 m4 } {XMPM1 m1 m2 } {^XMNM2 m2 m3 } {XMNM2 m2 m1 }} {
+    if {![regsub -line $from $standin $to standin]} {
+        error "the schematic's netlist has no line like '$from' to cut"
+    }
+}
+set standin [write [file join $work plain_master.cir] $standin]
+
 
 # Runs the probe; returns the exit code, the standard output and the standard error.
 proc probe_cli {args} {
@@ -185,7 +197,7 @@ test probe-2.8 {CDL lines become instances and give the same nets} -body {
     set cdl [probe::read_netlist [cdl_copy form.cdl]]
     list [expr {[dict get $cdl nets] eq [dict get $cir nets]}] [dict get $cdl ports] \
         [regexp -all -line {^M} [dict get $cdl text]] [regexp -all -line {^XMM} [dict get $cdl text]]
-} -result {1 {CLK D RESET_B Q Q_N VDD VSS} 0 100}
+} -result [list 1 {CLK D RESET_B Q Q_N VDD VSS} 0 [dict size [timecell::sizes::read [timecell::path sizes dfrbp_dice_1.tcl]]]]
 
 test probe-2.9 {ngspice output without its measures fails} -body {
     set probe::vdd 1.2
@@ -212,7 +224,7 @@ test probe-2.11 {a small negative number prints as zero} -body {
 
 # shard probe-3.1
 test probe-3.1 {a hit on m1 of the plain-latch stand-in flips it} -body {
-    lassign [probe_cli [file join $here plain_master.cir] -nets m1 -cases high-q1-equal -jobs 2 \
+    lassign [probe_cli $standin -nets m1 -cases high-q1-equal -jobs 2 \
         -build [file join $work standin]] code output errors
     set line [case_line $output m1 high-q1-equal]
     list $code [string match "*FLIP m1 *" $line] [lindex [split $output \n] end] $errors

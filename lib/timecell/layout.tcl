@@ -57,7 +57,13 @@ if {[catch {
     tc::finish
     save @CELL@
     gds write @CELL@.gds
-    lef write @CELL@.lef
+    # a cell wired on Metal2 keeps its pins to the labelled Metal1 and
+    # the rest of its metal as obstruction
+    if {[llength $tc::placed]} {
+        lef write @CELL@.lef -pinonly
+    } else {
+        lef write @CELL@.lef
+    }
 } message]} {
     set channel [open $status w]
     puts $channel "error: $message"
@@ -185,7 +191,7 @@ proc timecell::layout::read_abstract {lef cell} {
     if {abs($height - $::row::height) > 1e-6} {
         timecell::fail "abstract $lef is $height um high, not the row's $::row::height um"
     }
-    set pins [regexp -all -inline {PIN\s+(\S+)} $text]
+    set pins [regexp -all -inline -line {^\s*PIN\s+(\S+)} $text]
     set names {}
     foreach {match name} $pins {
         lappend names $name
