@@ -5,7 +5,8 @@ Findings R1 to R12 come from the design review of the plan, held before
 design work, and a second review of the plan and the specification added two
 cases for the DICE flip-flop (S1 and S2). Findings made while the first cells were drawn are
 kept as D rows. The first review of the landed work (the two ringed cells,
-the row template, the guard deck and the plan check) gave rows L1 to L4. Each row gives the failing case, its severity, the fix or
+the row template, the guard deck and the plan check) gave rows L1 to L4.
+Rows D10 to D14 and S3 come from drawing and probing dfrbp_dice_1. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -119,8 +120,11 @@ not built yet, the row names the pending row that holds it.
        inverters, and qcrit hits every internal clock, reset and data node
        with D opposite to the stored value, counting any flip in
        ``single_node_flips``.
-     - Not built yet: ``plan:case:dice_clock_node_hit``; the rule is in the
-       cell's description in ``signoff/plan.tcl``.
+     - The pre-layout probe (``make probe`` on main at 098d755, in
+       ``doc/dfrbp_dice_1.md``) hits every internal clock, reset, data and
+       write-stack net in both clock phases with D equal to and opposite to
+       the stored value: no flip. The qcrit bench that counts
+       ``single_node_flips`` is not built yet: ``plan:case:dice_clock_node_hit``.
    * - S2
      - With D left at the stored value, a hit that drags a shared write wire
        below VSS is opposed by the driver, so the hardest hold state is never
@@ -128,7 +132,23 @@ not built yet, the row names the pending row that holds it.
      - high
      - Every hit runs with D equal to and opposite to the stored value, the
        transparent latch settled to D first.
-     - Not built yet: ``plan:case:dice_d_opposite``.
+     - The pre-layout probe runs every case with D equal to and opposite
+       to the stored value, the transparent latch settled to D. The write
+       paths are clocked inverters, so no write wire is shared by two nodes
+       through a switch. The qcrit bench is not built yet:
+       ``plan:case:dice_d_opposite``.
+   * - S3
+     - The second revision of dfrbp_dice_1 reset m2, m4, s1 and s3 through an
+       NMOS in series with their DICE NMOS. 6 pC pushed into that series net
+       (n+ diffusion only, nothing clamps it) took it to 34 V, the DICE NMOS
+       lifted its drain node and coupled its gate node below 0 V, and the
+       latch flipped: 6 of 400 probe cases (rm2, rm4, rs1).
+     - high
+     - Reset pulls down the nodes that are 0 after reset (m1, m3, s2, s4),
+       each through its own NMOS driven by its own inverter of RESET_B, so no
+       reset device is in series with a DICE device and no reset net reaches
+       two nodes of a latch. The pulse was left as it is.
+     - ``make probe`` on main at 098d755: 400 cases, 0 flips.
    * - D1
      - The kit's NWell-band pSD reaches 0.16 um past a side from 1.76 um up;
        a p+ ring top higher than 1.42 um near the side breaks pSD.b.
@@ -192,6 +212,55 @@ not built yet, the row names the pending row that holds it.
      - The rule skips figures that are differences (``mismatch_ps``).
      - ``measure-5.1`` (a stand-in with equal rise and fall);
        ``measure-2.4`` and ``measure-2.5`` for delays and energy.
+   * - D10
+     - The first placement of dfrbp_dice_1, one data gate pair (dn, dr) and
+       slave writes reading m1 to m4, needed eight Metal2 tracks in the middle
+       of the master (four ring nets, dn, dr, CLK, RESET_B) where the row holds
+       seven.
+     - high
+     - Each master node has its own data gate (NAND of D and RESET_B, and an
+       inverter for nodes 2 and 4), so only D crosses the master. The slave
+       writes read m4, the master node next to the slave. The PMOS of m1 and
+       the NMOS of m3, gated by m4, sit beside node 4, so m4 stays out of
+       nodes 1 to 3.
+     - The track search in ``timecell layout dfrbp_dice_1``, which fails in
+       one line naming the net it could not place; ``layout-3.dfrbp_dice_1.*``
+       at both ends of the finger range.
+   * - D11
+     - A DICE node's NMOS is gated by one neighbour and its PMOS by the other.
+       With both pads at one x the track plan must put m2 below m4 at node 1
+       and m4 below m2 at node 3, which no plan meets.
+     - high
+     - DICE columns take the NMOS gate from the left pad and the PMOS gate
+       from the right pad (``pad_right pmos``). Same-x stubs of two nets are
+       still allowed and only order their tracks.
+     - The routed dfrbp_dice_1 in signoff's drc and lvs.
+   * - D12
+     - A cell drawn in columns is 80.64 um wide. Tied only at the rails, its
+       rings fail LU.d and LU.d1 (the kit's DRC marked the p+ ring at x 38 um),
+       and a 0.25 um ring side has no room for a contact.
+     - high
+     - The ring sides in the middle band are drawn ``tie_width`` (0.30 um) in
+       such cells, ``guard::stack`` builds their stack, and VSS and VDD
+       columns run to tie contacts at most 9 um apart. A first try bulged the
+       ring locally, which breaks NW.f under the NWell for NMOS fingers over
+       about 0.40 um. The stage cells keep the plain rings, so row D5 stands
+       for them.
+     - Signoff's drc on dfrbp_dice_1; ``layout-3.dfrbp_dice_1.*`` and
+       ``layout-8.1``, ``layout-8.2`` (one step past the tie limits).
+   * - D13
+     - Magic moves a label that touches Via1 onto the via layer, so a storage
+       node whose label fell on its own via lost its Metal1 label and
+       ``nodes.py`` found no label for s1.
+     - medium
+     - The label goes on a stretch of the node's stub away from its via.
+     - ``layout-8.9`` (every node and pair in the node file).
+   * - D14
+     - ``timecell::layout::read_abstract`` took "PIN ON" of Magic's
+       ``NOWIREEXTENSIONATPIN ON`` line for a pin named ON, in every cell.
+     - low
+     - Pins are read only from lines that start with PIN.
+     - ``layout-8.10``.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

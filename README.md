@@ -9,7 +9,7 @@ timecell-sizer is a small library of timing cells for IHP SG13G2 and `timecell`,
 | tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off |
 | inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off |
 | dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | drawn, in sign-off |
-| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | not drawn yet |
+| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | drawn, in sign-off; no bench yet |
 
 Every item of the plan that is not built yet has a row in `signoff/pending`, with its reason.
 
@@ -58,6 +58,10 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
 | `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side |
 
+## Hit probe of dfrbp_dice_1
+
+`make probe` hits every net of `cells/dfrbp_dice_1/storage.tcl` with a 6 pC current pulse on the schematic netlist at tt, one net and one case at a time, in `JOBS` ngspice runs side by side. It takes a few minutes, so CI runs only its short tests (`tests/probe.test`). `doc/dfrbp_dice_1.md` gives the last result.
+
 ## Measurement
 
 A bench in `benches/` is a plain ngspice deck that serves both `timecell measure` and signoff's spec check, so each figure has one definition. It instantiates the cell by name, takes its supply from `{vdd}` and prints figures as `name = number`. Its first lines name a tt corner and the extracted netlist, so it also runs on its own from `benches/` beside a copy of the kit's `.spiceinit`.
@@ -66,14 +70,15 @@ A bench in `benches/` is a plain ngspice deck that serves both `timecell measure
 
 ## Layout of a ringed cell
 
-The rows, rails and tap contacts follow `tech/row.tcl`, which `tech/read_kit_row.py` writes from the kit's GDS and LEF. It holds keep-outs over every kit cell rather than edges, because the kit has no single NWell or pSD edge. `rules/guard.tcl` holds every number of the guard rules and the kit rules that the vertical stack is built from, and `guard::stack` turns the widest NMOS and PMOS fingers of a cell into that stack. The notes in `doc/layout.md` give the stack and the keep-outs.
+Stage cells are placed by `tc::stages`, and cells with stacks, gates on different nets and wiring across columns by `tc::columns`, which routes on Metal2 tracks. The rows, rails and tap contacts follow `tech/row.tcl`, which `tech/read_kit_row.py` writes from the kit's GDS and LEF. It holds keep-outs over every kit cell rather than edges, because the kit has no single NWell or pSD edge. `rules/guard.tcl` holds every number of the guard rules and the kit rules that the vertical stack is built from, and `guard::stack` turns the widest NMOS and PMOS fingers of a cell into that stack. The notes in `doc/layout.md` give the stack and the keep-outs.
 
 ## Repository
 
 ```
 bin/timecell        command entry
 lib/timecell/       Tcl package, one file a command
-lib/magic/          placement and ring procedures for the layout scripts
+lib/magic/          placement, ring and routing procedures for the layout scripts
+lib/klayout/        storage node reader of the layout (nodes.py)
 tech/               row template and its generator
 rules/              guard rules and their deck
 cells/CELL/         schematic and layout script

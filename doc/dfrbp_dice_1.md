@@ -1,8 +1,6 @@
 # dfrbp_dice_1
 
-dfrbp_dice_1 is a DICE flip-flop that takes D on the rising edge of CLK and has an active-low reset. The master latch stores on m1 to m4 and is transparent while CLK is low. The slave latch stores on s1 to s4 and is transparent while CLK is high. After a load, m1 = m3 = D and s1 = s3 = !D.
-
-Each master node has its own data gate dn1 to dn4 (NAND of D and RESET_B), and nodes 2 and 4 add an inverter (dr2, dr4). Every write path has its own clock inverter (ckm1 to ckm4, cks1 to cks4), so no single internal net opens the write paths of two storage nodes of a holding latch. The slave write paths read m4, slave nodes 1 and 3 through the local inverters sr1 and sr3. Q is driven from s1 and Q_N from s4.
+dfrbp_dice_1 is a DICE flip-flop that takes D on the rising edge of CLK and has an active-low reset. Master and slave are both DICE latches of four storage nodes, each node driven by a PMOS gated by one neighbour and an NMOS gated by the other, so that a lone upset node is restored by the other three. The master stores on m1 to m4 and is transparent while CLK is low. The slave stores on s1 to s4 and is transparent while CLK is high. After a load, m1 = m3 = D and s1 = s3 = !D. Q is driven from s1 and Q_N from s4.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -13,7 +11,25 @@ Each master node has its own data gate dn1 to dn4 (NAND of D and RESET_B), and n
 | Q_N | output | complement of Q |
 | VDD, VSS | supply | 1.2 V and ground |
 
-The storage nodes and every other internal net that a hit can reach are listed in `cells/dfrbp_dice_1/storage.tcl`.
+## Circuit
+
+The schematic (`cells/dfrbp_dice_1/dfrbp_dice_1.sch`) has 104 devices, sized in `sizes/dfrbp_dice_1.tcl`. Every device has l = 0.13 um.
+
+| Group | Devices | W (um), NMOS / PMOS |
+|---|---|---|
+| DICE cores, two latches | MNM1 to MNM4, MPM1 to MPM4, MNS1 to MNS4, MPS1 to MPS4 | 0.30 / 0.30 |
+| write paths, one clocked inverter a node | MNWM1A to MPWS4B | 0.36 / 0.50, two in series |
+| clock inverters, one a write path | MNCM1 to MPCS4 (ckm1 to ckm4, cks1 to cks4) | 0.30 / 0.45 |
+| master data gates, NAND of D and RESET_B a node | MND1A to MPD4B (dn1 to dn4) | 0.36 / 0.30 |
+| data inverters | MNDR2, MNDR4 (dr2, dr4), MNSR1, MNSR3 (sr1, sr3) and their PMOS | 0.30 / 0.45 |
+| reset pull-downs and their inverters | MNRM1, MNRM3, MNRS2, MNRS4; MNIM1 to MPIS4 (rm1, rm3, rs2, rs4) | 0.30 / 0.30 |
+| outputs | MNQ, MPQ, MNQN, MPQN | 2 x 0.36 / 2 x 0.56 |
+
+The write paths are clocked inverters, so a data net reaches only gates and a hit on it cannot open a write path. Each write path has its own clock inverter, so no internal clock net opens the write paths of two storage nodes of one latch. The master's write paths take CLK on their PMOS and ckm1 to ckm4 on their NMOS, the slave's CLK on their NMOS and cks1 to cks4 on their PMOS. Each master node has its own data gate dn1 to dn4, a NAND of D and RESET_B, and nodes 2 and 4 add an inverter (dr2, dr4), so a reset holds every master write path at the reset state. The slave's write paths read m4, the master node next to the slave in the layout, nodes 1 and 3 through the local inverters sr1 and sr3.
+
+Reset pulls down each node that is 0 after reset (m1 and m3 in the master, s2 and s4 in the slave) through an NMOS of its own, driven by an inverter of RESET_B of its own. No internal reset net reaches two nodes of one latch, and no reset device sits in series with a DICE device. The second revision of the circuit reset through an NMOS in series with the DICE NMOS of m2, m4, s1 and s3, which the probe below flipped (review row S3).
+
+`cells/dfrbp_dice_1/storage.tcl` lists the storage nodes of each latch and every other internal net (clocks, reset, data, write-stack nodes, outputs) by schematic name. The input pins D, CLK and RESET_B are left out, because they are driven from outside the cell. A hit on the CLK wire inside the cell would open every write path of the transparent latch at once, and this is not probed.
 
 ## Pre-layout probe
 
@@ -45,62 +61,41 @@ Before the pulse, every storage node must sit at the level that the case implies
 
 ### Runs
 
-With 50 nets in the storage list, a run is 400 cases and 8 reference runs, 408 ngspice runs of one thread each. Both runs below used 6 jobs on the 8-core machine while other work ran beside them. CPU time is the user and system time of the runner and its ngspice runs.
+Each run is 400 cases (50 nets, eight cases each) and 8 reference runs, 408 ngspice runs of one thread each. CPU time is the user and system time of the runner and its ngspice runs.
 
-| Netlist | Cases | Flips | Wall time | CPU time |
-|---|---|---|---|---|
-| `tests/fixtures/dfrbp_dice_1.cir` | 400 | 6 | 259 s | 1374 s |
-| CDL of the schematic | 400 | 6 | 201 s | 1198 s |
-
-The first run was
-
-    tclsh tests/cases/dfrbp_dice_1/probe.tcl tests/fixtures/dfrbp_dice_1.cir -jobs 6 -storage build/probe/storage_main.tcl -build build/probe/cir
-
-on dice-probe at 44483df. That branch still carries the storage list of the first circuit revision (sr2 and sr4), so both runs read the list of main at 236b63d (`git show 236b63d:cells/dfrbp_dice_1/storage.tcl`). The second run used the same command on the CDL that `timecell netlist dfrbp_dice_1` wrote from the dice-schem schematic at a8e213d (MD5 1d27bf65d509a4a8758b4825651a1fca). Its 100 devices match those of the .cir one for one, and the two runs print the same case lines. With the lists merged, `make probe JOBS=6` runs the CDL and `make probe PROBE_NETLIST=tests/fixtures/dfrbp_dice_1.cir JOBS=6` the fixture.
-
-### Flips
-
-Every flip comes from charge pushed into a reset net that sits at 0 V while Q = 1.
-
-| Net | Case | Charge (pC) | Hit net peak (V) | Flipped | Storage nodes beyond the rails (V) |
+| Circuit | Run | Cases | Flips | Wall time | CPU time |
 |---|---|---|---|---|---|
-| rm2 | high-q1-equal | 6.000 | 34.69 | m1 to m4, s1 to s4 | m2 1.37, m3 -0.43 |
-| rm2 | high-q1-opposite | 6.000 | 34.53 | m1 to m4, s1 to s4 | m2 1.39, m3 -0.35 |
-| rm4 | high-q1-equal | 6.000 | 34.12 | m1 to m4, s1 to s4 | m1 -0.32 |
-| rm4 | high-q1-opposite | 6.000 | 34.09 | m1 to m4, s1 to s4 | m1 -0.29 |
-| rs1 | low-q1-equal | 6.000 | 34.63 | s1 to s4 | s1 1.21, s2 -0.33 |
-| rs1 | low-q1-opposite | 6.000 | 34.55 | s1 to s4 | s1 1.26, s2 -0.26 |
+| third revision (104 devices) | `make probe JOBS=6` on main at 098d755 | 400 | 0 | 227 s | 1348 s |
+| second revision (100 devices, series reset) | `probe.tcl` on the CDL of dice-schem at a8e213d, 6 jobs | 400 | 6 | 201 s | 1198 s |
 
-rm2, rm4 and rs1 join a DICE NMOS to its reset NMOS and carry only n+ diffusion. Nothing clamps such a net when current is pushed in, so it rises to about 34 V. The DICE NMOS then conducts backwards from that net into its drain node (m2, m4 or s1, each at 0 when Q = 1), and its gate node (m3, m1 or s2) is pulled below 0 V through the gate capacitance as the net falls at the end of the pulse. Two nodes of one latch are disturbed at once, and the latch settles at the other state. With CLK high the slave is transparent and follows the master. rs3 takes the same hits without a flip.
+The first run is the result for the circuit as committed: no lone hit on any listed net flips a storage node, in either clock phase, with either stored value, with D equal to or opposite to it. Both runs shared the 8-core machine with other work.
 
-Note that a strike on an n+ diffusion collects electrons and draws current out of the net. A push into a net with only n+ diffusion (the reset nets, dns, nwm and nws, up to 54.85 V) and a draw from a net with only p+ diffusion (pwm and pws, down to -90.85 V) follow the direction rule of the probe and not the physics of a strike. The models have no junction breakdown, so these voltages are far outside what the devices would reach.
+### Every net, third revision
 
-### Every net
-
-The hit net range spans every case of the net.
+The hit net range spans every case of the net. A storage node of the transparent latch follows a hit on the holding latch for a moment and then returns, which the "past VDD/2" column counts.
 
 | Net | Group | Flips | Cases with another storage node past VDD/2 | Cases with the net between 0.3 and 0.7 VDD | Hit net range (V) |
 |---|---|---|---|---|---|
-| m1 | master | 0 | 8 | 0 | -1.36 to 2.56 |
-| m2 | master | 0 | 8 | 0 | -1.37 to 2.44 |
-| m3 | master | 0 | 8 | 0 | -1.36 to 2.56 |
-| m4 | master | 0 | 8 | 0 | -1.38 to 2.45 |
-| s1 | slave | 0 | 8 | 0 | -1.37 to 2.44 |
-| s2 | slave | 0 | 8 | 0 | -1.36 to 2.56 |
-| s3 | slave | 0 | 8 | 0 | -1.37 to 2.45 |
-| s4 | slave | 0 | 8 | 0 | -1.36 to 2.56 |
+| m1 | master | 0 | 8 | 0 | -1.24 to 2.56 |
+| m2 | master | 0 | 8 | 0 | -1.36 to 2.56 |
+| m3 | master | 0 | 6 | 0 | -1.24 to 2.56 |
+| m4 | master | 0 | 8 | 0 | -1.38 to 2.57 |
+| s1 | slave | 0 | 8 | 0 | -1.36 to 2.56 |
+| s2 | slave | 0 | 8 | 0 | -1.24 to 2.57 |
+| s3 | slave | 0 | 8 | 0 | -1.37 to 2.56 |
+| s4 | slave | 0 | 6 | 0 | -1.24 to 2.56 |
 | ckm1 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
 | ckm2 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
 | ckm3 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
 | ckm4 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
-| cks1 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
+| cks1 | clock | 0 | 0 | 0 | -1.73 to 2.93 |
 | cks2 | clock | 0 | 0 | 0 | -1.73 to 2.93 |
-| cks3 | clock | 0 | 1 | 0 | -1.73 to 2.93 |
+| cks3 | clock | 0 | 0 | 0 | -1.73 to 2.93 |
 | cks4 | clock | 0 | 0 | 0 | -1.73 to 2.93 |
-| rm2 | reset | 2 | 8 | 0 | 0.00 to 34.69 |
-| rm4 | reset | 2 | 8 | 0 | 0.00 to 34.67 |
-| rs1 | reset | 2 | 8 | 0 | 0.00 to 34.67 |
-| rs3 | reset | 0 | 4 | 0 | 0.00 to 34.65 |
+| rm1 | reset | 0 | 4 | 0 | 0.00 to 2.90 |
+| rm3 | reset | 0 | 4 | 0 | 0.00 to 2.90 |
+| rs2 | reset | 0 | 4 | 0 | 0.00 to 2.90 |
+| rs4 | reset | 0 | 4 | 0 | 0.00 to 2.90 |
 | dn1 | data | 0 | 2 | 0 | -1.75 to 2.56 |
 | dn2 | data | 0 | 2 | 0 | -1.75 to 2.56 |
 | dn3 | data | 0 | 2 | 0 | -1.75 to 2.56 |
@@ -113,23 +108,79 @@ The hit net range spans every case of the net.
 | dr4 | data | 0 | 2 | 0 | -1.74 to 2.93 |
 | sr1 | data | 0 | 2 | 0 | -1.74 to 2.94 |
 | sr3 | data | 0 | 2 | 0 | -1.74 to 2.94 |
-| nwm1 | write | 0 | 5 | 3 | -1.37 to 54.83 |
+| nwm1 | write | 0 | 4 | 3 | -1.37 to 54.83 |
 | nwm2 | write | 0 | 5 | 3 | -1.37 to 54.85 |
 | nwm3 | write | 0 | 5 | 3 | -1.37 to 54.83 |
 | nwm4 | write | 0 | 2 | 3 | -1.37 to 54.85 |
-| pwm1 | write | 0 | 6 | 3 | -90.82 to 2.57 |
+| pwm1 | write | 0 | 6 | 3 | -90.83 to 2.57 |
 | pwm2 | write | 0 | 6 | 3 | -90.85 to 2.57 |
-| pwm3 | write | 0 | 6 | 3 | -90.82 to 2.57 |
+| pwm3 | write | 0 | 6 | 3 | -90.83 to 2.57 |
 | pwm4 | write | 0 | 6 | 3 | -90.85 to 2.57 |
 | nws1 | write | 0 | 2 | 3 | -1.37 to 54.83 |
-| nws2 | write | 0 | 2 | 3 | -1.37 to 54.82 |
+| nws2 | write | 0 | 2 | 3 | -1.36 to 54.82 |
 | nws3 | write | 0 | 2 | 3 | -1.37 to 54.82 |
-| nws4 | write | 0 | 2 | 3 | -1.37 to 54.82 |
+| nws4 | write | 0 | 2 | 3 | -1.36 to 54.82 |
 | pws1 | write | 0 | 6 | 3 | -90.85 to 2.57 |
-| pws2 | write | 0 | 7 | 3 | -90.79 to 2.57 |
+| pws2 | write | 0 | 7 | 3 | -90.80 to 2.57 |
 | pws3 | write | 0 | 6 | 3 | -90.85 to 2.57 |
-| pws4 | write | 0 | 7 | 3 | -90.79 to 2.57 |
+| pws4 | write | 0 | 7 | 3 | -90.80 to 2.57 |
 | Q | output | 0 | 0 | 0 | -1.41 to 2.61 |
 | Q_N | output | 0 | 0 | 0 | -1.41 to 2.61 |
 
 The write-stack nets (nwm, pwm, nws, pws) float between two off devices in three of their eight cases each, 48 cases in all. Their level there lies between 0.3 and 0.7 VDD, and the direction of the current is taken at VDD/2.
+
+Note that a strike on an n+ diffusion collects electrons and draws current out of the net. A push into a net with only n+ diffusion (dns, nwm and nws, up to 54.85 V) and a draw from a net with only p+ diffusion (pwm and pws, down to -90.85 V) follow the direction rule of the probe and not the physics of a strike. The models have no junction breakdown, so these voltages are far outside what the devices would reach.
+
+### Flips of the second revision
+
+All six flips of the second revision came from 6 pC pushed into a reset net at 0 V while Q = 1.
+
+| Net | Case | Hit net peak (V) | Flipped |
+|---|---|---|---|
+| rm2 | high-q1-equal | 34.69 | m1 to m4, s1 to s4 |
+| rm2 | high-q1-opposite | 34.53 | m1 to m4, s1 to s4 |
+| rm4 | high-q1-equal | 34.12 | m1 to m4, s1 to s4 |
+| rm4 | high-q1-opposite | 34.09 | m1 to m4, s1 to s4 |
+| rs1 | low-q1-equal | 34.63 | s1 to s4 |
+| rs1 | low-q1-opposite | 34.55 | s1 to s4 |
+
+rm2, rm4 and rs1 joined a DICE NMOS to its series reset NMOS and carried only n+ diffusion. Nothing clamped them, so they rose to about 34 V. The DICE NMOS then conducted backwards into its drain node (m2, m4 or s1, each at 0 with Q = 1), and its gate node (m3, m1 or s2) was pulled below 0 V through the gate capacitance as the net fell at the end of the pulse. Two nodes of one latch were disturbed at once, and the latch settled at the other state. The pulse was not changed. The third revision removes the series devices, and its reset nets rm1, rm3, rs2 and rs4 are inverter outputs with both diffusions.
+
+## Layout
+
+The layout script `cells/dfrbp_dice_1/layout.tcl` is a list of 42 columns for `tc::columns` (`doc/layout.md`). The master comes first, node by node: each node's clock inverter, write path and data gate beside its DICE devices, in the order 1, 2, 3, 4. The PMOS of m1 and the NMOS of m3, both gated by m4, sit with node 4. The slave follows in the same way, then the two output inverters. Nets that cross columns run on the seven Metal2 tracks, and both rings are tied inside the cell.
+
+`timecell layout` on main at 098d755 wrote the cell and its node file `build/layout/dfrbp_dice_1.nodes`. Signoff's drc, abutment, lvs, pex, lef and original pass on it, and the guard deck is clean. Each storage node carries a plain Metal1 label. The table gives the x of each node's drain diffusions (centre, um) in the NMOS (N) and PMOS (P) rows.
+
+| Node | Drains | x of each drain |
+|---|---|---|
+| m1 | 5 | 2.51 N, 2.51 P, 7.14 N, 9.51 N, 42.60 P |
+| m2 | 4 | 12.30 N, 12.30 P, 18.80 N, 20.19 P |
+| m3 | 5 | 21.17 P, 23.55 N, 28.18 N, 28.18 P, 31.45 N |
+| m4 | 4 | 31.92 P, 33.32 N, 39.33 N, 39.33 P |
+| s1 | 4 | 45.38 N, 45.38 P, 49.50 N, 75.44 P |
+| s2 | 5 | 52.28 N, 52.28 P, 54.53 N, 54.53 P, 57.38 N |
+| s3 | 4 | 58.78 P, 62.41 N, 62.41 P, 65.68 N |
+| s4 | 5 | 67.07 N, 67.07 P, 69.92 N, 72.17 N, 72.17 P |
+
+The spacing of a pair is the least edge-to-edge distance between any drain of one node and any drain of the other. Pairs that store the same value are the ones a shared hit can flip, and they are kept as far apart as the routing allowed.
+
+| Pair | Stores | Spacing (um) | Pair | Stores | Spacing (um) |
+|---|---|---|---|---|---|
+| m1, m3 | same | 11.036 | s1, s3 | same | 9.212 |
+| m2, m4 | same | 11.390 | s2, s4 | same | 9.350 |
+| m1, m2 | opposite | 2.450 | s1, s2 | opposite | 2.440 |
+| m1, m4 | opposite | 2.930 | s1, s4 | opposite | 2.930 |
+| m2, m3 | opposite | 0.640 | s2, s3 | opposite | 2.460 |
+| m3, m4 | opposite | 1.530 | s3, s4 | opposite | 1.050 |
+
+The spacings come from `lib/klayout/nodes.py`, which `tests/nodes.test` compares with case layouts whose spacings are known to 1 nm.
+
+## Area
+
+| Cell | Size (um) | Area (um2) | Devices |
+|---|---|---|---|
+| dfrbp_dice_1 | 80.64 x 3.78 | 304.82 | 104 |
+| sg13g2_dfrbp_1 (kit) | 13.92 x 3.78 | 52.62 | |
+
+dfrbp_dice_1 is 5.8 times the kit's flip-flop. The DICE structure alone roughly doubles the device count of a flip-flop, and the circuit adds a clock inverter a write path, a data gate a master node and the reset inverters for hardness, which gives 104 devices. In the layout each column pays for its pad columns (0.29 um from a pad to Activ on each side, 0.48 um between two pads) and the rings, and the Metal2 routing allows at most seven nets across any column. The figures are from the LEF abstract that `timecell layout` wrote on main at 098d755 and the kit's LEF.

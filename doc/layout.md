@@ -10,7 +10,25 @@ The trim varactors of dco_stage_1 (MV0 to MV2, each a PMOS whose source and drai
 
 The positions follow from the sizes file, so a new w, l or ng redraws the cell. The varactor fingers enter `guard::stack` together with the stage PMOS fingers, and every PMOS hangs from the same top edge. The pad column keeps the same distance from the stage before it as the pad of a second stage does, and neighbouring varactors are 0.21 um apart (Act.b, which also keeps M1.b between their contact columns and strips). The width is the last varactor's Activ plus the n+ ring's side margin, in whole sites. A bus that would cross a trim strip is refused, so a varactor column must come after the stage that drives its gates.
 
-The rings are tied only at the rails, so the width of a cell is limited. At 11.04 um the middle of the n+ ring's bottom side in dco_stage_1 is more than 6 um of Activ from a tie contact, which LU.d forbids, while 10.56 um (22 sites) passes. The committed 10.08 um is one site under that, and a fifth MV2 finger (11.04 um) already fails.
+The rings of a stage cell are tied only at the rails, so its width is limited. At 11.04 um the middle of the n+ ring's bottom side in dco_stage_1 is more than 6 um of Activ from a tie contact, which LU.d forbids, while 10.56 um (22 sites) passes. The committed 10.08 um is one site under that, and a fifth MV2 finger (11.04 um) already fails.
+
+## Columns of chains
+
+A cell with more than inverter stages, dfrbp_dice_1 so far, is drawn by `tc::columns` in `lib/magic/columns.tcl`. Its layout script is a list of columns from left to right. Each column has an NMOS chain under a PMOS chain, and a chain lists the nets and gates along one Activ strip, for example the clocked inverter of master node 1:
+
+```
+{nmos {m1 {MNWM1A ckm1} nwm1 {MNWM1B dn1} VSS} pmos {m1 {MPWM1A CLK} pwm1 {MPWM1B dn1} VDD}}
+```
+
+A gate is an instance of the sizes file and its gate net, and the instance appears once for each of its fingers. A net between two gates that nothing else uses (nwm1 above) gets no contact, so the two devices form a series stack on shared diffusion with the gates Gat.b1 (0.25 um) apart. Every other net gets a contact column. Devices are painted directly as Magic's nmos, pmos, ndiff and pdiff types rather than made by the generators, because the generators draw no stack without a middle contact. A chain takes gates on at most two nets, the first from a pad left of its Activ and the last from a pad right of it, because the comb below the NMOS (above the PMOS) has room for one poly line. `flip` mirrors a column and `pad_right` moves a chain's one pad to the right. Every finger of a chain has the same width.
+
+Nets that span columns run on Metal2. The row holds seven horizontal Metal2 tracks, 0.41 um apart (M2.a plus M2.b), between the two rails' Metal1 keep-outs. Each contact column and pad of a net is a vertical Metal1 stub that grows toward the middle of the row to a Via1 on the net's track, and an NMOS and a PMOS stub of one net at one x become one strip. A net gets one track for its whole length. The search takes the net with the fewest free tracks first and backs up when a net has none, up to 300000 track trials. A track is free for a net when its Metal2 keeps M2.b from every other net on that track and every stub of the net keeps M1.b from other nets' Metal1 in its column. Stubs are at least 0.35 um long (M1.d), stubs of one net closer than V1.b share one via, and Metal2 stays 0.105 um (half of M2.b) inside the cell. A Metal2 wire that would leave the cell, a net that the schematic lacks, a chain with gates on three nets and an instance with the wrong number of fingers each fail in one line.
+
+Where an NMOS and a PMOS stub of two nets share an x, the NMOS net's track must lie at least two tracks below the PMOS net's. A DICE node whose NMOS is gated by one neighbour and whose PMOS by the other would therefore ask for m2 below m4 at node 1 and m4 below m2 at node 3, which no track plan meets. The DICE columns take the NMOS gate from the left pad and the PMOS gate from the right one (`pad_right pmos`), so no two different gate nets share a pad x.
+
+The port labels go on one stub of each port net, widened over a Metal1 track in a stretch where it keeps M1.b from other nets. The abstract of a cell drawn in columns is written with Magic's `lef write -pinonly`, so each pin is the labelled Metal1 alone and all other Metal1 and all Metal2 are obstructions.
+
+A cell of this kind is far wider than 10.56 um, so its rings are tied inside. The p+ ring's top side and the n+ ring's bottom side are drawn `tie_width` (0.30 um, Cnt.a and two Cnt.c) wide, and `guard::stack` builds the stack with them (`guard::stack NMOS PMOS 1`). A VSS contact column runs up to a tie contact on the p+ ring, and a VDD column down to one on the n+ ring, at most 9 um apart and taken where a VSS column sits under a VDD column if one is in reach. The wider sides cost 0.05 um of PMOS room in each ring, so `guard::finger_limits 1` gives 0.61 um for an NMOS, 0.68 um for a PMOS and 1.08 um for the sum.
 
 ## Vertical stack
 
