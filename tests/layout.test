@@ -432,13 +432,41 @@ test layout-8.6 {a chain with gates on three nets fails and says why} -body {
     list $status $lines [string match "*gates on more than two nets (m2, rm1, CLK)*" $first]
 } -result {1 1 1}
 
-test layout-8.7 {an instance drawn with fewer fingers than the sizes give fails} -body {
-    set root [dice_project one_finger {apply {{text} {
-        string map {"{nmos {VSS {MNQ s1} Q {MNQ s1} VSS} pmos {VDD {MPQ s1} Q {MPQ s1} VDD}}"
-                    "{nmos {VSS {MNQ s1} Q} pmos {VDD {MPQ s1} Q {MPQ s1} VDD}}"} $text
+test layout-8.7 {an instance listed with fewer fingers than the sizes give fails} -body {
+    set root [dice_project two_of_three {apply {{text} {
+        string map {"{nmos {VSS {MNQ s1} Q} pmos {VDD {MPQ s1} Q}}"
+                    "{nmos {VSS {MNQ s1} Q {MNQ s1} VSS} pmos {VDD {MPQ s1} Q}}"} $text
+    }}}]
+    set sizes [file join $root sizes dfrbp_dice_1.tcl]
+    set text [string map {"MNQ {w 0.72 l 0.13 ng 2}" "MNQ {w 1.08 l 0.13 ng 3}"} [timecell::read_file $sizes]]
+    set channel [open $sizes w]
+    puts -nonewline $channel $text
+    close $channel
+    exec tclsh [file join $root bin timecell] netlist dfrbp_dice_1 -build [file join $root build]
+    lassign [dice_layout $root] status lines first
+    list $status $lines [string match "*MNQ has ng 3 in the sizes file and 2 fingers in the layout*" $first]
+} -result {1 1 1}
+
+test layout-8.11 {one more finger of each Q inverter device redraws dfrbp_dice_1 wider by whole sites} -body {
+    set root [file join $work dice_three_fingers]
+    set sizes [sizes_with dice_three_fingers dfrbp_dice_1 {MNQ "w 1.08 l 0.13 ng 3" MPQ "w 1.68 l 0.13 ng 3"}]
+    set built [build_cell dfrbp_dice_1 $sizes $root]
+    set before [file join $work dice_again1]
+    if {![file isfile [file join $before layout dfrbp_dice_1.lef]]} {
+        build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $before
+    }
+    set sites [expr {([lef_width $root dfrbp_dice_1] - [lef_width $before dfrbp_dice_1]) / $row::site}]
+    list $built [expr {round($sites) >= 1}] [expr {abs($sites - round($sites)) < 1e-6}]
+} -result {ok 1 1}
+
+test layout-8.12 {an even finger count in the middle of a chain fails and says to list the fingers} -body {
+    set root [dice_project middle_pair {apply {{text} {
+        string map {"{nmos {VSS {MNQ s1} Q} pmos {VDD {MPQ s1} Q}}"
+                    "{nmos {Q_N {MNQN s4} VSS {MNQ s1} Q {MNQN s4} Q_N} pmos {VDD {MPQ s1} Q}}"
+                    "{nmos {VSS {MNQN s4} Q_N} pmos {VDD {MPQN s4} Q_N}}" "{pmos {VDD {MPQN s4} Q_N}}"} $text
     }}}]
     lassign [dice_layout $root] status lines first
-    list $status $lines [string match "*MNQ has ng 2 in the sizes file and 1 fingers in the layout*" $first]
+    list $status $lines [string match "*MNQ has 2 fingers, which end on the wrong net in the middle of a chain*" $first]
 } -result {1 1 1}
 
 test layout-8.8 {a rebuilt dfrbp_dice_1 is the same GDS and the same node file} -body {

@@ -48,8 +48,8 @@ tc::columns {
     {nmos {VSS {MNCS4 CLK} cks4} pmos {VDD {MPCS4 CLK} cks4} flip 1}
     {pmos {s1 {MPS1 s4} VDD}}
 
-    {nmos {VSS {MNQ s1} Q {MNQ s1} VSS} pmos {VDD {MPQ s1} Q {MPQ s1} VDD}}
-    {nmos {VSS {MNQN s4} Q_N {MNQN s4} VSS} pmos {VDD {MPQN s4} Q_N {MPQN s4} VDD}}
+    {nmos {VSS {MNQ s1} Q} pmos {VDD {MPQ s1} Q}}
+    {nmos {VSS {MNQN s4} Q_N} pmos {VDD {MPQN s4} Q_N}}
 }
 tc::pin CLK input
 tc::pin D input

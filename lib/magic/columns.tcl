@@ -42,6 +42,20 @@ proc tc::columns {list} {
         error "no schematic netlist of the cell to check the layout's nets against"
     }
 
+    # an instance named once is drawn with all its fingers
+    set named {}
+    foreach column $list {
+        foreach kind {nmos pmos} {
+            if {![catch {dict get $column $kind} chain]} {
+                foreach {terminal gate} $chain {
+                    if {[llength $gate] == 2} {
+                        dict incr named [lindex $gate 0]
+                    }
+                }
+            }
+        }
+    }
+
     # parse
     set parsed {}
     set fingers {}
@@ -63,7 +77,8 @@ proc tc::columns {list} {
             if {![dict exists $column $kind]} {
                 continue
             }
-            set chain [parse_chain "column $index $kind" [dict get $column $kind] $flip [expr {$kind in $padRight}]]
+            set chain [expand_fingers "column $index $kind" [dict get $column $kind] $named]
+            set chain [parse_chain "column $index $kind" $chain $flip [expr {$kind in $padRight}]]
             lappend fingers $kind [dict get $chain w] [dict get $chain first]
             dict set entry $kind $chain
         }
@@ -153,6 +168,42 @@ proc tc::columns {list} {
     }
     draw_ties
     route
+}
+
+# A gate whose instance the script names once becomes all of its fingers,
+# drain and source alternating. At an end of the chain any count fits; in the
+# middle only an odd count ends on the net that the chain goes on with.
+proc tc::expand_fingers {where chain named} {
+    variable sizes
+    set last [expr {[llength $chain] - 1}]
+    set out [list [lindex $chain 0]]
+    for {set i 1} {$i < $last} {incr i 2} {
+        set gate [lindex $chain $i]
+        set right [lindex $chain [expr {$i + 1}]]
+        set instance [lindex $gate 0]
+        if {[llength $gate] != 2 || [dict get $named $instance] != 1 || ![dict exists $sizes $instance]} {
+            lappend out $gate $right
+            continue
+        }
+        set ng [dict get $sizes $instance ng]
+        set left [lindex $out end]
+        if {$ng % 2 == 0 && $i != 1 && $i != $last - 1} {
+            error "$where: $instance has $ng fingers, which end on the wrong net in the middle of a chain; list each finger"
+        }
+        if {$i == 1 && $i != $last - 1 && $ng % 2 == 0} {
+            # first gate: grow to the left, so the chain still reaches its next net
+            set out [list $right]
+            for {set k 0} {$k < $ng} {incr k} {
+                lappend out $gate [expr {$k % 2 ? $right : $left}]
+            }
+            set out [lreverse $out]
+            continue
+        }
+        for {set k 0} {$k < $ng} {incr k} {
+            lappend out $gate [expr {$k % 2 ? $left : $right}]
+        }
+    }
+    return $out
 }
 
 # One chain: terminals, gates, the finger width and the pad nets.

@@ -20,7 +20,7 @@ A cell with more than inverter stages, dfrbp_dice_1 so far, is drawn by `tc::col
 {nmos {m1 {MNWM1A ckm1} nwm1 {MNWM1B dn1} VSS} pmos {m1 {MPWM1A CLK} pwm1 {MPWM1B dn1} VDD}}
 ```
 
-A gate is an instance of the sizes file and its gate net, and the instance appears once for each of its fingers. A net between two gates that nothing else uses (nwm1 above) gets no contact, so the two devices form a series stack on shared diffusion with the gates Gat.b1 (0.25 um) apart. Every other net gets a contact column. Devices are painted directly as Magic's nmos, pmos, ndiff and pdiff types rather than made by the generators, because the generators draw no stack without a middle contact. A chain takes gates on at most two nets, the first from a pad left of its Activ and the last from a pad right of it, because the comb below the NMOS (above the PMOS) has room for one poly line. `flip` mirrors a column and `pad_right` moves a chain's one pad to the right. Every finger of a chain has the same width.
+A gate is an instance of the sizes file and its gate net. An instance named once in the script is drawn with all the fingers that the sizes file gives it, drains and sources alternating, so a new finger count redraws the cell; in the middle of a chain that works only for an odd count, and an instance named more than once must be named once for each finger. A net between two gates that nothing else uses (nwm1 above) gets no contact, so the two devices form a series stack on shared diffusion with the gates Gat.b1 (0.25 um) apart. Every other net gets a contact column. Devices are painted directly as Magic's nmos, pmos, ndiff and pdiff types rather than made by the generators, because the generators draw no stack without a middle contact. A chain takes gates on at most two nets, the first from a pad left of its Activ and the last from a pad right of it, because the comb below the NMOS (above the PMOS) has room for one poly line. `flip` mirrors a column and `pad_right` moves a chain's one pad to the right. Every finger of a chain has the same width.
 
 Nets that span columns run on Metal2. The row holds seven horizontal Metal2 tracks, 0.41 um apart (M2.a plus M2.b), between the two rails' Metal1 keep-outs. Each contact column and pad of a net is a vertical Metal1 stub that grows toward the middle of the row to a Via1 on the net's track, and an NMOS and a PMOS stub of one net at one x become one strip. A net gets one track for its whole length. The search takes the net with the fewest free tracks first and backs up when a net has none, up to 300000 track trials. A track is free for a net when its Metal2 keeps M2.b from every other net on that track and every stub of the net keeps M1.b from other nets' Metal1 in its column. Stubs are at least 0.35 um long (M1.d), stubs of one net closer than V1.b share one via, and Metal2 stays 0.105 um (half of M2.b) inside the cell. A Metal2 wire that would leave the cell, a net that the schematic lacks, a chain with gates on three nets and an instance with the wrong number of fingers each fail in one line.
 
