@@ -86,5 +86,6 @@ The areas below are those of the LEF abstracts that `timecell layout` wrote, and
 | tdc_dly_1 | 4.32 x 3.78 | 16.33 | sg13g2_buf_1 | 7.26 | 2.25 |
 | inv_gr_4 | 5.28 x 3.78 | 19.96 | sg13g2_inv_4 | 10.89 | 1.83 |
 | dco_stage_1 | 10.08 x 3.78 | 38.10 | sg13g2_inv_1 | 5.44 | 7.00 |
+| dfrbp_dice_1 | 80.64 x 3.78 | 304.82 | sg13g2_dfrbp_1 | 52.62 | 5.79 |
 
-tdc_dly_1 and inv_gr_4 are over the 1.5 to 1.75 times that the plan expected. The pad column of each stage costs 0.58 um, and the margins to the rings and the ledge about 0.65 um on each side, which weighs most on the two-stage tdc_dly_1. dco_stage_1 is seven times sg13g2_inv_1, which has no trim. Its three varactors (seven fingers of 0.35 um with their contact columns) take 6.4 um of its 10.08 um.
+tdc_dly_1 and inv_gr_4 are over the 1.5 to 1.75 times that the plan expected. The pad column of each stage costs 0.58 um, and the margins to the rings and the ledge about 0.65 um on each side, which weighs most on the two-stage tdc_dly_1. dfrbp_dice_1 is the figure of the clean-clone run of 64854ad; `doc/dfrbp_dice_1.md` explains its size. dco_stage_1 is seven times sg13g2_inv_1, which has no trim. Its three varactors (seven fingers of 0.35 um with their contact columns) take 6.4 um of its 10.08 um.
