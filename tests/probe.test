@@ -99,30 +99,34 @@ test probe-1.1 {a storage net that the netlist lacks fails on one line naming it
 
 test probe-1.2 {a garbled storage list fails on one line} -body {
     set storage [write [file join $work garbled storage.tcl] "latches \{\n    master {m1 m2 m3 m4}\n"]
-    probe_cli $circuit -storage $storage -build [file join $work garbled]
-} -result {2 {} {probe: storage.tcl is garbled: it is no Tcl dict}}
+    lassign [probe_cli $circuit -storage $storage -build [file join $work garbled]] code output errors
+    list $code $output [string match "probe: storage list *storage.tcl is not a Tcl dict" $errors]
+} -result {2 {} 1}
 
 test probe-1.3 {a missing storage list fails} -body {
     lassign [probe_cli $circuit -storage [file join $work none storage.tcl]] code output errors
-    list $code [llength [split $errors \n]] [string match "probe: storage.tcl is missing (*)" $errors]
+    list $code [llength [split $errors \n]] [string match "probe: storage list *storage.tcl is missing" $errors]
 } -result {2 1 1}
 
 test probe-1.4 {a latch of three nodes fails and names the latch} -body {
     set storage [write [file join $work three storage.tcl] \
         "latches {master {m1 m2 m3} slave {s1 s2 s3 s4}}\nnets {output {Q Q_N}}\n"]
-    probe_cli $circuit -storage $storage
-} -result {2 {} {probe: storage.tcl: latch master needs four storage nodes, not 'm1 m2 m3'}}
+    lassign [probe_cli $circuit -storage $storage] code output errors
+    list $code $output [string match "probe: storage list *storage.tcl: latch master has 3 nodes, not 4" $errors]
+} -result {2 {} 1}
 
 test probe-1.5 {a net listed twice, in another case, fails} -body {
     set storage [write [file join $work twice storage.tcl] \
         "latches {master {m1 m2 m3 m4} slave {s1 s2 s3 s4}}\nnets {output {Q M1}}\n"]
-    probe_cli $circuit -storage $storage
-} -result {2 {} {probe: storage.tcl lists net M1 twice}}
+    lassign [probe_cli $circuit -storage $storage] code output errors
+    list $code $output [string match "probe: storage list *storage.tcl lists net M1 twice, once in another case" $errors]
+} -result {2 {} 1}
 
 test probe-1.6 {a storage list without nets fails} -body {
     set storage [write [file join $work nonets storage.tcl] "latches {master {m1 m2 m3 m4} slave {s1 s2 s3 s4}}\n"]
-    probe_cli $circuit -storage $storage
-} -result {2 {} {probe: storage.tcl has no 'nets' entry}}
+    lassign [probe_cli $circuit -storage $storage] code output errors
+    list $code $output [string match "probe: storage list *storage.tcl has no nets" $errors]
+} -result {2 {} 1}
 
 test probe-1.7 {a missing netlist fails} -body {
     lassign [probe_cli [file join $work none.cir]] code output errors

@@ -68,59 +68,29 @@ proc probe::expected {storage settings} {
 # Returns master, slave (four nodes each) and nets, a list of net and group
 # in the file's order, storage nodes first.
 proc probe::read_storage {file} {
-    set name [file tail $file]
-    if {![file isfile $file]} {
-        timecell::fail "$name is missing ($file)"
-    }
-    set text [timecell::read_file $file]
-    if {[catch {dict size $text}]} {
-        timecell::fail "$name is garbled: it is no Tcl dict"
-    }
-    foreach key [dict keys $text] {
-        if {$key ni {latches nets}} {
-            timecell::fail "$name has an unknown entry '$key'"
-        }
-    }
-    foreach key {latches nets} {
-        if {![dict exists $text $key]} {
-            timecell::fail "$name has no '$key' entry"
-        }
-        if {[catch {dict size [dict get $text $key]}]} {
-            timecell::fail "$name is garbled: '$key' is no Tcl dict"
-        }
-    }
-    set latches [dict get $text latches]
+    set storage [timecell::storage::load $file $probe::cell]
+    set latches [dict get $storage latches]
     if {[lsort [dict keys $latches]] ne {master slave}} {
-        timecell::fail "$name: latches must be master and slave, not '[dict keys $latches]'"
+        timecell::fail "storage list $file: latches must be master and slave, not '[dict keys $latches]'"
     }
-
     set result [dict create nets {}]
-    set seen {}
     foreach latch {master slave} {
-        set nodes [dict get $latches $latch]
-        if {[catch {llength $nodes} count] || $count != 4} {
-            timecell::fail "$name: latch $latch needs four storage nodes, not '$nodes'"
-        }
-        dict set result $latch $nodes
-        foreach node $nodes {
+        dict set result $latch [dict get $latches $latch]
+        foreach node [dict get $latches $latch] {
             dict lappend result nets $node $latch
         }
     }
-    dict for {group nets} [dict get $text nets] {
-        if {[catch {llength $nets} count] || $count == 0} {
-            timecell::fail "$name: net group $group is empty or garbled"
-        }
+    dict for {group nets} [dict get $storage nets] {
         foreach net $nets {
             dict lappend result nets $net $group
         }
     }
+
+    # ngspice folds case, so Q and q would share measures
+    set seen {}
     foreach {net group} [dict get $result nets] {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
-            timecell::fail "$name: '$net' under $group is no plain net name"
-        }
-        # ngspice folds case, so Q and q would share measures
         if {[string tolower $net] in $seen} {
-            timecell::fail "$name lists net $net twice"
+            timecell::fail "storage list $file lists net $net twice, once in another case"
         }
         lappend seen [string tolower $net]
     }
