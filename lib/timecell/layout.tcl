@@ -41,7 +41,7 @@ proc timecell::layout::make {cell sizesFile build} {
 
     set driver [file join $work driver.tcl]
     set status [file join $work status]
-    set nets [schematic_nets [file join $build cdl $cell.cdl]]
+    set nets [schematic_nets [file join $build cdl $cell.cdl] $cell]
     set values [list @SIZES@ [list $sizes] @STATUS@ [list $status] @CELL@ $cell @NETS@ [list $nets] \
         @ROW@ [list [timecell::path tech row.tcl]] @GUARD@ [list [timecell::path rules guard.tcl]] \
         @PROCS@ [list [timecell::path lib magic cell.tcl]] @SCRIPT@ [list $script]]
@@ -109,19 +109,11 @@ quit -noprompt
 
 # Nets of the schematic netlist, ports and device terminals; none when
 # the netlist is not built.
-proc timecell::layout::schematic_nets {cdl} {
+proc timecell::layout::schematic_nets {cdl cell} {
     if {![file isfile $cdl]} {
         return {}
     }
-    set nets {}
-    foreach line [split [timecell::read_file $cdl] \n] {
-        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
-            lappend nets {*}$ports
-        } elseif {[regexp {^M\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> drain gate source bulk]} {
-            lappend nets $drain $gate $source $bulk
-        }
-    }
-    return [lsort -unique $nets]
+    return [lsort -unique [timecell::storage::netlist_nets $cdl $cell]]
 }
 
 # BUILD/layout/CELL.nodes: drain diffusions of each storage node and the

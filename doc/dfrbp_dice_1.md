@@ -29,7 +29,7 @@ The write paths are clocked inverters, so a data net reaches only gates and a hi
 
 Reset pulls down each node that is 0 after reset (m1 and m3 in the master, s2 and s4 in the slave) through an NMOS of its own, driven by an inverter of RESET_B of its own. No internal reset net reaches two nodes of one latch, and no reset device sits in series with a DICE device. The second revision of the circuit reset through an NMOS in series with the DICE NMOS of m2, m4, s1 and s3, which the probe below flipped (review row S3).
 
-`cells/dfrbp_dice_1/storage.tcl` lists the storage nodes of each latch and every other internal net (clocks, reset, data, write-stack nodes, outputs) by schematic name. The input pins D, CLK and RESET_B are left out, because they are driven from outside the cell. A hit on the CLK wire inside the cell would open every write path of the transparent latch at once, and this is not probed.
+`cells/dfrbp_dice_1/storage.tcl` lists the storage nodes of each latch and every other internal net (clocks, reset, data, write-stack nodes, outputs) by schematic name. The input pins D, CLK and RESET_B are left out. Inside the cell they reach only gates, so a strike in the cell finds no junction on them to collect charge. A glitch from their drivers outside the cell (a clock buffer, say) would open every write path of one latch at once, and this is not probed.
 
 ## Pre-layout probe
 
