@@ -514,4 +514,19 @@ test layout-8.10 {the abstract has the cell's pins on Metal1 alone and keeps Met
     list [lsort [dict get [timecell::layout::read_abstract $lef dfrbp_dice_1] pins]] $obstruction [lsort -unique $pinLayers]
 } -result {{CLK D Q Q_N RESET_B VDD VSS} 1 {{LAYER Metal1}}}
 
+test layout-8.13 {a failed layout of dfrbp_dice_1 leaves no node file behind} -body {
+    set root [file join $work dice_failed]
+    set first [build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $root]
+    set before [file exists [file join $root layout dfrbp_dice_1.nodes]]
+    set wide [sizes_at dfrbp_dice_1 [expr {[dict get $tieLimits nmos_max] + 0.005}] $guard::finger_min]
+    lassign [timecell_cli layout dfrbp_dice_1 -sizes $wide -build $root] code output
+    set left {}
+    foreach suffix {gds lef mag nodes} {
+        if {[file exists [file join $root layout dfrbp_dice_1.$suffix]]} {
+            lappend left $suffix
+        }
+    }
+    list $first $before $code $left
+} -result {ok 1 1 {}}
+
 cleanupTests

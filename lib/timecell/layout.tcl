@@ -35,7 +35,7 @@ proc timecell::layout::make {cell sizesFile build} {
     set work [file join $out $cell.work]
     file delete -force $work
     file mkdir $work
-    foreach suffix {mag gds lef} {
+    foreach suffix {mag gds lef nodes} {
         file delete -force [file join $out $cell.$suffix]
     }
 
