@@ -826,9 +826,11 @@ proc tc::draw_routes {} {
             lassign [dict get $extents $j] bLow bHigh
             set low [expr {max($aLow, $bLow)}]
             set high [expr {min($aHigh, $bHigh)}]
-            if {$high > $low - $guard::m1_b} {
+            if {$high > $low + 1e-9} {
                 set left [expr {min([dict get $a x], [dict get $b x])}]
-                rect metal1 $left [expr {min($low, $high)}] [expr {$left + $dx}] [expr {max($low, $high)}]
+                rect metal1 $left $low [expr {$left + $dx}] $high
+            } elseif {$high > $low - $guard::m1_b + 1e-9} {
+                error "stubs of [dict get $a net] at x [fmt [dict get $a x]] and [fmt [dict get $b x]] come closer than M1.b without overlapping"
             }
         }
     }
