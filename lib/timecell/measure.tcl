@@ -250,15 +250,20 @@ proc timecell::measure::ports {netlist name} {
 
 # RUNNING
 
-# One run folder, the kit's .spiceinit with one thread, ngspice in batch mode.
+# A fresh run folder with the kit's .spiceinit, set to one thread, and the deck.
+proc timecell::measure::run_folder {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set init [timecell::read_file [file join [timecell::pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    timecell::write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
+    timecell::write_file [file join $folder deck.sp] $deck
+}
+
+# One run folder, ngspice in batch mode.
 proc timecell::measure::simulate {folder deck} {
     set ngspice [timecell::require_tool ngspice]
     set pdkRoot [timecell::pdk_root]
-    file delete -force $folder
-    file mkdir $folder
-    set init [timecell::read_file [file join $pdkRoot ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    timecell::write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
-    timecell::write_file [file join $folder deck.sp] $deck
+    run_folder $folder $deck
     set log [file join $folder run.log]
 
     set here [pwd]

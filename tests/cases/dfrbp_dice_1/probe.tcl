@@ -515,12 +515,7 @@ proc probe::prepare {job} {
     lassign [measures $storage $netlist $net] measureLines wanted
     dict set job wanted $wanted
     dict set job expected [expected $storage $settings]
-    set folder [dict get $job folder]
-    file delete -force $folder
-    file mkdir $folder
-    set init [timecell::read_file [file join [timecell::pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    timecell::write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
-    timecell::write_file [file join $folder deck.sp] \
+    timecell::measure::run_folder [dict get $job folder] \
         [deck $template $corner $netlistFile $netlist $settings $hitLines $measureLines]
     return $job
 }
