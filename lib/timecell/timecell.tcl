@@ -7,12 +7,13 @@ namespace eval timecell {
         guard    {check::guard_run}
         plan     {plan::run}
         measure  {measure::run}
+        views    {views::run}
     }
-    variable later {qcrit views loop}
+    variable later {qcrit loop}
 }
 
 proc timecell::usage {} {
-    return "usage: timecell netlist|layout|check|guard|plan|measure ARGS (timecell help)"
+    return "usage: timecell netlist|layout|check|guard|plan|measure|views ARGS (timecell help)"
 }
 
 proc timecell::help {} {
@@ -21,7 +22,8 @@ timecell layout CELL [-sizes FILE] [-build DIR]    Magic layout, GDS, abstract L
 timecell check CELL [-build DIR]                   guard deck, then signoff drc and lvs for CELL
 timecell guard CELL ... | -gds FILE [-build DIR]   guard deck alone
 timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory
-timecell measure CELL -corner C [-vdd V] [-bench F] [-build DIR] [-limits F]   bench figures of CELL and its kit reference}
+timecell measure CELL -corner C [-vdd V] [-bench F] [-build DIR] [-limits F]   bench figures of CELL and its kit reference
+timecell views CELL ... [-jobs N] [-build DIR] [-limits F]   Liberty, Verilog, LEF and datasheets at every corner}
 }
 
 proc timecell::main {projectRoot argv} {

@@ -1,0 +1,2 @@
+output Y !A
+drive 4

@@ -1,0 +1,2 @@
+output X A
+drive 1
