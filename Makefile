@@ -5,10 +5,12 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1; next} corner && $$1 == "n
 # cells with a bench of their own are measured beside their kit references
 MEASURED := $(foreach cell,$(CELLS),$(if $(wildcard benches/$(cell).sp),$(cell)))
 REFERENCES := $(foreach cell,$(MEASURED),$(shell awk -v cell=$(cell) '$$1 == "cell" {inside = ($$2 == cell)} inside && $$1 == "reference" {print $$2; exit}' signoff/plan.tcl))
+# cells with a function file get Liberty, Verilog and datasheets from timecell views
+VIEW_CELLS := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/function.tcl),$(cell)))
 JOBS ?= $(shell nproc)
 BUILD_SOURCES := bin/timecell $(wildcard lib/timecell/*.tcl lib/magic/*.tcl) tech/row.tcl rules/guard.tcl
 
-.PHONY: all tools cells extract measure test unit guard signoff plan probe views clean
+.PHONY: all tools cells extract measure characterise kit-reference test unit guard signoff plan probe views print-view-cells clean
 
 all: cells
 
@@ -22,6 +24,16 @@ cells: tools
 # every measurement simulates these netlists, the kit references' included
 extract:
 	@signoff extract signoff/timecell.toml $(CELLS) $(REFERENCES)
+	@signoff extract signoff/kit_reference.toml --to build/kit_reference/extracted
+
+# Liberty at every corner, Verilog, LEF and datasheets into build/views, and
+# the kit references' Liberty into build/kit_reference/lib
+characterise: cells
+	@$(TIMECELL) views $(VIEW_CELLS) -jobs $(JOBS)
+
+# the second configuration: our characteriser on the kit's own cells
+kit-reference: characterise
+	@signoff run signoff/kit_reference.toml -j $(JOBS)
 
 measure: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) -O $(foreach cell,$(MEASURED),$(foreach corner,$(CORNERS),measure/$(cell)/$(corner)))
@@ -57,9 +69,15 @@ PROBE_NETLIST ?= build/cdl/dfrbp_dice_1.cdl
 probe: $(PROBE_NETLIST)
 	@tclsh tests/cases/dfrbp_dice_1/probe.tcl $(PROBE_NETLIST) -jobs $(JOBS)
 
-views:
-	@echo "make views: timecell views is not built yet, so there is nothing to copy into views/" >&2
-	@exit 2
+# the only target that writes committed views; CI never runs it
+views: characterise
+	@rm -rf views
+	@mkdir -p views
+	@cp -r build/views/lib build/views/verilog build/views/lef build/views/datasheet views/
+	@echo "copied build/views into views/"
 
 clean:
 	rm -rf build
+
+print-view-cells:
+	@echo $(VIEW_CELLS)

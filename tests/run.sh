@@ -21,10 +21,12 @@ step() {
 
 step build make --no-print-directory cells JOBS="$jobs"
 step measure make --no-print-directory measure JOBS="$jobs"
+step views tclsh bin/timecell views $(make --no-print-directory -s print-view-cells) -jobs "$jobs"
 step unit tclsh tests/all.tcl -jobs "$jobs"
 step guard tclsh bin/timecell guard $cells
 step plan tclsh bin/timecell plan
 step signoff signoff run signoff/timecell.toml -j "$jobs"
+step kit_ref signoff run signoff/kit_reference.toml -j "$jobs"
 
 # nothing that make test writes may land outside build/
 clean_tree() {
