@@ -6,7 +6,8 @@ design work, and a second review of the plan and the specification added two
 cases for the DICE flip-flop (S1 and S2). Findings made while the first cells were drawn are
 kept as D rows. The first review of the landed work (the two ringed cells,
 the row template, the guard deck and the plan check) gave rows L1 to L4.
-Rows D10 to D14 and S3 come from drawing and probing dfrbp_dice_1. Each row gives the failing case, its severity, the fix or
+Rows D10 to D14 and S3 come from drawing and probing dfrbp_dice_1, and rows
+D15 to D18 from building ``timecell views``. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -26,9 +27,10 @@ not built yet, the row names the pending row that holds it.
      - high
      - Views are built into ``build/views/``; only ``make views`` copies them,
        and CI never runs it.
-     - ``make test`` fails when it changes the work tree (its ``tree`` step).
-       The views are not built yet: ``timecell:logic``, ``timecell:liberty``
-       and ``timecell:arcs`` in ``signoff/pending``.
+     - ``make test`` fails when it changes the work tree (its ``tree`` step),
+       and sign-off's rebuilt check holds ``views/`` to ``build/views/``.
+       dfrbp_dice_1 has no views yet (``timecell:logic:dfrbp_dice_1/*`` and
+       its neighbours).
    * - R2
      - Loop trials rewrite the CDL, layout and extraction that the block and
        sign-off judge.
@@ -86,7 +88,9 @@ not built yet, the row names the pending row that holds it.
      - high
      - 5 by 5 delay grids, one ngspice session an arc, 3-point constraint
        tables by a bracketed secant search of at most 6 steps.
-     - Not built yet: ``timecell:liberty`` and ``timecell:arcs``.
+     - The combinational cells and their kit references take 4.6 core-min
+       at tt and ss (the CI runs in the CI budget notes). Constraint tables
+       come with dfrbp_dice_1's arcs.
    * - R10
      - qcrit ran three times, the last on one core, and ``timecell check``
        emptied a shared report folder.
@@ -261,6 +265,36 @@ not built yet, the row names the pending row that holds it.
      - low
      - Pins are read only from lines that start with PIN.
      - ``layout-8.10``.
+   * - D15
+     - A 5 by 5 grid over the kit's range (slews to 1.4 ns, loads to 250 fF)
+       missed sign-off's check between points by up to 8.2 % on
+       sg13g2_inv_1 and sg13g2_inv_4, so the kit-reference configuration
+       failed.
+     - high
+     - Slews of 18.6 to 300 ps and loads of 1 to 50 fF times the drive, with
+       ``max_transition`` and ``max_capacitance`` at the last point.
+     - The kit-reference run in ``make test``; the grid study on 3ed3f8e
+       (largest error 0.74 of the allowance).
+   * - D16
+     - One transient with all 25 points of an arc side by side had to step at
+       2 ps for its fastest point; a dco_stage_1 arc took 70 s and the
+       library 25 core-min.
+     - medium
+     - A control loop runs each point with its own window and a step set by
+       its load: 4.6 core-min.
+     - The views step of ``make test``, timed in the CI budget notes.
+   * - D17
+     - ngspice prints measure names in lower case, so the figures of pin A
+       were not found.
+     - low
+     - Run logs are read with names in lower case.
+     - ``views-5.*``.
+   * - D18
+     - Sign-off compares the sum of rise and fall energy, so CV2 taken off
+       the falling output instead of the rising one would pass it.
+     - medium
+     - A second method: the rise energy plus CV2 against a plain one-edge run.
+     - ``views-second-1.1``.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

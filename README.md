@@ -6,10 +6,12 @@ timecell-sizer is a small library of timing cells for IHP SG13G2 and `timecell`,
 
 | Cell | Function | Pins | Kit reference | State |
 |---|---|---|---|---|
-| tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off |
-| inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off |
-| dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | drawn, in sign-off |
-| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | drawn, in sign-off; no bench yet |
+| tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off, views |
+| inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off, views |
+| dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | drawn, in sign-off, views |
+| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | drawn, in sign-off; no bench and no views yet |
+
+`views/` holds the committed Liberty at tt and ss (`views/lib/`), the Verilog models, the LEF abstracts and a datasheet for each cell with views (`views/datasheet/CELL.md`), each beside its kit reference.
 
 Every item of the plan that is not built yet has a row in `signoff/pending`, with its reason.
 
@@ -20,16 +22,18 @@ On a machine with the tools below and `PDK_ROOT` pointing at the kits:
 ```
 make          # netlist, layout and extracted netlist of every configured cell, into build/
 make measure  # the above, then timecell measure for every cell at every corner
-make test     # the above, then the unit tests, the guard deck, the plan check and sign-off
+make characterise  # the cells, then timecell views into build/views and build/kit_reference
+make views    # the above, then copies build/views into the committed views/
+make test     # all of it but make views, then the unit tests, the guard deck, the plan check and both sign-off runs
 ```
 
 `make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. The unit tests run `JOBS` at a time (`make test JOBS=4`, default all cores). A test file may split its slow tests into jobs of their own with `# shard PATTERN` lines, and each job writes under its own `build/tests/JOB/`. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
 
-`timecell views`, `qcrit` and `loop` are not built yet, so `make` does not write views yet and `make views` stops with a message.
+`timecell qcrit` and `loop` are not built yet. `make views` is the only target that writes outside `build/`, and CI never runs it. After a change to a cell or to the characteriser, run `make views` and commit `views/`, or sign-off's rebuilt check fails.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, configured by `signoff/timecell.toml`, which includes the specification's locked limits in `signoff/timecell.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project never writes its own DRC or LVS runner; `timecell check` calls signoff for one cell.
+Sign-off is the machine's `signoff` command, configured by `signoff/timecell.toml`, which includes the specification's locked limits in `signoff/timecell.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A second configuration, `signoff/kit_reference.toml`, runs sign-off's model checks on the Liberty that our characteriser writes for the kit references, and compares it with the kit's own; `make test` runs both. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project never writes its own DRC or LVS runner; `timecell check` calls signoff for one cell.
 
 ## Tools
 
@@ -41,9 +45,11 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 | KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader, storage node spacings | 0.30.8 |
 | Netgen | signoff's lvs | 1.5.321 |
 | signoff | sign-off | 1.6c |
-| ngspice | `timecell measure`, signoff's spec benches | 45 |
+| ngspice | `timecell measure` and `views`, signoff's spec benches and model checks | 45 |
 | Python 3.11 in `$PYTHON_EXE` | reads the TOML files for `timecell plan` and `timecell measure` (tomllib) | 3.11 |
-| OpenROAD, OpenSTA, Yosys, Icarus | the TDC block, models (later issues) | 26Q2, 3.1.0, 0.69, 13.0 |
+| GNU make | the build, and the job list of `timecell views` | 4.4.1 |
+| OpenSTA, Yosys, Icarus | signoff's liberty and logic checks of the views | 3.1.0, 0.69, 13.0 |
+| OpenROAD | the TDC block (later issues) | 26Q2 |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A, so the tool sets `PDK=ihp-sg13g2` itself wherever a kit script reads it (xschem's xschemrc and ngspice's `.spiceinit`).
 
@@ -57,6 +63,7 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | `timecell check CELL [-build DIR]` | the guard deck, then signoff's drc and lvs for that cell alone, reported in `build/check/CELL/` |
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
 | `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side |
+| `timecell views CELL ... [-jobs N] [-build DIR]` | characterises the cells and their kit references at every corner and writes Liberty, Verilog, LEF and datasheets into `build/views/`, as the notes Characterisation and views describe |
 
 ## Hit probe of dfrbp_dice_1
 
@@ -81,9 +88,10 @@ lib/magic/          placement, ring and routing procedures for the layout script
 lib/klayout/        storage node reader of the layout (nodes.py)
 tech/               row template and its generator
 rules/              guard rules and their deck
-cells/CELL/         schematic and layout script
+cells/CELL/         schematic, layout script, and the function file of a cell with views
 sizes/              device sizes
 benches/            ngspice benches for timecell measure and signoff's spec rows
+views/              committed Liberty, Verilog, LEF and datasheets, written by make views
 signoff/            configuration, locked limits, plan inventory, pending list
 tests/              unit tests, cases, faults
 doc/                design notes, the review table, the CI budget
