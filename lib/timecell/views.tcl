@@ -504,35 +504,41 @@ proc timecell::views::window {slew load} {
     return [list $half $step]
 }
 
-# Charge over swing of every input: each input ramps at the second slew of
-# the index with the others low and every output at the first load.
+# Charge over swing of every input in every state of the other inputs:
+# each input ramps at the second slew of the index with every output at the
+# first load. The Liberty takes the largest state.
 proc timecell::views::pin_deck {description corner} {
     variable start
     set slews [dict get $description slews]
     set loads [dict get $description loads]
     set name [dict get $description name]
     set lines [header "$name: input capacitance at [dict get $corner name]" $corner [dict get $description netlist]]
+    lappend lines "Vhigh high 0 {vdd}"
     set ramp [expr {[lindex $slews 1] / 0.6}]
     lassign [window [lindex $slews 1] [lindex $loads 0]] half step
     set from [expr {$start - 0.05}]
     foreach pin [dict get $description inputs] {
-        set nets [dict create $pin in_$pin VDD vdd_$pin VSS 0]
-        foreach other [dict get $description inputs] {
-            if {$other ne $pin} {
-                dict set nets $other 0
+        set others [lsearch -all -inline -not -exact [dict get $description inputs] $pin]
+        set index 0
+        foreach state [states $others] {
+            set p ${pin}_$index
+            set nets [dict create $pin in_$p VDD vdd_$p VSS 0]
+            foreach {other value} $state {
+                dict set nets $other [expr {$value ? "high" : "0"}]
             }
+            set loaded {}
+            foreach output [dict keys [dict get $description outputs]] {
+                dict set nets $output out_${p}_$output
+                lappend loaded "Cload_${p}_$output out_${p}_$output 0 [lindex $loads 0]p"
+            }
+            lappend lines "" "* $pin[expr {[llength $state] ? " when [when $state]" : ""}]" "Vdd_$p vdd_$p 0 {vdd}"
+            lappend lines [format "Vin_%s in_%s 0 pwl(0 0 %.6gn 0 %.6gn {vdd} %.6gn {vdd} %.6gn 0)" \
+                $p $p $start [expr {$start + $ramp}] [expr {$start + $half}] [expr {$start + $half + $ramp}]]
+            lappend lines [instance Xcell_$p $description $nets] {*}$loaded
+            lappend lines [format ".meas tran charge_rise_%s integ i(Vin_%s) from=%.6gn to=%.6gn" $p $p $from [expr {$start + $half - 0.05}]]
+            lappend lines [format ".meas tran charge_fall_%s integ i(Vin_%s) from=%.6gn to=%.6gn" $p $p [expr {$start + $half - 0.05}] [expr {$start + 2 * $half - 0.05}]]
+            incr index
         }
-        set loaded {}
-        foreach output [dict keys [dict get $description outputs]] {
-            dict set nets $output out_${pin}_$output
-            lappend loaded "Cload_${pin}_$output out_${pin}_$output 0 [lindex $loads 0]p"
-        }
-        lappend lines "" "Vdd_$pin vdd_$pin 0 {vdd}"
-        lappend lines [format "Vin_%s in_%s 0 pwl(0 0 %.6gn 0 %.6gn {vdd} %.6gn {vdd} %.6gn 0)" \
-            $pin $pin $start [expr {$start + $ramp}] [expr {$start + $half}] [expr {$start + $half + $ramp}]]
-        lappend lines [instance Xcell_$pin $description $nets] {*}$loaded
-        lappend lines [format ".meas tran charge_rise_%s integ i(Vin_%s) from=%.6gn to=%.6gn" $pin $pin $from [expr {$start + $half - 0.05}]]
-        lappend lines [format ".meas tran charge_fall_%s integ i(Vin_%s) from=%.6gn to=%.6gn" $pin $pin [expr {$start + $half - 0.05}] [expr {$start + 2 * $half - 0.05}]]
     }
     lappend lines "" [format ".tran %.6gp %.6gn 0 %.6gp" $step [expr {2 * $half + $start}] $step] ".end"
     return [join $lines \n]\n
@@ -696,8 +702,15 @@ proc timecell::views::assemble {description corner work} {
     set pins [dict create]
     set figures [read_log [file join $folder pins run.log]]
     foreach pin [dict get $description inputs] {
-        set rise [charge $figures charge_rise_$pin -1]
-        set fall [charge $figures charge_fall_$pin 1]
+        set rises {}
+        set falls {}
+        set count [expr {1 << ([llength [dict get $description inputs]] - 1)}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend rises [charge $figures charge_rise_${pin}_$index -1]
+            lappend falls [charge $figures charge_fall_${pin}_$index 1]
+        }
+        set rise [lindex $rises [largest $rises]]
+        set fall [lindex $falls [largest $falls]]
         dict set pins $pin [dict create rise [expr {$rise / $vdd * 1e12}] fall [expr {$fall / $vdd * 1e12}]]
     }
 
@@ -811,6 +824,20 @@ proc timecell::views::with_defaults {arcs} {
             sense [dict get $template sense] state {} when "" sdf_cond "" tables $tables]
     }
     return $result
+}
+
+# Index of the largest of some numbers; the first of equal ones.
+proc timecell::views::largest {values} {
+    if {![llength $values]} {
+        timecell::fail "no value to pick the largest of"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    return $best
 }
 
 # Index of the largest value; the first of equal ones. A NaN or a missing
