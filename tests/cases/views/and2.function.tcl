@@ -1,0 +1,2 @@
+output Y {A & B}
+drive 2

@@ -1,0 +1,9 @@
+* and2 with its ground port named GND
+.subckt and2 A B Y VDD GND
+X0 n1 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+X1 n1 B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+X2 n1 A n2 GND sg13_lv_nmos w=0.5u l=0.13u
+X3 n2 B GND GND sg13_lv_nmos w=0.5u l=0.13u
+X4 Y n1 VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+X5 Y n1 GND GND sg13_lv_nmos w=0.45u l=0.13u
+.ends and2
