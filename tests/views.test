@@ -226,6 +226,13 @@ test views-2.8 {a missing value in the faster state reaches the default table, i
     list [default_check [list $failed $low]] [default_check [list $low $failed]]
 } -result {{and_t, arc A to Y, cell_rise at slew 0.05 ns, load 0.01 pF: the point is missing} {and_t, arc A to Y, cell_rise at slew 0.05 ns, load 0.01 pF: the point is missing}}
 
+# The input capacitance takes the largest state of the other inputs.
+test views-2.9 {largest picks the greater value in either order, and the first of equal ones} -body {
+    list [timecell::views::largest {2.0e-15 3.5e-15}] [timecell::views::largest {3.5e-15 2.0e-15}] \
+        [timecell::views::largest {1.0 1.0}] [timecell::views::largest {-3 -1 -2}] \
+        [expect_fail timecell::views::largest {}]
+} -result {1 0 0 1 {no value to pick the largest of}}
+
 # VERILOG AGAINST LIBERTY
 
 set bufferText [library]
@@ -267,6 +274,11 @@ test views-3.5 {a Verilog without the comment fails} -body {
 test views-3.6 {a comment followed by another path fails} -body {
     expect_fail timecell::liberty::compare_specify [string map {"(A => X)" "(B => X)"} $bufferVerilog] $bufferText buf_t
 } -result {buf_t: the specify line after '// A to X: cell_rise and cell_fall at slew 0.2 ns, load 0.01 pF' is not the path A => X}
+
+test views-3.8 {a Verilog with fewer specify paths than default arcs fails} -body {
+    list [expect_fail timecell::liberty::compare_specify $bufferVerilog $bufferText buf_t 2] \
+        [timecell::liberty::compare_specify $bufferVerilog $bufferText buf_t 1]
+} -result {{buf_t: the Verilog has 1 specify paths for 2 arcs without a when} 1}
 
 # The when arcs come first in the Liberty and differ from the default at the point.
 test views-3.7 {with when arcs the specify delays are the default arc's} -body {
@@ -427,6 +439,12 @@ test views-4.21 {a function reading a pin that is no input fails} -body {
 test views-4.22 {an unknown operator fails in describe} -body {
     expect_fail timecell::views::describe and2 $and2 {outputs {Y {A + B}} drive 1}
 } -result {function 'A + B' has '+', which timecell views does not read (use ! & | ^ and parentheses)}
+
+test views-4.24 {constants side by side fail like names, and parentheses set the order} -body {
+    list [expect_fail timecell::views::evaluate {1 0} {}] \
+        [timecell::views::verilog_expression {(A | B) & C}] [timecell::views::verilog_expression {A | B & C}] \
+        [timecell::views::verilog_expression {!!A}]
+} -result {{function '1 0' has two operands side by side; write & between them} {(A | B) & C} {A | (B & C)} ~~A}
 
 test views-4.23 {a function for a port the cell lacks, a cell without VSS or a netlist without the cell fails} -body {
     list [expect_fail timecell::views::describe and2 $and2 {outputs {Z A} drive 1}] \

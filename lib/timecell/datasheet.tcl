@@ -1,13 +1,8 @@
-namespace eval timecell::datasheet {
-    variable loadPoints {0 2 4}      ;# load indices in the delay table
-    variable slewPoint 1             ;# input slew index of the delay table
-}
+namespace eval timecell::datasheet {}
 
 # One page in Markdown for a cell, beside its kit reference, from the
 # characteriser's dicts of both (corner -> cell dict).
 proc timecell::datasheet::page {cell reference run} {
-    variable loadPoints
-    variable slewPoint
     set tt [dict get $cell tt]
     set name [dict get $tt name]
     set kitName [dict get [dict get $reference tt] name]
@@ -23,6 +18,12 @@ proc timecell::datasheet::page {cell reference run} {
     }
     set slews [dict get $tt slews]
     set loads [dict get $tt loads]
+
+    # the second slew, and the first, middle and last load
+    set slewPoint [expr {min(1, [llength $slews] - 1)}]
+    set last [expr {[llength $loads] - 1}]
+    set loadPoints [lsort -integer -unique [list 0 [expr {$last / 2}] $last]]
+    set middle [lindex $loadPoints end-1]
 
     set lines [list "# $name" "" [about $name] ""]
     set functions {}
@@ -82,10 +83,10 @@ proc timecell::datasheet::page {cell reference run} {
     lappend lines ""
     set when [when_arcs $tt]
     if {[llength $when]} {
-        lappend lines "Delay at tt for each state of the side pins, at the same slew and [ff [lindex $loads 2]] fF:" "" \
+        lappend lines "Delay at tt for each state of the side pins, at the same slew and [ff [lindex $loads $middle]] fF:" "" \
             "| When | Delay rise (ps) | Delay fall (ps) |" "|---|---|---|"
         foreach arc $when {
-            lappend lines "| [dict get $arc when] | [ps [lindex [dict get $arc tables cell_rise] $slewPoint 2]] | [ps [lindex [dict get $arc tables cell_fall] $slewPoint 2]] |"
+            lappend lines "| [dict get $arc when] | [ps [lindex [dict get $arc tables cell_rise] $slewPoint $middle]] | [ps [lindex [dict get $arc tables cell_fall] $slewPoint $middle]] |"
         }
         lappend lines ""
     }
@@ -102,7 +103,7 @@ proc timecell::datasheet::page {cell reference run} {
     # INDICES
     set drive [dict get $tt drive]
     lappend lines "## Table indices" "" \
-        "The tables are 5 by 5, input slew by output load, the same at both corners: slews [join [lmap value $slews {ps $value}] {, }] ps and loads [join [lmap value $loads {ff $value}] {, }] fF (drive $drive). Between points, linear interpolation stays within 3.7 % of ngspice on our cells and the kit references, under the 5 % that sign-off allows there; grids of five points that reached further went over it at slow inputs and light loads (Characterisation and views, section Table indices). The last slew and load are the pins' max_transition and max_capacitance. The Verilog specify delays are the tt table's at [ps $slew] ps and [ff [lindex $loads 1]] fF."
+        "The tables are 5 by 5, input slew by output load, the same at both corners: slews [join [lmap value $slews {ps $value}] {, }] ps and loads [join [lmap value $loads {ff $value}] {, }] fF (drive $drive). Between points, linear interpolation stays within 3.7 % of ngspice on our cells and the kit references, under the 5 % that sign-off allows there; grids of five points that reached further went over it at slow inputs and light loads (Characterisation and views, section Table indices). The last slew and load are the pins' max_transition and max_capacitance. The Verilog specify delays are the tt table's at [ps [lindex $slews [lindex $::timecell::views::point 0]]] ps and [ff [lindex $loads [lindex $::timecell::views::point 1]]] fF."
     return [join $lines \n]\n
 }
 

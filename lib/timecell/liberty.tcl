@@ -178,7 +178,8 @@ proc timecell::liberty::finite {value} {
         && ![string match -nocase *inf* $value]}]
 }
 
-# An index must rise strictly and hold positive numbers.
+# An index must rise strictly, as written with six digits, and hold
+# positive numbers.
 proc timecell::liberty::check_index {cell what values} {
     if {[llength $values] < 2} {
         timecell::fail "$cell: the $what has [llength $values] points"
@@ -189,10 +190,11 @@ proc timecell::liberty::check_index {cell what values} {
         if {![finite $value] || $value <= 0} {
             timecell::fail "$cell: point $position of the $what is '$value'"
         }
-        if {$previous ne "" && $value <= $previous} {
-            timecell::fail "$cell: the $what does not rise at point $position ($previous, then $value)"
+        set written [format %.6g $value]
+        if {$previous ne "" && $written <= $previous} {
+            timecell::fail "$cell: the $what does not rise at point $position ($previous, then $written)"
         }
-        set previous $value
+        set previous $written
         incr position
     }
 }
@@ -277,7 +279,7 @@ proc timecell::liberty::verilog {cell library} {
         set output [dict get $arc output]
         set rise [lindex [dict get $arc tables cell_rise] $i $j]
         set fall [lindex [dict get $arc tables cell_fall] $i $j]
-        lappend lines [format "        // %s to %s: cell_rise and cell_fall at slew %s ns, load %s pF" \
+        lappend lines [format "        // %s to %s: cell_rise and cell_fall at slew %.6g ns, load %.6g pF" \
             $related $output [lindex $slews $i] [lindex $loads $j]]
         lappend lines [format "        (%s => %s) = (%.4f, %.4f);" $related $output $rise $fall]
     }
@@ -287,7 +289,7 @@ proc timecell::liberty::verilog {cell library} {
 
 # Each specify delay against the Liberty point that its comment names,
 # read from the written texts, so that a swapped edge or a wrong point fails.
-proc timecell::liberty::compare_specify {verilog liberty cell} {
+proc timecell::liberty::compare_specify {verilog liberty cell {paths ""}} {
     set lines [split $verilog \n]
     set compared 0
     for {set index 0} {$index < [llength $lines]} {incr index} {
@@ -311,6 +313,9 @@ proc timecell::liberty::compare_specify {verilog liberty cell} {
     }
     if {!$compared} {
         timecell::fail "$cell: the Verilog names no Liberty point for its specify delays"
+    }
+    if {$paths ne "" && $compared != $paths} {
+        timecell::fail "$cell: the Verilog has $compared specify paths for $paths arcs without a when"
     }
     return $compared
 }

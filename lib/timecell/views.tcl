@@ -24,6 +24,13 @@ proc timecell::views::run {args} {
         timecell::fail "-jobs must be a whole number of at least 1, not '$jobs'"
     }
     set build [timecell::build_root $options]
+
+    # nothing of an earlier run may survive a failed one
+    set out [file join $build views]
+    set kitOut [file join $build kit_reference lib]
+    set work [file join $build characterise]
+    file delete -force $out $kitOut $work
+
     set corners [corners [dict get $options limits]]
     if {"tt" ni [dict keys $corners]} {
         timecell::fail "the Verilog delays come from the tt corner, which [file tail [dict get $options limits]] lacks"
@@ -57,11 +64,11 @@ proc timecell::views::run {args} {
         dict set kitDescribed $reference [describe $reference $netlist [dict get $kitFunctions $reference]]
     }
 
-    # nothing of an earlier run may survive a failed one
-    set out [file join $build views]
-    set kitOut [file join $build kit_reference lib]
-    set work [file join $build characterise]
-    file delete -force $out $kitOut $work
+    # the abstracts are read before any run
+    set areas [dict create]
+    foreach name [dict keys [dict merge $described $kitDescribed]] {
+        dict set areas $name [timecell::measure::area $name $build]
+    }
 
     set jobList {}
     foreach {name description} [dict merge $described $kitDescribed] {
@@ -75,7 +82,7 @@ proc timecell::views::run {args} {
     foreach {name description} [dict merge $described $kitDescribed] {
         foreach {corner info} $corners {
             set result [assemble $description $info $work]
-            dict set result area [timecell::measure::area $name $build]
+            dict set result area [dict get $areas $name]
             dict set results $name $corner $result
             timecell::write_file [file join $work $name.$corner.tcl] "$result\n"
         }
@@ -97,7 +104,8 @@ proc timecell::views::run {args} {
     }
     foreach cell [dict keys $described] {
         set verilog [timecell::liberty::verilog [dict get $results $cell tt] timecell_tt.lib]
-        timecell::liberty::compare_specify $verilog [dict get $files [file join $out lib timecell_tt.lib]] $cell
+        set paths [llength [lsearch -all -exact [lmap arc [dict get $results $cell tt arcs] {dict get $arc when}] ""]]
+        timecell::liberty::compare_specify $verilog [dict get $files [file join $out lib timecell_tt.lib]] $cell $paths
         dict set files [file join $out verilog $cell.v] $verilog
         set reference [dict get $references $cell]
         dict set files [file join $out datasheet $cell.md] [timecell::datasheet::page \
@@ -262,43 +270,120 @@ proc timecell::views::support {function} {
     return $names
 }
 
-# The function's value, 0 or 1, for a dict of pin values.
-proc timecell::views::evaluate {function values} {
-    set expression ""
-    foreach token [tokens $function] {
-        switch -- $token {
-            & {append expression " && "}
-            | {append expression " || "}
-            ^ {append expression " ^ "}
-            default {
-                if {[regexp {^[A-Za-z_]} $token]} {
-                    if {![dict exists $values $token]} {
-                        timecell::fail "function '$function' reads $token, which is no input"
-                    }
-                    append expression [expr {[dict get $values $token] ? 1 : 0}]
-                } else {
-                    append expression $token
-                }
-            }
+# A function as a tree: {name A}, {constant 1}, {not X}, and {and X Y},
+# {xor X Y} and {or X Y}. Liberty inverts first, then XORs, then ANDs,
+# then ORs.
+proc timecell::views::parse {function} {
+    set tokens [tokens $function]
+    set position 0
+    set tree [parse_or $function $tokens position]
+    if {$position < [llength $tokens]} {
+        set next [lindex $tokens $position]
+        if {[regexp {^([A-Za-z_]|[01(!])} $next]} {
+            timecell::fail "function '$function' has two operands side by side; write & between them"
         }
-    }
-    if {[catch {expr $expression} value]} {
         timecell::fail "function '$function' does not parse"
     }
-    return [expr {$value ? 1 : 0}]
+    return $tree
 }
 
-# The function in Verilog's operators.
-proc timecell::views::verilog_expression {function} {
-    set expression ""
-    foreach token [tokens $function] {
-        switch -- $token {
-            ! {append expression "~"}
-            & - | - ^ {append expression " $token "}
-            default {append expression $token}
-        }
+proc timecell::views::parse_or {function tokens positionName} {
+    upvar 1 $positionName position
+    set tree [parse_and $function $tokens position]
+    while {[lindex $tokens $position] eq "|"} {
+        incr position
+        set tree [list or $tree [parse_and $function $tokens position]]
     }
-    return $expression
+    return $tree
+}
+
+proc timecell::views::parse_and {function tokens positionName} {
+    upvar 1 $positionName position
+    set tree [parse_xor $function $tokens position]
+    while {[lindex $tokens $position] eq "&"} {
+        incr position
+        set tree [list and $tree [parse_xor $function $tokens position]]
+    }
+    return $tree
+}
+
+proc timecell::views::parse_xor {function tokens positionName} {
+    upvar 1 $positionName position
+    set tree [parse_unary $function $tokens position]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set tree [list xor $tree [parse_unary $function $tokens position]]
+    }
+    return $tree
+}
+
+proc timecell::views::parse_unary {function tokens positionName} {
+    upvar 1 $positionName position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return [list not [parse_unary $function $tokens position]]
+    }
+    if {$token eq "("} {
+        set tree [parse_or $function $tokens position]
+        if {[lindex $tokens $position] ne ")"} {
+            timecell::fail "function '$function' does not parse"
+        }
+        incr position
+        return $tree
+    }
+    if {$token in {0 1}} {
+        return [list constant $token]
+    }
+    if {[regexp {^[A-Za-z_]} $token]} {
+        return [list name $token]
+    }
+    timecell::fail "function '$function' does not parse"
+}
+
+# The function's value, 0 or 1, for a dict of pin values.
+proc timecell::views::evaluate {function values} {
+    return [evaluate_tree $function [parse $function] $values]
+}
+
+proc timecell::views::evaluate_tree {function tree values} {
+    lassign $tree kind first second
+    switch -- $kind {
+        name {
+            if {![dict exists $values $first]} {
+                timecell::fail "function '$function' reads $first, which is no input"
+            }
+            return [expr {[dict get $values $first] ? 1 : 0}]
+        }
+        constant {return $first}
+        not {return [expr {![evaluate_tree $function $first $values]}]}
+        and {return [expr {[evaluate_tree $function $first $values] & [evaluate_tree $function $second $values]}]}
+        xor {return [expr {[evaluate_tree $function $first $values] ^ [evaluate_tree $function $second $values]}]}
+        or {return [expr {[evaluate_tree $function $first $values] | [evaluate_tree $function $second $values]}]}
+    }
+}
+
+# The function in Verilog's operators. Verilog binds & before ^, so every
+# operand that is itself an AND, XOR or OR goes in parentheses.
+proc timecell::views::verilog_expression {function} {
+    return [verilog_tree [parse $function]]
+}
+
+proc timecell::views::verilog_tree {tree} {
+    lassign $tree kind first second
+    switch -- $kind {
+        name - constant {return $first}
+        not {return "~[verilog_operand $first]"}
+    }
+    set operator [dict get {and & xor ^ or |} $kind]
+    return "[verilog_operand $first] $operator [verilog_operand $second]"
+}
+
+proc timecell::views::verilog_operand {tree} {
+    if {[lindex $tree 0] in {and xor or}} {
+        return "([verilog_tree $tree])"
+    }
+    return [verilog_tree $tree]
 }
 
 # CELL DESCRIPTION

@@ -308,30 +308,30 @@ library (timecell_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00387027;
-      rise_capacitance : 0.00387019;
-      fall_capacitance : 0.00387035;
+      capacitance : 0.00387035;
+      rise_capacitance : 0.00387021;
+      fall_capacitance : 0.00387048;
       max_transition : 0.3;
     }
     pin (T0) {
       direction : input;
-      capacitance : 0.00261953;
-      rise_capacitance : 0.00261981;
-      fall_capacitance : 0.00261925;
+      capacitance : 0.00390216;
+      rise_capacitance : 0.00390356;
+      fall_capacitance : 0.00390075;
       max_transition : 0.3;
     }
     pin (T1) {
       direction : input;
-      capacitance : 0.00420918;
-      rise_capacitance : 0.00420969;
-      fall_capacitance : 0.00420866;
+      capacitance : 0.00677445;
+      rise_capacitance : 0.00677693;
+      fall_capacitance : 0.00677198;
       max_transition : 0.3;
     }
     pin (T2) {
       direction : input;
-      capacitance : 0.00745957;
-      rise_capacitance : 0.00746053;
-      fall_capacitance : 0.00745861;
+      capacitance : 0.0125901;
+      rise_capacitance : 0.0125937;
+      fall_capacitance : 0.0125865;
       max_transition : 0.3;
     }
     pin (Y) {

@@ -308,30 +308,30 @@ library (timecell_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00399018;
-      rise_capacitance : 0.00399004;
-      fall_capacitance : 0.00399031;
+      capacitance : 0.00399021;
+      rise_capacitance : 0.00399005;
+      fall_capacitance : 0.00399037;
       max_transition : 0.3;
     }
     pin (T0) {
       direction : input;
-      capacitance : 0.00245675;
-      rise_capacitance : 0.00245705;
-      fall_capacitance : 0.00245646;
+      capacitance : 0.00387279;
+      rise_capacitance : 0.00387422;
+      fall_capacitance : 0.00387136;
       max_transition : 0.3;
     }
     pin (T1) {
       direction : input;
-      capacitance : 0.00391025;
-      rise_capacitance : 0.0039108;
-      fall_capacitance : 0.00390969;
+      capacitance : 0.00674234;
+      rise_capacitance : 0.00674485;
+      fall_capacitance : 0.00673983;
       max_transition : 0.3;
     }
     pin (T2) {
       direction : input;
-      capacitance : 0.00688833;
-      rise_capacitance : 0.00688936;
-      fall_capacitance : 0.00688731;
+      capacitance : 0.0125525;
+      rise_capacitance : 0.0125561;
+      fall_capacitance : 0.0125489;
       max_transition : 0.3;
     }
     pin (Y) {

@@ -14,7 +14,7 @@ Each cell at each corner is a short list of ngspice jobs. An arc is one job, whi
 | delay | 50 % of the input to 50 % of the output, for the rising and the falling output |
 | transition | 20 % to 80 % of the output |
 | internal energy | charge from VDD over the half period that follows the input edge, times VDD, less the leakage over that window; the rising output also takes off the load's CV2 |
-| pin capacitance | charge from the input's source over the rise and over the fall, over VDD, at the second slew with the outputs at the first load and the other inputs low |
+| pin capacitance | charge from the input's source over the rise and over the fall, over VDD, at the second slew with the outputs at the first load; the largest over the states of the other inputs |
 | leakage | power from every source at DC, in every input state (2 for a one-input cell, 16 for dco_stage_1) |
 
 The units and thresholds in the Liberty header are the kit's (ns, pF, pW, 20 % and 80 % slew thresholds, derate 1). The half period of a point is its ramp plus 1 ns plus 20 ns/pF of load. The largest time step is a tenth of the least output transition that any of our cells gives at that load, from 1 ps at the lightest loads to 20 ps. A 10 ps step put the fastest transitions 1.5 ps off against a 0.5 ps run; 1 ps keeps them within 0.05 ps.
@@ -33,7 +33,7 @@ The range covers fast edges and light loads. At the last slew and load OpenSTA e
 
 ## Second methods
 
-- `signoff/kit_reference.toml` is a configuration of kind models on the three kit references, extracted from the kit's layout with capacitance only (`parasitics = "c"`), with the Liberty that our characteriser wrote for them. `make test` runs it after the main sign-off run. On fc1e94f its liberty, arcs, logic and reference checks passed. The median error of our delays and slews against the kit's own Liberty was 4.7 % at tt and 3.9 % at ss (at most 10 %). sg13g2_inv_4 was furthest, at 9.1 % and 6.3 %. Its between-point items passed too, and our pin capacitance, leakage and energy agreed with sign-off's own runs within 0.5 %.
+- `signoff/kit_reference.toml` is a configuration of kind models on the three kit references, extracted from the kit's layout with capacitance only (`parasitics = "c"`), with the Liberty that our characteriser wrote for them. `make test` runs it after the main sign-off run. In the CI run of 43d4fcc it ended SIGNOFF PASS: liberty, arcs, logic and reference passed. The median error of our delays and slews against the kit's own Liberty was 4.7 % at tt and 3.9 % at ss (at most 10 %). sg13g2_inv_4 was furthest, at 9.1 % and 6.3 %. Its between-point items passed too, and our pin capacitance, leakage and energy agreed with sign-off's own runs within 0.5 %.
 - `timecell views` compares each specify delay of the Verilog it has written with the Liberty point that the comment above it names, reading both texts back. A swapped rise and fall, or another point, fails the command.
 - `tests/views_second.test` checks the rise energy of sg13g2_inv_1 at 45 ps and 50 fF, plus the load's CV2 that the characteriser takes off, against the supply energy of a plain one-edge run (`tests/cases/views/energy_inv_1.sp`) within 3 %. CV2 is 72 fJ and the cell's own share about 3 fJ, so a CV2 taken off the wrong edge or not at all shows. The same file reads delays, energy and capacitance of the committed datasheets back against the committed Liberty.
 
@@ -41,4 +41,5 @@ The range covers fast edges and light loads. At the last slew and load OpenSTA e
 
 - The datasheets name the run that made them (commit and whether the tree had changes), so they are not held to the rebuilt ones. Their figures come from the same results as the Liberty, which is held.
 - Energy, capacitance and leakage are compared by sign-off only within a factor of 1.35. Our own bound for energy is the 3 % test above. Capacitance and leakage have no tighter check of ours.
+- The Liberty function may use ! & | ^, parentheses, 0 and 1. Liberty's AND by a space, and the ' and + and * forms, are refused with a message rather than read.
 - Constraint tables, three-state pins and sequential arcs are not characterised yet.

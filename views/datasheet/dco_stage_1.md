@@ -2,16 +2,16 @@
 
 Inverting DCO stage with binary-weighted trim inputs T0, T1, T2.
 
-Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 3ed3f8e with uncommitted changes`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
+Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on b331ddf with uncommitted changes`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
 ## Pins
 
 | Pin | Direction | Function | Capacitance tt (fF) | sg13g2_inv_1 tt (fF) | Capacitance ss (fF) | sg13g2_inv_1 ss (fF) |
 |---|---|---|---|---|---|---|
 | A | input | | 3.99 | 3.10 | 3.87 | 2.98 |
-| T0 | input | | 2.46 | - | 2.62 | - |
-| T1 | input | | 3.91 | - | 4.21 | - |
-| T2 | input | | 6.89 | - | 7.46 | - |
+| T0 | input | | 3.87 | - | 3.90 | - |
+| T1 | input | | 6.74 | - | 6.77 | - |
+| T2 | input | | 12.55 | - | 12.59 | - |
 | Y | output | !A | | | | |
 
 ## Area
