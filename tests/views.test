@@ -590,7 +590,7 @@ test views-7.1 {a clean copy writes both corners' Liberty, the kit's and the Ver
         [file exists [file join $root views lef tdc_dly_1.lef]]
 } -result {{kit_reference/lib/kit_reference_ss.lib kit_reference/lib/kit_reference_tt.lib views/lib/timecell_ss.lib views/lib/timecell_tt.lib} 1 1 1 1} \
   -output [written [file join $work clean] {kit_reference/lib/kit_reference_ss.lib kit_reference/lib/kit_reference_tt.lib
-    views/datasheet/tdc_dly_1.md views/lib/timecell_ss.lib views/lib/timecell_tt.lib views/verilog/tdc_dly_1.v}]
+    views/datasheet/tdc_dly_1.md views/lef/tdc_dly_1.lef views/lib/timecell_ss.lib views/lib/timecell_tt.lib views/verilog/tdc_dly_1.v}]
 
 # The abstract is read only after the runs, for the area of the cell.
 test views-7.2 {a missing abstract fails and leaves no Liberty} -setup small_grid -cleanup full_grid -body {

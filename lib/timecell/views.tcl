@@ -110,17 +110,10 @@ proc timecell::views::run {args} {
         set reference [dict get $references $cell]
         dict set files [file join $out datasheet $cell.md] [timecell::datasheet::page \
             [dict get $results $cell] [dict get $results $reference] [run_name]]
+        dict set files [file join $out lef $cell.lef] [timecell::read_file [file join $build layout $cell.lef]]
     }
     foreach {file text} $files {
         timecell::write_file $file $text
-    }
-    foreach cell [dict keys $described] {
-        set lef [file join $build layout $cell.lef]
-        if {![file isfile $lef]} {
-            timecell::fail "$cell has no abstract: $lef is missing (timecell layout $cell)"
-        }
-        file mkdir [file join $out lef]
-        file copy -force $lef [file join $out lef $cell.lef]
     }
     foreach file [lsort [dict keys $files]] {
         puts "wrote [display $file]"
