@@ -602,13 +602,15 @@ test views-7.2 {a missing abstract fails and leaves no Liberty} -setup small_gri
 
 # COMMAND ARGUMENTS
 
+# Every call names a scratch build root: a run clears the views of its root.
 test views-8.1 {no cell, or a job count below 1, fails} -body {
-    list [expect_fail timecell::views::run] [expect_fail timecell::views::run tdc_dly_1 -jobs 0] \
-        [expect_fail timecell::views::run tdc_dly_1 -jobs two]
+    set root [file join $work arguments]
+    list [expect_fail timecell::views::run -build $root] [expect_fail timecell::views::run tdc_dly_1 -jobs 0 -build $root] \
+        [expect_fail timecell::views::run tdc_dly_1 -jobs two -build $root]
 } -result {{views needs at least one cell} {-jobs must be a whole number of at least 1, not '0'} {-jobs must be a whole number of at least 1, not 'two'}}
 
 test views-8.2 {a limits file without tt fails} -body {
-    expect_fail timecell::views::run tdc_dly_1 -limits [file join $cases ss.limits.toml]
+    expect_fail timecell::views::run tdc_dly_1 -limits [file join $cases ss.limits.toml] -build [file join $work arguments]
 } -result {the Verilog delays come from the tt corner, which ss.limits.toml lacks}
 
 test views-8.3 {a cell without a function file, an unknown cell or a missing netlist fails} -body {

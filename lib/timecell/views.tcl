@@ -24,17 +24,16 @@ proc timecell::views::run {args} {
         timecell::fail "-jobs must be a whole number of at least 1, not '$jobs'"
     }
     set build [timecell::build_root $options]
+    set corners [corners [dict get $options limits]]
+    if {"tt" ni [dict keys $corners]} {
+        timecell::fail "the Verilog delays come from the tt corner, which [file tail [dict get $options limits]] lacks"
+    }
 
     # nothing of an earlier run may survive a failed one
     set out [file join $build views]
     set kitOut [file join $build kit_reference lib]
     set work [file join $build characterise]
     file delete -force $out $kitOut $work
-
-    set corners [corners [dict get $options limits]]
-    if {"tt" ni [dict keys $corners]} {
-        timecell::fail "the Verilog delays come from the tt corner, which [file tail [dict get $options limits]] lacks"
-    }
 
     # cells and the kit references that their datasheets compare with
     set described [dict create]
