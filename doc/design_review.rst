@@ -88,7 +88,7 @@ not built yet, the row names the pending row that holds it.
      - high
      - 5 by 5 delay grids, one ngspice session an arc, 3-point constraint
        tables by a bracketed secant search of at most 6 steps.
-     - The combinational cells and their kit references take 4.6 core-min
+     - The combinational cells and their kit references take 5.0 core-min
        at tt and ss (the CI runs in the CI budget notes). Constraint tables
        come with dfrbp_dice_1's arcs.
    * - R10
@@ -281,7 +281,7 @@ not built yet, the row names the pending row that holds it.
        library 25 core-min.
      - medium
      - A control loop runs each point with its own window and a step set by
-       its load: 4.6 core-min.
+       its load: 5.0 core-min on 303daaa.
      - The views step of ``make test``, timed in the CI budget notes.
    * - D17
      - ngspice prints measure names in lower case, so the figures of pin A

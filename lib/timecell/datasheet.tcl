@@ -66,7 +66,7 @@ proc timecell::datasheet::page {cell reference run} {
     # DELAY AND TRANSITION
     set slew [lindex $slews $slewPoint]
     lappend lines "## Delay and transition" "" \
-        "At an input slew of [ps $slew] ps. Delays are taken from 50 % to 50 % and transitions from 20 % to 80 % of the swing, in ps; the kit reference is in the second column of each pair.[slowest_note $tt]" "" \
+        "At an input slew of [ps $slew] ps. Delays are taken from 50 % to 50 % and transitions from 20 % to 80 % of the swing, in ps; the kit reference is in the second column of each pair.[slowest_note $tt " Our figures are those of the slowest state of the side pins at each point."]" "" \
         "| Corner | Load (fF) | Delay rise | $kitName | Delay fall | $kitName | Transition rise | $kitName | Transition fall | $kitName |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
@@ -93,7 +93,7 @@ proc timecell::datasheet::page {cell reference run} {
 
     # ENERGY AND LEAKAGE
     lappend lines "## Energy and leakage" "" \
-        "Energy is the internal energy of one rise and one fall of the output (from the supply, less leakage and the load's CV2) at an input slew of [ps [lindex $slews 0]] ps and [ff [lindex $loads 0]] fF. Leakage is the mean over all input states, with the least and the greatest state in brackets." "" \
+        "Energy is the internal energy of one rise and one fall of the output (from the supply, less leakage and the load's CV2) at an input slew of [ps [lindex $slews 0]] ps and [ff [lindex $loads 0]] fF. Leakage is the mean over all input states, with the least and the greatest state in brackets.[slowest_note $tt " Our energy is that of the slowest state."]" "" \
         "| Corner | Energy (fJ) | $kitName (fJ) | Leakage (pW) | $kitName (pW) |" "|---|---|---|---|---|"
     foreach corner $corners {
         lappend lines "| $corner | [energy [dict get $cell $corner]] | [energy [dict get $reference $corner]] | [leakage [dict get $cell $corner]] | [leakage [dict get $reference $corner]] |"
@@ -155,9 +155,10 @@ proc timecell::datasheet::when_arcs {result} {
     return $arcs
 }
 
-proc timecell::datasheet::slowest_note {result} {
+# A sentence for a cell whose arcs carry a when, or nothing.
+proc timecell::datasheet::slowest_note {result sentence} {
     if {[llength [when_arcs $result]]} {
-        return " Our figures are those of the slowest state of the side pins at each point."
+        return $sentence
     }
     return ""
 }

@@ -268,7 +268,7 @@ proc timecell::views::support {function} {
 proc timecell::views::parse {function} {
     set tokens [tokens $function]
     set position 0
-    set tree [parse_or $function $tokens position]
+    set tree [parse_binary $function $tokens position 0]
     if {$position < [llength $tokens]} {
         set next [lindex $tokens $position]
         if {[regexp {^([A-Za-z_]|[01(!])} $next]} {
@@ -279,32 +279,18 @@ proc timecell::views::parse {function} {
     return $tree
 }
 
-proc timecell::views::parse_or {function tokens positionName} {
+# One level of binary operators, then the levels that bind tighter.
+proc timecell::views::parse_binary {function tokens positionName level} {
     upvar 1 $positionName position
-    set tree [parse_and $function $tokens position]
-    while {[lindex $tokens $position] eq "|"} {
-        incr position
-        set tree [list or $tree [parse_and $function $tokens position]]
+    set levels {{| or} {& and} {^ xor}}
+    if {$level >= [llength $levels]} {
+        return [parse_unary $function $tokens position]
     }
-    return $tree
-}
-
-proc timecell::views::parse_and {function tokens positionName} {
-    upvar 1 $positionName position
-    set tree [parse_xor $function $tokens position]
-    while {[lindex $tokens $position] eq "&"} {
+    lassign [lindex $levels $level] operator kind
+    set tree [parse_binary $function $tokens position [expr {$level + 1}]]
+    while {[lindex $tokens $position] eq $operator} {
         incr position
-        set tree [list and $tree [parse_xor $function $tokens position]]
-    }
-    return $tree
-}
-
-proc timecell::views::parse_xor {function tokens positionName} {
-    upvar 1 $positionName position
-    set tree [parse_unary $function $tokens position]
-    while {[lindex $tokens $position] eq "^"} {
-        incr position
-        set tree [list xor $tree [parse_unary $function $tokens position]]
+        set tree [list $kind $tree [parse_binary $function $tokens position [expr {$level + 1}]]]
     }
     return $tree
 }
@@ -317,7 +303,7 @@ proc timecell::views::parse_unary {function tokens positionName} {
         return [list not [parse_unary $function $tokens position]]
     }
     if {$token eq "("} {
-        set tree [parse_or $function $tokens position]
+        set tree [parse_binary $function $tokens position 0]
         if {[lindex $tokens $position] ne ")"} {
             timecell::fail "function '$function' does not parse"
         }
