@@ -4,46 +4,59 @@ CI must end within 60 minutes on the smallest machine, so we keep the budget in 
 
 ## Measured runs
 
-Both runs are `.ci/run` in a clean clone of commit 64854ad with an empty HOME, on 2026-12-19, with the four central cells tdc_dly_1, inv_gr_4, dco_stage_1 and dfrbp_dice_1. The 2-core run was under `taskset -c 0,1`, so that make, the tests (`JOBS` is the core count), ngspice and signoff saw two cores. The three-cell figures before are the runs of 4ef6cfc.
+Both runs are `.ci/run` in a clean clone of commit 303daaa with an empty HOME, on 2026-12-20, with the four central cells and the views of tdc_dly_1, inv_gr_4 and dco_stage_1. The 2-core run was under `taskset -c 0,1`, so that make, the tests (`JOBS` is the core count), ngspice and signoff saw two cores. The runs of 64854ad, before the views, are beside them.
 
-| Step | 8 cores, wall (s) | 2 cores, wall (s) | three cells, 8 / 2 cores (s) |
+| Step | 8 cores, wall (s) | 2 cores, wall (s) | 64854ad, 8 / 2 cores (s) |
 |---|---|---|---|
-| build (netlists, layouts, abstracts, node file, extraction) | 5 | 9 | 3 / 4 |
-| measure (3 cells with a bench, tt and ss, each beside its kit reference) | 17 | 32 | 20 / 32 |
-| unit tests, 27 jobs | 57 | 152 | 44 / 159 |
-| guard deck on the built cells | 12 | 9 | 8 / 7 |
+| build (netlists, layouts, abstracts, node file, both extractions) | 8 | 11 | 5 / 9 |
+| measure (3 cells with a bench, tt and ss, each beside its kit reference) | 25 | 54 | 17 / 32 |
+| views (3 cells and 3 kit references, tt and ss, 50 ngspice jobs) | 47 | 185 | - |
+| unit tests, 32 jobs | 78 | 284 | 57 / 152 |
+| guard deck on the built cells | 14 | 17 | 12 / 9 |
 | plan check | 0 | 0 | 0 / 0 |
-| signoff run, whole | 42 | 84 | 42 / 70 |
-| all of `.ci/run` | 134 | 287 | 117 / 272 |
-| CPU time of `.ci/run` (user + sys) | 609 s, 10.1 core-min | 523 s, 8.7 core-min | 8.7 / 8.4 core-min |
+| signoff run, whole | 82 | 168 | 42 / 84 |
+| signoff run of the kit references | 4 | 7 | - |
+| all of `.ci/run` | 258 | 728 | 134 / 287 |
+| CPU time of `.ci/run` (user + sys) | 1242 s, 20.7 core-min | 1381 s, 23.0 core-min | 10.1 / 8.7 core-min |
 
 Signoff's own check times, from `build/signoff/timecell/report.json` of the same runs (the checks run side by side, so they do not add up to the wall time of the run):
 
-| Check | 8 cores (s) | 2 cores (s) | three cells, 8 / 2 cores (s) |
+| Check | 8 cores (s) | 2 cores (s) | 64854ad, 8 / 2 cores (s) |
 |---|---|---|---|
-| drc | 6.8 | 33.6 | 7.3 / 25.9 |
-| abutment | 26.1 | 50.1 | 12.3 / 32.8 |
-| lvs | 0.9 | 2.3 | 0.9 / 1.3 |
-| pex | 0.9 | 2.3 | 0.9 / 1.3 |
-| lef, original, logic | 0.2 or less each | 1.2 or less each | 0.2 or less each |
-| spec (three benches at tt and ss) | 15.9 | 43.4 | 21.9 / 39.1 |
-| faults (open_ring, swapped_trim_lvs, swapped_trim_spec, swapped_d_clk_layout) | 14.6 | 33.7 | 18.6 / 29.9 |
+| drc | 11.8 | 29.2 | 6.8 / 33.6 |
+| abutment | 51.3 | 112.0 | 26.1 / 50.1 |
+| lvs | 1.8 | 4.5 | 0.9 / 2.3 |
+| pex | 1.8 | 4.4 | 0.9 / 2.3 |
+| lef, original, liberty, rebuilt | 0.6 or less each | 2.2 or less each | 0.2 / 1.2 or less each |
+| logic (three cells at tt and ss) | 13.8 | 72.5 | stopped at once |
+| arcs (three cells at tt and ss) | 15.4 | 110.8 | stopped at once |
+| spec (three benches at tt and ss) | 28.6 | 80.9 | 15.9 / 43.4 |
+| faults (open_ring, swapped_trim_lvs, swapped_trim_spec, swapped_d_clk_layout) | 29.3 | 54.9 | 14.6 / 33.7 |
 
-dfrbp_dice_1, 80.64 um wide, doubled the abutment check, which places every pair of row cells in every flip. Its drc adds little. logic, liberty and arcs still stop at once, because no views exist, and dfrbp_dice_1 has no bench, so the spec check is unchanged. The swapped_d_clk_layout fault redraws dfrbp_dice_1 and runs lvs, a few seconds.
+## Characterisation
 
-The unit tests run as 27 jobs: one for each test file, and one for each `# shard` line, which splits off the widest-finger checks of each cell, the varactor and column cases, the probe runs and parts of the guard and measure tests. On 8 cores the four widest-finger jobs (two `timecell check` runs each, 33 to 38 s) set the step's wall time. On 2 cores the step is bound by its CPU time. Laying out dfrbp_dice_1 takes about 2.5 s of one core, most of it the Metal2 track search, and its node file about 1 s.
+`timecell views` of the three cells and their kit references at tt and ss is 50 ngspice jobs: an arc a job (eight for each corner of dco_stage_1), and one job each for input capacitance and leakage. On 303daaa it took 45 s of wall time and 5.0 core-min (299 s of user and system time) with 8 jobs, and 185 s of wall time in the 2-core CI run. Two thirds of it is the 16 arc jobs of dco_stage_1, about 12 s each when one is timed alone (inv_gr_4 10 s, tdc_dly_1 7 s, sg13g2_inv_1 3 s an arc). The plan's estimate for the four central cells was 35 core-min; the three combinational cells take a seventh of that, and the sequential arcs of dfrbp_dice_1 are still to come. Signoff's logic and arcs checks, which simulate the views again, add about 1.5 core-min to its run. The first version of the characteriser ran all 25 points of an arc side by side in one transient at a 2 ps step and took 25 core-min for the same jobs.
 
-Per job, on 8 and 2 cores (s):
+The views made the 8-core run 2 minutes longer and the 2-core run 7 minutes longer. On two cores the views step, the unit tests (now with the characteriser's short runs) and the simulating checks of signoff are bound by CPU time.
+
+dfrbp_dice_1, 80.64 um wide, doubled the abutment check at 64854ad, which places every pair of row cells in every flip. The swapped_d_clk_layout fault redraws dfrbp_dice_1 and runs lvs, a few seconds. Between the two pairs of runs the drawn checks did not change; their times vary with the load of the machine.
+
+The unit tests run as 32 jobs: one for each test file, and one for each `# shard` line, which splits off the widest-finger checks of each cell, the varactor and column cases, the probe runs, the characteriser's runs and parts of the guard and measure tests. On 8 cores the four widest-finger jobs (two `timecell check` runs each, 33 to 38 s) set the step's wall time. On 2 cores the step is bound by its CPU time. Laying out dfrbp_dice_1 takes about 2.5 s of one core, most of it the Metal2 track search, and its node file about 1 s.
+
+Per job, on 8 and 2 cores at 303daaa (s):
 
 | Job | 8 cores | 2 cores |
 |---|---|---|
-| layout.1 to layout.4, widest fingers of each cell (layout.4 is dfrbp_dice_1) | 33 to 38 | 29 to 39 |
-| layout.5, varactor columns | 22 | 18 |
-| layout.6, columns of dfrbp_dice_1 (finger limits, bad input, rebuilds) | 31 | 22 |
-| guard and guard.1 to guard.4 | 19 to 27 | 10 to 15 |
-| measure.1 and measure.2 | 14 to 20 | 9 to 14 |
-| probe.1 to probe.3, one ngspice case each | 5 to 7 | 4 to 5 |
-| nodes, read_kit_row, plan, layout, measure, probe, runner | 0 to 10 | 0 to 5 |
+| layout.1 to layout.4, widest fingers of each cell (layout.4 is dfrbp_dice_1) | 43 to 54 | 60 to 74 |
+| layout.5, varactor columns | 29 | 34 |
+| layout.6, columns of dfrbp_dice_1 (finger limits, bad input, rebuilds) | 44 | 35 |
+| guard and guard.1 to guard.4 | 23 to 29 | 18 to 23 |
+| measure.1 and measure.2 | 18 to 31 | 17 to 24 |
+| probe.1 to probe.3, one ngspice case each | 8 to 9 | 10 to 12 |
+| views.1 and views.2, the characteriser on a two-point grid, and views_second.1 | 2 to 4 | 2 to 7 |
+| nodes, read_kit_row, plan, layout, measure, probe, runner, views, views_second | 0 to 14 | 0 to 10 |
+
+The 2-core run's widest-finger jobs took twice as long as at 64854ad. A short run of the views tests (about 10 s on two jobs) on the same machine overlapped the 2-core run, which accounts for only part of that. These runs do not explain the rest.
 
 The full hit probe of dfrbp_dice_1 (`make probe`, 408 ngspice runs) is not part of CI. On main at 098d755 it took 227 s wall and 22.5 core-min with 6 jobs.
 
@@ -62,4 +75,4 @@ This is an extrapolation from the runs above, not a measurement, for ten cells, 
 | faults without simulation | about 5 s each, seven faults | 0.6 | 0.2 min | 0.5 min |
 | total before simulation | | about 23 to 27 | about 9 min | about 15 min |
 
-The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. The simulating steps (characterisation at about 35 core-minutes for the central cells, the qcrit bench, which runs the probe's 400 cases and more at two corners, and the cut-coupling fault) are not built yet and are measured when they land. The probe alone costs 22.5 core-min at one corner, so the qcrit bench will need its own share of the budget.
+The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, with signoff's logic and arcs about 1.5 core-min more. The sequential arcs of dfrbp_dice_1, the qcrit bench, which runs the probe's 400 cases and more at two corners, and the cut-coupling fault are not built yet and are measured when they land. The probe alone costs 22.5 core-min at one corner, so the qcrit bench will need its own share of the budget.

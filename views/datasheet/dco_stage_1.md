@@ -2,7 +2,7 @@
 
 Inverting DCO stage with binary-weighted trim inputs T0, T1, T2.
 
-Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on b331ddf with uncommitted changes`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
+Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 9a53a1b with uncommitted changes`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
 ## Pins
 
@@ -48,7 +48,7 @@ Delay at tt for each state of the side pins, at the same slew and 11 fF:
 
 ## Energy and leakage
 
-Energy is the internal energy of one rise and one fall of the output (from the supply, less leakage and the load's CV2) at an input slew of 18.6 ps and 1 fF. Leakage is the mean over all input states, with the least and the greatest state in brackets.
+Energy is the internal energy of one rise and one fall of the output (from the supply, less leakage and the load's CV2) at an input slew of 18.6 ps and 1 fF. Leakage is the mean over all input states, with the least and the greatest state in brackets. Our energy is that of the slowest state.
 
 | Corner | Energy (fJ) | sg13g2_inv_1 (fJ) | Leakage (pW) | sg13g2_inv_1 (pW) |
 |---|---|---|---|---|
