@@ -277,8 +277,8 @@ not built yet, the row names the pending row that holds it.
        (largest error 0.74 of the allowance).
    * - D16
      - One transient with all 25 points of an arc side by side had to step at
-       2 ps for its fastest point; a dco_stage_1 arc took 70 s and the
-       library 25 core-min.
+       2 ps for its fastest point; in the first version, before 3ed3f8e, a
+       dco_stage_1 arc took 70 s and the library 25 core-min.
      - medium
      - A control loop runs each point with its own window and a step set by
        its load: 5.0 core-min on 303daaa.

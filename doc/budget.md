@@ -35,7 +35,7 @@ Signoff's own check times, from `build/signoff/timecell/report.json` of the same
 
 ## Characterisation
 
-`timecell views` of the three cells and their kit references at tt and ss is 50 ngspice jobs: an arc a job (eight for each corner of dco_stage_1), and one job each for input capacitance and leakage. On 303daaa it took 45 s of wall time and 5.0 core-min (299 s of user and system time) with 8 jobs, and 185 s of wall time in the 2-core CI run. Two thirds of it is the 16 arc jobs of dco_stage_1, about 12 s each when one is timed alone (inv_gr_4 10 s, tdc_dly_1 7 s, sg13g2_inv_1 3 s an arc). The plan's estimate for the four central cells was 35 core-min; the three combinational cells take a seventh of that, and the sequential arcs of dfrbp_dice_1 are still to come. Signoff's logic and arcs checks, which simulate the views again, add about 1.5 core-min to its run. The first version of the characteriser ran all 25 points of an arc side by side in one transient at a 2 ps step and took 25 core-min for the same jobs.
+`timecell views` of the three cells and their kit references at tt and ss is 50 ngspice jobs: an arc a job (eight for each corner of dco_stage_1), and one job each for input capacitance and leakage. On 303daaa it took 45 s of wall time and 5.0 core-min (299 s of user and system time) with 8 jobs, and 185 s of wall time in the 2-core CI run. Two thirds of it is the 16 arc jobs of dco_stage_1, about 12 s each when one is timed alone (inv_gr_4 10 s, tdc_dly_1 7 s, sg13g2_inv_1 3 s an arc). The plan's estimate for the four central cells was 35 core-min; the three combinational cells take a seventh of that, and the sequential arcs of dfrbp_dice_1 are still to come. Signoff's logic and arcs checks, which simulate the views again, took 13.8 s and 15.4 s of wall time on 8 cores and 72.5 s and 110.8 s on 2 (the table above); their CPU time was not measured apart. The first version of the characteriser, before 3ed3f8e, ran all 25 points of an arc side by side in one transient at a 2 ps step and took 25 core-min for the same jobs with 8 jobs.
 
 The views made the 8-core run 2 minutes longer and the 2-core run 7 minutes longer. On two cores the views step, the unit tests (now with the characteriser's short runs) and the simulating checks of signoff are bound by CPU time.
 
@@ -75,4 +75,4 @@ This is an extrapolation from the runs above, not a measurement, for ten cells, 
 | faults without simulation | about 5 s each, seven faults | 0.6 | 0.2 min | 0.5 min |
 | total before simulation | | about 23 to 27 | about 9 min | about 15 min |
 
-The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, with signoff's logic and arcs about 1.5 core-min more. The sequential arcs of dfrbp_dice_1, the qcrit bench, which runs the probe's 400 cases and more at two corners, and the cut-coupling fault are not built yet and are measured when they land. The probe alone costs 22.5 core-min at one corner, so the qcrit bench will need its own share of the budget.
+The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, and signoff's logic and arcs checks of them add under a minute of wall time on 8 cores and about 2 minutes on 2. The sequential arcs of dfrbp_dice_1, the qcrit bench, which runs the probe's 400 cases and more at two corners, and the cut-coupling fault are not built yet and are measured when they land. The probe alone costs 22.5 core-min at one corner, so the qcrit bench will need its own share of the budget.

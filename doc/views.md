@@ -17,7 +17,7 @@ Each cell at each corner is a short list of ngspice jobs. An arc is one job, whi
 | pin capacitance | charge from the input's source over the rise and over the fall, over VDD, at the second slew with the outputs at the first load; the largest over the states of the other inputs |
 | leakage | power from every source at DC, in every input state (2 for a one-input cell, 16 for dco_stage_1) |
 
-The units and thresholds in the Liberty header are the kit's (ns, pF, pW, 20 % and 80 % slew thresholds, derate 1). The half period of a point is its ramp plus 1 ns plus 20 ns/pF of load. The largest time step is a tenth of the least output transition that any of our cells gives at that load, from 1 ps at the lightest loads to 20 ps. A 10 ps step put the fastest transitions 1.5 ps off against a 0.5 ps run; 1 ps keeps them within 0.05 ps.
+The units and thresholds in the Liberty header are the kit's (ns, pF, pW, 20 % and 80 % slew thresholds, derate 1). The half period of a point is its ramp plus 1 ns plus 20 ns/pF of load. The largest time step is a tenth of the least output transition that any of our cells gives at that load, from 1 ps at the lightest loads to 20 ps. In decks of sg13g2_inv_1 at tt, run before 3ed3f8e and not kept, a 10 ps step put the fastest transitions up to 1.7 ps off against a 0.5 ps run, and a 1 ps step kept them within 0.05 ps.
 
 Where an input is in no function (the trim pins of dco_stage_1), its arcs carry one `when` for each state of those pins, with an `sdf_cond`, and a default arc without a `when` takes the slowest state at each point and edge: its delay, with that state's transition and energy. The default arc at tt gives the Verilog specify delays.
 
