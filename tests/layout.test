@@ -111,9 +111,9 @@ test layout-1.7 {a finger off the 5 nm grid fails} -body {
 
 test layout-1.8 {an unknown command fails, and a later one says it is not built yet} -body {
     lassign [timecell_cli frobnicate] first firstOutput
-    lassign [timecell_cli qcrit dfrbp_dice_1] second secondOutput
+    lassign [timecell_cli loop dfrbp_dice_1] second secondOutput
     list $first [string match "*unknown command 'frobnicate'*" $firstOutput] \
-        $second [string match "*'qcrit' is not built yet*" $secondOutput]
+        $second [string match "*'loop' is not built yet*" $secondOutput]
 } -result {2 1 2 1}
 
 test layout-1.9 {a kit root without ihp-sg13g2 fails and names the kit} -body {

@@ -1,5 +1,5 @@
 namespace eval timecell::storage {
-    variable nodes 4                    ;# storage nodes of one DICE latch
+    variable sizes {2 4}                ;# storage nodes of a plain and of a DICE latch
 }
 
 # Reads cells/CELL/storage.tcl. With a CDL file, every name in it must be a
@@ -9,7 +9,7 @@ proc timecell::storage::read {cell {cdl ""}} {
 }
 
 proc timecell::storage::load {file cell {cdl ""}} {
-    variable nodes
+    variable sizes
     if {![file isfile $file]} {
         timecell::fail "storage list $file is missing"
     }
@@ -18,7 +18,7 @@ proc timecell::storage::load {file cell {cdl ""}} {
     pairs $where "" $text
 
     foreach key [dict keys $text] {
-        if {$key ni {latches nets}} {
+        if {$key ni {latches nets in_phase controls}} {
             timecell::fail "$where has an unknown entry '$key'"
         }
     }
@@ -45,8 +45,8 @@ proc timecell::storage::load {file cell {cdl ""}} {
             if {[catch {llength $members}]} {
                 timecell::fail "$where: $kind $name is not a list"
             }
-            if {$kind eq "latch" && [llength $members] != $nodes} {
-                timecell::fail "$where: latch $name has [llength $members] nodes, not $nodes"
+            if {$kind eq "latch" && [llength $members] ni $sizes} {
+                timecell::fail "$where: latch $name has [llength $members] nodes, not [join $sizes { or }]"
             }
             foreach member $members {
                 word $where "net name" $member
@@ -57,6 +57,45 @@ proc timecell::storage::load {file cell {cdl ""}} {
             }
             dict set result $key $name [list {*}$members]
         }
+    }
+
+    # NODES IN PHASE WITH Q
+    set storageNodes [concat {*}[dict values [dict get $result latches]]]
+    if {[dict exists $text in_phase]} {
+        set inPhase [dict get $text in_phase]
+        if {[catch {llength $inPhase}]} {
+            timecell::fail "$where: in_phase is not a list"
+        }
+        foreach node $inPhase {
+            if {$node ni $storageNodes} {
+                timecell::fail "$where: in_phase names $node, which is no storage node"
+            }
+        }
+        if {[llength [lsort -unique $inPhase]] != [llength $inPhase]} {
+            timecell::fail "$where: in_phase names a node twice"
+        }
+        dict set result in_phase [list {*}$inPhase]
+    }
+
+    # WRITE CONTROLS OF EACH NODE
+    if {[dict exists $text controls]} {
+        set controls [dict get $text controls]
+        pairs $where controls $controls
+        set otherNets [concat {*}[dict values [dict get $result nets]]]
+        dict for {node nets} $controls {
+            if {$node ni $storageNodes} {
+                timecell::fail "$where: controls names $node, which is no storage node"
+            }
+            if {[catch {llength $nets}]} {
+                timecell::fail "$where: controls of $node is not a list"
+            }
+            foreach net $nets {
+                if {$net ni $otherNets} {
+                    timecell::fail "$where: control $net of $node is in no net group"
+                }
+            }
+        }
+        dict set result controls $controls
     }
 
     # AGAINST THE NETLIST

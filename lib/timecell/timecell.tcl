@@ -8,12 +8,13 @@ namespace eval timecell {
         plan     {plan::run}
         measure  {measure::run}
         views    {views::run}
+        qcrit    {qcrit::run}
     }
-    variable later {qcrit loop}
+    variable later {loop}
 }
 
 proc timecell::usage {} {
-    return "usage: timecell netlist|layout|check|guard|plan|measure|views ARGS (timecell help)"
+    return "usage: timecell netlist|layout|check|guard|plan|measure|views|qcrit ARGS (timecell help)"
 }
 
 proc timecell::help {} {
@@ -23,7 +24,9 @@ timecell check CELL [-build DIR]                   guard deck, then signoff drc 
 timecell guard CELL ... | -gds FILE [-build DIR]   guard deck alone
 timecell plan [-pending F] [-inventory F] [-config F] [-limits F]   plan rows against the inventory
 timecell measure CELL -corner C [-vdd V] [-bench F] [-build DIR] [-limits F]   bench figures of CELL and its kit reference
-timecell views CELL ... [-jobs N] [-build DIR] [-limits F]   Liberty, Verilog, LEF and datasheets at every corner}
+timecell views CELL ... [-jobs N] [-build DIR] [-limits F]   Liberty, Verilog, LEF and datasheets at every corner
+timecell qcrit CELL -pulse trap|dexp|trap,dexp [-run full|short] [-corner C] [-jobs N]
+               [-netlist F] [-header F -vdd V] [-storage F] [-nodes F] [-build DIR]   critical charge of the storage nodes}
 }
 
 proc timecell::main {projectRoot argv} {
