@@ -62,13 +62,13 @@ proc drains {text} {
     return $result
 }
 
-# Each pair of a .nodes text against the known spacing, to 1 nm; returns
-# the pairs that differ, or that one side lacks, with both values.
+# Each pair and kinds of a .nodes text against the known spacing, to 1 nm;
+# returns the pairs that differ, or that one side lacks, with both values.
 proc compare_pairs {text known} {
     set found {}
     foreach line [split $text \n] {
         if {[lindex $line 0] eq "pair"} {
-            dict set found [lrange $line 1 3] [lindex $line 4]
+            dict set found [lrange $line 1 5] [lindex $line 6]
         }
     }
     set wrong {}
@@ -122,6 +122,31 @@ proc write_nodes_in {root gds} {
     }
 }
 
+# Draws tests/cases/nodes/magic_pair.tcl in Magic with the kit's tech and
+# returns the .nodes text of its m1 and m2, once.
+proc magic_nodes {} {
+    global cases script magicText
+    if {[info exists magicText]} {
+        return $magicText
+    }
+    set folder [scratch magic_pair]
+    set rcfile [file join [timecell::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $folder
+    try {
+        exec [timecell::require_tool magic] -dnull -noconsole -rcfile $rcfile \
+            [file join $cases magic_pair.tcl] >& [file join $folder magic.log]
+    } finally {
+        cd $here
+    }
+    set gds [file join $folder magic_pair.gds]
+    set out [file join $folder magic_pair.nodes]
+    exec [python] $script $gds magic_pair --out $out --storage tests/cases/nodes/storage.tcl \
+        --latch one m1 m2 2>@1
+    set magicText [timecell::read_file $out]
+    return $magicText
+}
+
 proc load_case {storage {cdl ""}} {
     global cases
     if {$cdl ne ""} {
@@ -131,19 +156,40 @@ proc load_case {storage {cdl ""}} {
 }
 
 set known {
-    {one m1 m2} 3.000
-    {one m1 m3} 5.000
-    {one m1 m4} 2.000
-    {one m2 m3} 4.000
-    {one m2 m4} 1.000
-    {one m3 m4} 5.500
+    {one m1 m2 n n} 3.000
+    {one m1 m3 n n} 5.000
+    {one m1 m4 n n} 2.000
+    {one m2 m3 n n} 4.000
+    {one m2 m4 n n} 1.000
+    {one m3 m4 n n} 5.500
 }
 set baseDrains [list \
-    {one m1 0.600 0.000 1.000 0.500} \
-    {one m2 4.000 0.000 4.400 0.500} \
-    {one m3 4.000 4.500 4.400 5.000} \
-    {one m4 0.600 -2.500 1.000 -2.000} \
-    {one m4 4.000 -1.500 4.400 -1.000}]
+    {one m1 n 0.600 0.000 1.000 0.500} \
+    {one m2 n 4.000 0.000 4.400 0.500} \
+    {one m3 n 4.000 4.500 4.400 5.000} \
+    {one m4 n 0.600 -2.500 1.000 -2.000} \
+    {one m4 n 4.000 -1.500 4.400 -1.000}]
+
+# The pmos=1 case adds a PMOS drain to m1, 1.5 um above its NMOS drain, and
+# one to m2, 2.5 um above its own.
+set pairKinds [list \
+    {one m1 m2 n n} 3.000 \
+    {one m1 m2 n p} [expr {hypot(3.0, 2.5)}] \
+    {one m1 m2 p n} [expr {hypot(3.0, 1.5)}] \
+    {one m1 m2 p p} [expr {hypot(3.0, 0.5)}]]
+set knownKinds [dict merge $known $pairKinds [list \
+    {one m1 m3 p n} [expr {hypot(3.0, 2.0)}] \
+    {one m1 m4 p n} 4.000 \
+    {one m2 m3 p n} 1.000 \
+    {one m2 m4 p n} 4.000]]
+set kindsDrains [list \
+    {one m1 n 0.600 0.000 1.000 0.500} \
+    {one m1 p 0.600 2.000 1.000 2.500} \
+    {one m2 n 4.000 0.000 4.400 0.500} \
+    {one m2 p 4.000 3.000 4.400 3.500} \
+    {one m3 n 4.000 4.500 4.400 5.000} \
+    {one m4 n 0.600 -2.500 1.000 -2.000} \
+    {one m4 n 4.000 -1.500 4.400 -1.000}]
 
 # STORAGE LIST
 # shard nodes-1.*
@@ -260,7 +306,7 @@ test nodes-2.3 {the first line says that the file is generated and from what} -b
 test nodes-2.4 {mirrored, m4's nearer drain comes second for m1 and first for m2} -body {
     set text [lindex [case_nodes mirror mirror=1] 1]
     list [compare_pairs $text $known] [lsearch -all -inline -index 1 [drains $text] m4]
-} -result {{} {{one m4 -4.400 -1.500 -4.000 -1.000} {one m4 -1.000 -2.500 -0.600 -2.000}}}
+} -result {{} {{one m4 n -4.400 -1.500 -4.000 -1.000} {one m4 n -1.000 -2.500 -0.600 -2.000}}}
 
 test nodes-2.5 {drains joined through GatPoly belong to one node} -body {
     set text [lindex [case_nodes poly join=poly] 1]
@@ -274,7 +320,7 @@ test nodes-2.6 {two Metal1 pads that meet only through a drain are one node} -bo
 
 test nodes-2.7 {a drain that the net does not reach is left out} -body {
     set text [lindex [case_nodes none join=none] 1]
-    set spread [dict merge $known [list {one m2 m4} [expr {hypot(3.0, 2.0)}] {one m3 m4} [expr {hypot(3.0, 6.5)}]]]
+    set spread [dict merge $known [list {one m2 m4 n n} [expr {hypot(3.0, 2.0)}] {one m3 m4 n n} [expr {hypot(3.0, 6.5)}]]]
     list [compare_pairs $text $spread] [llength [lsearch -all -index 1 [drains $text] m4]]
 } -result {{} 1}
 
@@ -289,16 +335,74 @@ test nodes-2.9 {a label on the edge of its Metal1 pad passes} -body {
 
 test nodes-2.10 {pairs are taken within each latch only} -body {
     lassign [run_nodes [write_case base] {a {m1 m2} b {m3 m4}}] code text
-    list $code [compare_pairs $text {{a m1 m2} 3.000 {b m3 m4} 5.500}]
+    list $code [compare_pairs $text {{a m1 m2 n n} 3.000 {b m3 m4 n n} 5.500}]
 } -result {0 {}}
 
 test nodes-2.11 {the nodes of a latch given in reverse give the same spacings} -body {
     lassign [run_nodes [write_case base] {one {m4 m3 m2 m1}}] code text
     list $code [compare_pairs $text {
-        {one m4 m3} 5.500 {one m4 m2} 1.000 {one m4 m1} 2.000
-        {one m3 m2} 4.000 {one m3 m1} 5.000 {one m2 m1} 3.000
+        {one m4 m3 n n} 5.500 {one m4 m2 n n} 1.000 {one m4 m1 n n} 2.000
+        {one m3 m2 n n} 4.000 {one m3 m1 n n} 5.000 {one m2 m1 n n} 3.000
     }]
 } -result {0 {}}
+
+# DRAIN KINDS
+
+test nodes-2.12 {PMOS drains under pSD are p, each node's n lines ahead of its p lines} -body {
+    drains [lindex [case_nodes kinds pmos=1] 1]
+} -result $kindsDrains
+
+test nodes-2.13 {each kind of one node against each kind of the other, n n, n p, p n, p p} -body {
+    set text [lindex [case_nodes kinds pmos=1] 1]
+    set order {}
+    foreach line [split $text \n] {
+        if {[lrange $line 0 3] eq "pair one m1 m2"} {
+            lappend order [lrange $line 4 5]
+        }
+    }
+    list [compare_pairs $text $knownKinds] $order
+} -result {{} {{n n} {n p} {p n} {p p}}}
+
+test nodes-2.14 {a node with drains of one kind has pairs of that kind alone} -body {
+    set text [lindex [case_nodes kinds pmos=1] 1]
+    lsearch -all -inline -regexp [split $text \n] {^pair one m3 m4 }
+} -result {{pair one m3 m4 n n 5.500}}
+
+test nodes-2.15 {flipped, the PMOS drains lie lower and still come after the NMOS ones} -body {
+    set text [lindex [case_nodes flipped pmos=1 flip=1] 1]
+    list [compare_pairs $text $knownKinds] [lsearch -all -inline -index 1 [drains $text] m1]
+} -result {{} {{one m1 n 0.600 -0.500 1.000 0.000} {one m1 p 0.600 -2.500 1.000 -2.000}}}
+
+test nodes-2.16 {in reverse, the kinds follow the node named first} -body {
+    lassign [run_nodes [write_case kinds pmos=1] {one {m2 m1}}] code text
+    list $code [compare_pairs $text [list \
+        {one m2 m1 n n} 3.000 \
+        {one m2 m1 n p} [expr {hypot(3.0, 1.5)}] \
+        {one m2 m1 p n} [expr {hypot(3.0, 2.5)}] \
+        {one m2 m1 p p} [expr {hypot(3.0, 0.5)}]]]
+} -result {0 {}}
+
+test nodes-2.17 {a drain 1 nm clear of pSD is n} -body {
+    set text [lindex [case_nodes clear1 clear=0.001] 1]
+    list [compare_pairs $text $known] [expr {[drains $text] eq $baseDrains}]
+} -result {{} 1}
+
+test nodes-2.18 {a drain that pSD only touches along its edge is n} -body {
+    set text [lindex [case_nodes clear0 clear=0] 1]
+    list [compare_pairs $text $known] [expr {[drains $text] eq $baseDrains}]
+} -result {{} 1}
+
+test nodes-2.19 {a drain that pSD covers edge to edge is p} -body {
+    set text [lindex [case_nodes covered clear=-0.4] 1]
+    list [compare_pairs $text {
+        {one m1 m2 n p} 3.000 {one m1 m3 n n} 5.000 {one m1 m4 n n} 2.000
+        {one m2 m3 p n} 4.000 {one m2 m4 p n} 1.000 {one m3 m4 n n} 5.500
+    }] [lsearch -all -inline -index 1 [drains $text] m2]
+} -result {{} {{one m2 p 4.000 0.000 4.400 0.500}}}
+
+test nodes-2.20 {a drain inside pSD with 1 nm to spare is p} -body {
+    lsearch -all -inline -index 1 [drains [lindex [case_nodes inside clear=-0.401] 1]] m2
+} -result {{one m2 p 4.000 0.000 4.400 0.500}}
 
 # FAILURES
 # shard nodes-3.*
@@ -348,6 +452,14 @@ test nodes-3.10 {a latch of one node fails} -body {
     lrange [run_nodes [write_case base] {one {m1}}] 0 1
 } -result {1 {nodes: latch one needs at least two nodes}}
 
+test nodes-3.11 {a drain with pSD 1 nm over its edge fails and names the node and the drain} -body {
+    case_nodes over1 clear=-0.001
+} -result {1 {nodes: storage node m2 has a drain from (4.000, 0.000) to (4.400, 0.500) partly inside pSD} 0}
+
+test nodes-3.12 {a drain with pSD 1 nm short of covering it fails} -body {
+    case_nodes under1 clear=-0.399
+} -result {1 {nodes: storage node m2 has a drain from (4.000, 0.000) to (4.400, 0.500) partly inside pSD} 0}
+
 # TIMECELL LAYOUT
 # shard nodes-4.*
 
@@ -396,22 +508,18 @@ test nodes-4.7 {timecell layout of a cell without a storage list writes no nodes
 } -result {0 1 0}
 
 test nodes-4.8 {a pair drawn by Magic with plain labels, streamed with the kit's tech} -body {
-    set folder [scratch magic_pair]
-    set rcfile [file join [timecell::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $folder
-    try {
-        exec [timecell::require_tool magic] -dnull -noconsole -rcfile $rcfile \
-            [file join $cases magic_pair.tcl] >& [file join $folder magic.log]
-    } finally {
-        cd $here
-    }
-    set gds [file join $folder magic_pair.gds]
-    set out [file join $folder magic_pair.nodes]
-    exec [python] $script $gds magic_pair --out $out --storage tests/cases/nodes/storage.tcl \
-        --latch one m1 m2 2>@1
-    set text [timecell::read_file $out]
-    list [drains $text] [compare_pairs $text {{one m1 m2} 3.000}]
-} -result {{{one m1 0.600 0.000 1.000 0.500} {one m2 4.000 0.000 4.400 0.500}} {}}
+    set text [magic_nodes]
+    list [lsearch -all -inline -index 2 [drains $text] n] \
+        [compare_pairs [join [lsearch -all -inline -regexp [split $text \n] { n n }] \n] {{one m1 m2 n n} 3.000}]
+} -result {{{one m1 n 0.600 0.000 1.000 0.500} {one m2 n 4.000 0.000 4.400 0.500}} {}}
+
+test nodes-4.9 {Magic's own pSD over pdiff makes those drains p and leaves the ndiff ones n} -body {
+    set text [magic_nodes]
+    list [lsearch -all -inline -index 2 [drains $text] p] [compare_pairs $text $pairKinds]
+} -result {{{one m1 p 0.600 2.000 1.000 2.500} {one m2 p 4.000 3.000 4.400 3.500}} {}}
+
+test nodes-4.10 {a drain partly inside pSD comes back as one line naming the node} -body {
+    write_nodes_in [project partial storage.tcl nodes_case.cdl] [write_case over1 clear=-0.001]
+} -result "storage nodes of nodes_case: storage node m2 has a drain from (4.000, 0.000) to (4.400, 0.500) partly inside pSD"
 
 cleanupTests

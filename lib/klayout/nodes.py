@@ -12,6 +12,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+PSD = (14, 0)
 VIA1 = (19, 0)
 # Magic streams every Metal1 label here, a port's as well as a plain one;
 # a port only adds a Metal1.pin box on 8/2.
@@ -75,6 +76,7 @@ class Conductors:
         self.metal1 = self.region(METAL1)
         self.via1 = self.region(VIA1)
         self.metal2 = self.region(METAL2)
+        self.psd = self.region(PSD)
 
     def region(self, key):
         region = db.Region()
@@ -151,6 +153,30 @@ def node_nets(conductors, labels, names, dbu):
     return {name: nets[name][1] for name in names}
 
 
+# DRAIN KINDS
+
+KINDS = ("n", "p")
+
+
+def split_kinds(name, drains, psd, dbu):
+    """NMOS drains (n) and PMOS drains (p) of one node."""
+    kinds = {kind: db.Region() for kind in KINDS}
+    for polygon in drains.each():
+        drain = db.Region(polygon)
+        # The kit draws no nSD over MOS Activ, so n+ is Activ outside pSD,
+        # as in its LVS deck. A drain that pSD only touches along an edge is n.
+        if (drain & psd).is_empty():
+            kinds["n"].insert(polygon)
+        elif (drain - psd).is_empty():
+            kinds["p"].insert(polygon)
+        else:
+            box = polygon.bbox()
+            raise NodeError(f"storage node {name} has a drain from ({um(box.left * dbu)}, "
+                            f"{um(box.bottom * dbu)}) to ({um(box.right * dbu)}, "
+                            f"{um(box.top * dbu)}) partly inside pSD")
+    return kinds
+
+
 # DISTANCES
 
 def point_to_segment(point, edge):
@@ -195,12 +221,19 @@ def render(arguments, drains, dbu):
              f"and {arguments.storage}; do not edit"]
     for latch, *names in arguments.latch:
         for name in names:
-            for box in ordered_boxes(drains[name]):
-                corners = " ".join(um(value * dbu) for value in (box.left, box.bottom, box.right, box.top))
-                lines.append(f"node {latch} {name} {corners}")
+            for kind in KINDS:
+                for box in ordered_boxes(drains[name][kind]):
+                    corners = " ".join(um(value * dbu) for value in (box.left, box.bottom, box.right, box.top))
+                    lines.append(f"node {latch} {name} {kind} {corners}")
         for i, name in enumerate(names):
             for other in names[i + 1:]:
-                lines.append(f"pair {latch} {name} {other} {um(spacing(drains[name], drains[other]) * dbu)}")
+                for kind in KINDS:
+                    for other_kind in KINDS:
+                        first, second = drains[name][kind], drains[other][other_kind]
+                        if first.is_empty() or second.is_empty():
+                            continue
+                        lines.append(f"pair {latch} {name} {other} {kind} {other_kind} "
+                                     f"{um(spacing(first, second) * dbu)}")
     return "\n".join(lines) + "\n"
 
 
@@ -228,7 +261,8 @@ def main():
         layout, cell = read_gds(arguments.gds, arguments.cell)
         conductors = Conductors(layout, cell)
         names = [name for latch in arguments.latch for name in latch[1:]]
-        drains = node_nets(conductors, top_labels(layout, cell), names, layout.dbu)
+        nets = node_nets(conductors, top_labels(layout, cell), names, layout.dbu)
+        drains = {name: split_kinds(name, nets[name], conductors.psd, layout.dbu) for name in names}
         write_atomic(arguments.out, render(arguments, drains, layout.dbu))
     except NodeError as error:
         print(f"nodes: {error}", file=sys.stderr)

@@ -9,11 +9,13 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
+PSD = (14, 0)
 VIA1 = (19, 0)
 
 DEFAULTS = {
     "top": "nodes_case",
     "mirror": 0,            # 1 mirrors every x, which reverses the order of m4's two drains
+    "flip": 0,              # 1 mirrors every y, which puts each PMOS drain below its NMOS drain
     "join": "metal1",       # how m4's two drains meet: metal1, poly, diffusion or none
     "drop": "",             # node whose labels are left out
     "shift": "",            # um past the right edge of m1's pad for its label, "" for the middle
@@ -22,6 +24,8 @@ DEFAULTS = {
     "bare": "",             # node whose drain contact is left out
     "tapped": 0,            # m2 contacts a tap strip instead of its drain
     "short": 0,             # Metal1 from m1's pad to m2's
+    "pmos": 0,              # 1 adds a PMOS drain under pSD to m1 and to m2
+    "clear": "",            # um from m2's drain to a pSD box on its right, negative to overlap
 }
 
 # Every drain below is 0.4 x 0.5 um. The edge-to-edge distances between them:
@@ -36,6 +40,22 @@ DRAINS = {
     "m2": [(4000, 0, "left")],
     "m3": [(4000, 4500, "left")],
     "m4": [(0, -2500, "right"), (4000, -1500, "left")],
+}
+
+# The PMOS drains of pmos=1 sit above the NMOS ones, m1's 1.5 um and m2's
+# 2.5 um higher, so that m1 and m2 are apart by
+#   n to n         3.000
+#   n to p         3.905 (3 across and 2.5 up)
+#   p to n         3.354 (3 across and 1.5 down)
+#   p to p         3.041 (3 across and 0.5 up)
+# and the other pairs with a PMOS drain by
+#   m1 p to m3     3.606 (3 across and 2 up)
+#   m1 p to m4     4.000 (to m4's left drain; its right drain is 4.243 away)
+#   m2 p to m3     1.000
+#   m2 p to m4     4.000 (to m4's right drain; its left drain is 5.831 away)
+PMOS_DRAINS = {
+    "m1": (0, 2000, "right"),
+    "m2": (4000, 3000, "left"),
 }
 
 
@@ -112,6 +132,22 @@ def build(values):
     labels.append(("m1", pads["m1"].center()))
     labels.append(("m2", pads["m2"].center()))
 
+    # PMOS DRAINS
+    # Each under a pSD box 0.3 um wider than its Activ on every side, and
+    # joined by Metal1 straight down to the node's NMOS drain pad.
+    if int(values["pmos"]):
+        for name, (left, bottom, side) in PMOS_DRAINS.items():
+            case.box(PSD, left - 300, bottom - 300, left + 1300, bottom + 800)
+            drain = device(case, left, bottom, side)
+            pad = case.contact(drain.center().x, drain.center().y)
+            below = pads[name].center()
+            case.box(METAL1, below.x - 100, below.y, below.x + 100, pad.center().y)
+
+    # PSD BESIDE M2
+    if values["clear"] != "":
+        right = drains["m2"][0].right + nm(values["clear"])
+        case.box(PSD, right, -300, 5300, 800)
+
     if values["shift"] != "":
         labels[0] = ("m1", db.Point(pads["m1"].right + nm(values["shift"]), pads["m1"].center().y))
     if int(values["twin"]):
@@ -173,6 +209,8 @@ def build(values):
             case.text(name, point.x, point.y)
     if int(values["mirror"]):
         case.cell.transform(db.Trans.M90)
+    if int(values["flip"]):
+        case.cell.transform(db.Trans.M0)
     return case
 
 
