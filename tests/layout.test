@@ -482,22 +482,24 @@ test layout-8.8 {a rebuilt dfrbp_dice_1 is the same GDS and the same node file} 
     list $first $second $same
 } -result {ok ok {1 1 1}}
 
-test layout-8.9 {the node file has every storage node and the six pairs of each latch} -body {
+test layout-8.9 {the node file has every storage node and the six pairs of each latch, four kind combinations each} -body {
     set root [file join $work dice_again1]
     if {![file isfile [file join $root layout dfrbp_dice_1.nodes]]} {
         build_cell dfrbp_dice_1 [timecell::path sizes dfrbp_dice_1.tcl] $root
     }
     set nodes {}
-    set pairs 0
+    set pairs {}
+    set combinations 0
     foreach line [split [timecell::read_file [file join $root layout dfrbp_dice_1.nodes]] \n] {
         if {[regexp {^node (\S+) (\S+) } $line -> latch node]} {
             lappend nodes $node
-        } elseif {[regexp {^pair } $line]} {
-            incr pairs
+        } elseif {[regexp {^pair (\S+) (\S+) (\S+) } $line -> latch first second]} {
+            lappend pairs $first,$second
+            incr combinations
         }
     }
-    list [lsort -unique $nodes] $pairs
-} -result {{m1 m2 m3 m4 s1 s2 s3 s4} 12}
+    list [lsort -unique $nodes] [llength [lsort -unique $pairs]] $combinations
+} -result {{m1 m2 m3 m4 s1 s2 s3 s4} 12 48}
 
 test layout-8.10 {the abstract has the cell's pins on Metal1 alone and keeps Metal2 as an obstruction} -body {
     set root [file join $work dice_again1]

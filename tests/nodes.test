@@ -235,11 +235,11 @@ test nodes-1.9 {an empty latches entry fails} -body {
 
 test nodes-1.10 {a latch of three nodes fails} -body {
     load_case storage.three.tcl
-} -match glob -result "storage list *: latch one has 3 nodes, not 4"
+} -match glob -result "storage list *: latch one has 3 nodes, not 2 or 4"
 
 test nodes-1.11 {a latch of five nodes fails} -body {
     load_case storage.five.tcl
-} -match glob -result "storage list *: latch one has 5 nodes, not 4"
+} -match glob -result "storage list *: latch one has 5 nodes, not 2 or 4"
 
 test nodes-1.12 {a node that is also in a net group fails} -body {
     load_case storage.twice.tcl
