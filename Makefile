@@ -10,7 +10,7 @@ VIEW_CELLS := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/function.tcl
 JOBS ?= $(shell nproc)
 BUILD_SOURCES := bin/timecell $(wildcard lib/timecell/*.tcl lib/magic/*.tcl) tech/row.tcl rules/guard.tcl
 
-.PHONY: all tools cells extract measure characterise kit-reference test unit guard signoff plan probe views print-view-cells clean
+.PHONY: all tools cells extract measure characterise kit-reference test unit guard signoff plan probe qcrit views print-view-cells clean
 
 all: cells
 
@@ -68,6 +68,20 @@ plan:
 PROBE_NETLIST ?= build/cdl/dfrbp_dice_1.cdl
 probe: $(PROBE_NETLIST)
 	@tclsh tests/cases/dfrbp_dice_1/probe.tcl $(PROBE_NETLIST) -jobs $(JOBS)
+
+# The full critical-charge run: every rung, the pair and cross-pair
+# bisections with their spacings, and the kit flip-flop's lone hits, at each
+# corner with both pulses. Too long for CI, which runs the short bench.
+QCRIT_OUT := build/qcrit
+qcrit: cells
+	@signoff extract signoff/timecell.toml sg13g2_dfrbp_1
+	@mkdir -p $(QCRIT_OUT)
+	@set -o pipefail; TIMEFORMAT="%R s wall, %U s user, %S s sys"; for corner in $(CORNERS); do \
+		{ time $(TIMECELL) qcrit dfrbp_dice_1 -pulse trap,dexp -corner $$corner -jobs $(JOBS) \
+			-nodes build/layout/dfrbp_dice_1.nodes ; } 2>&1 | tee $(QCRIT_OUT)/dfrbp_dice_1.$$corner.txt || exit 1; \
+		{ time $(TIMECELL) qcrit sg13g2_dfrbp_1 -pulse trap,dexp -corner $$corner -jobs $(JOBS) \
+			-storage benches/qcrit/sg13g2_dfrbp_1.storage.tcl ; } 2>&1 | tee $(QCRIT_OUT)/sg13g2_dfrbp_1.$$corner.txt || exit 1; \
+	done
 
 # the only target that writes committed views; CI never runs it
 views: characterise

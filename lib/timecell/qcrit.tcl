@@ -821,7 +821,7 @@ proc timecell::qcrit::run {args} {
     puts "qcrit $cell at $about, $run run, pulses [join $shapes {, }], $jobs jobs"
     puts "netlist $netlistFile sha256 [sha256_file $netlistFile]"
     set outcome [execute $state $groups $jobs]
-    report $state $outcome
+    puts [report $state $outcome]
 }
 
 proc timecell::qcrit::sha256_file {file} {
@@ -1114,6 +1114,7 @@ proc timecell::qcrit::task_label {task} {
 # One line a task, the per-node and per-pair table and the figures.
 proc timecell::qcrit::report {state outcome} {
     variable largest
+    set out {}
     set vdd [dict get $state vdd]
     set spacings [dict get $state spacings]
     set results [dict get $outcome results]
@@ -1125,10 +1126,10 @@ proc timecell::qcrit::report {state outcome} {
     set loneCases 0
     set skippedNets {}
 
-    puts [format "%-6s %-22s %-20s %-4s %-30s %s" kind nets case shape result "integrated / FWHM x peak (fC)"]
+    lappend out [format "%-6s %-22s %-20s %-4s %-30s %s" kind nets case shape result "integrated / FWHM x peak (fC)"]
     foreach key [dict get $outcome order] {
         if {![dict exists $results $key]} {
-            puts "$key: not run, the run stopped at a lone flip"
+            lappend out "$key: not run, the run stopped at a lone flip"
             continue
         }
         set result [dict get $results $key]
@@ -1171,7 +1172,7 @@ proc timecell::qcrit::report {state outcome} {
             if {[dict exists $task flipped]} {
                 append line "  flipped [format_volts [dict get $task flipped]]"
             }
-            puts $line
+            lappend out $line
 
             set flip [dict get $summary flip]
             set name [expr {$kind eq "lone" ? $nets : "$kind $nets"}]
@@ -1189,7 +1190,7 @@ proc timecell::qcrit::report {state outcome} {
             }
             set table [expr {$kind eq "lone" ? "loneLeast" : "pairLeast"}]
             set entry [least_entry [set $table] $name $summary [dict get $result case] [dict get $result shape] \
-                [expr {[dict exists $task spacing] ? [dict get $task spacing] : ""}]]
+                [expr {[dict exists $task spacing] ? [dict get $task spacing] : ""}] [llength [dict get $task reads]]]
             dict set $table $name $entry
         }
     }
@@ -1199,22 +1200,30 @@ proc timecell::qcrit::report {state outcome} {
         lappend held 0.0
     }
 
-    puts ""
-    puts "least charge that flipped, per net (lone) and per pair"
+    lappend out ""
+    lappend out "least charge that flipped, per net (lone) and per pair"
     foreach table {loneLeast pairLeast} {
         dict for {name entry} [set $table] {
-            puts [format "%-28s %s" $name [least_text $entry]]
+            lappend out [format "%-28s %s" $name [least_text $entry]]
         }
     }
     if {[llength $skippedNets]} {
-        puts "nets with no diffusion in the cell, not hit: [join $skippedNets {, }]"
+        lappend out "nets with no diffusion in the cell, not hit: [join $skippedNets {, }]"
     }
-    puts ""
+    lappend out ""
     set pairMin ""
     dict for {name entry} $pairLeast {
         if {[string match "pair *" $name] && [dict get $entry flip] ne ""} {
             if {$pairMin eq "" || [dict get $entry flip] < $pairMin} {
                 set pairMin [dict get $entry flip]
+            }
+        }
+    }
+    set crossMin ""
+    dict for {name entry} $pairLeast {
+        if {[string match "cross *" $name] && [dict get $entry flip] ne ""} {
+            if {$crossMin eq "" || [dict get $entry flip] < $crossMin} {
+                set crossMin [dict get $entry flip]
             }
         }
     }
@@ -1225,21 +1234,25 @@ proc timecell::qcrit::report {state outcome} {
         }
     }
     set largestHeld [expr {[llength $held] ? [tcl::mathfunc::min {*}$held] : 0.0}]
-    puts "transients = [dict get $outcome hits]"
-    puts "lone_cases = $loneCases"
-    puts "single_node_flips = [llength $flippedNets]"
-    puts "pair_flips = [llength $flippedPairs]"
+    lappend out "transients = [dict get $outcome hits]"
+    lappend out "lone_cases = $loneCases"
+    lappend out "single_node_flips = [llength $flippedNets]"
+    lappend out "pair_flips = [llength $flippedPairs]"
     if {[dict get $state run] eq "full" && $pairMin ne ""} {
-        puts "pair_min_fc = [format %.4g [expr {$pairMin * 1e15}]]"
+        lappend out "pair_min_fc = [format %.4g [expr {$pairMin * 1e15}]]"
     } elseif {[dict get $state run] eq "full"} {
-        puts "pair_min_fc: no pair flips up to [femto $largest] fC"
+        lappend out "pair_min_fc: no pair flips up to [femto $largest] fC"
     } else {
-        puts "pair_min_fc: pairs are hit at [femto $largest] fC only in the short run, not bisected"
+        lappend out "pair_min_fc: pairs are hit at [femto $largest] fC only in the short run, not bisected"
+    }
+    if {$crossMin ne ""} {
+        lappend out "cross_min_fc = [format %.4g [expr {$crossMin * 1e15}]]"
     }
     if {$loneMin ne ""} {
-        puts "single_min_fc = [format %.4g [expr {$loneMin * 1e15}]]"
+        lappend out "single_min_fc = [format %.4g [expr {$loneMin * 1e15}]]"
     }
-    puts "largest_charge_pc = [format %.4g [expr {$largestHeld * 1e12}]]"
+    lappend out "largest_charge_pc = [format %.4g [expr {$largestHeld * 1e12}]]"
+    return [join $out \n]
 }
 
 # Every case and pulse ran to its end.
@@ -1255,6 +1268,9 @@ proc timecell::qcrit::run_complete {outcome} {
 
 proc timecell::qcrit::outcome_text {summary reads} {
     set flip [dict get $summary flip]
+    if {$reads == 0} {
+        return "not run, the run stopped at a lone flip"
+    }
     if {$flip eq ""} {
         return "no flip to [femto [dict get $summary held]] fC ($reads hits)"
     }
@@ -1265,9 +1281,9 @@ proc timecell::qcrit::outcome_text {summary reads} {
 }
 
 # Keeps the least flip of a net or pair over its cases.
-proc timecell::qcrit::least_entry {table name summary case shape spacing} {
+proc timecell::qcrit::least_entry {table name summary case shape spacing {reads 1}} {
     set entry [dict create flip [dict get $summary flip] bound [dict get $summary bound] \
-        held [dict get $summary held] case $case shape $shape spacing $spacing]
+        held [dict get $summary held] case $case shape $shape spacing $spacing reads $reads]
     if {![dict exists $table $name]} {
         return $entry
     }
@@ -1277,13 +1293,17 @@ proc timecell::qcrit::least_entry {table name summary case shape spacing} {
     if {$newFlip ne "" && ($oldFlip eq "" || $newFlip < $oldFlip)} {
         return $entry
     }
-    if {$newFlip eq "" && $oldFlip eq "" && [dict get $entry held] < [dict get $old held]} {
+    if {$newFlip eq "" && $oldFlip eq "" && ([dict get $entry held] < [dict get $old held]
+            || ![dict get $entry reads])} {
         return $entry
     }
     return $old
 }
 
 proc timecell::qcrit::least_text {entry} {
+    if {![dict get $entry reads]} {
+        return "not run in every case, the run stopped at a lone flip"
+    }
     set spacing [expr {[dict get $entry spacing] ne "" ? ", spacing [dict get $entry spacing] um" : ""}]
     if {[dict get $entry flip] eq ""} {
         return "none to [femto [dict get $entry held]] fC$spacing"

@@ -1,0 +1,5 @@
+latches {
+    master {m1 m2 m3 m4}
+    slave {s1 s2 s3 s4}
+}
+nets {}
