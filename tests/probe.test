@@ -112,7 +112,7 @@ test probe-1.4 {a latch of three nodes fails and names the latch} -body {
     set storage [write [file join $work three storage.tcl] \
         "latches {master {m1 m2 m3} slave {s1 s2 s3 s4}}\nnets {output {Q Q_N}}\n"]
     lassign [probe_cli $circuit -storage $storage] code output errors
-    list $code $output [string match "probe: storage list *storage.tcl: latch master has 3 nodes, not 4" $errors]
+    list $code $output [string match "probe: storage list *storage.tcl: latch master has 3 nodes, not 2 or 4" $errors]
 } -result {2 {} 1}
 
 test probe-1.5 {a net listed twice, in another case, fails} -body {
@@ -151,6 +151,18 @@ test probe-1.11 {no ngspice on PATH fails} -body {
     list $status [lindex [split $output \n] 0]
 } -result {1 {probe: missing tool: ngspice is not on PATH}}
 
+test probe-1.12 {a device whose model is no MOSFET fails, since its diffusions are unknown} -body {
+    set netlist [circuit_with nomos.cir sg13_lv_pmos sg13_lv_fet]
+    probe_cli $netlist -build [file join $work nomos]
+} -result {2 {} {probe: nomos.cir: device XMPD1A of dfrbp_dice_1 is no MOSFET (sg13_lv_fet), so its diffusions are unknown}}
+
+test probe-1.13 {a plain latch of two nodes fails, the probe knows only DICE latches} -body {
+    set storage [write [file join $work plain storage.tcl] \
+        "latches {master {m1 m2 m3 m4} slave {s1 s2}}\nnets {output {Q Q_N}}\n"]
+    lassign [probe_cli $circuit -storage $storage] code output errors
+    list $code $output [string match "probe: storage list *storage.tcl: latch slave has 2 nodes, not the 4 of a DICE latch" $errors]
+} -result {2 {} 1}
+
 # JUDGING
 
 test probe-2.1 {levels just inside and past 0.3 and 0.7 VDD} -body {
@@ -164,9 +176,15 @@ test probe-2.2 {the charge agrees within 1 % and not just past it, either sign} 
         [probe::charge_agrees 6e-12 -6e-12]
 } -result {1 0 1 0 1 0 0}
 
-test probe-2.3 {the current direction follows VDD/2} -body {
-    lmap volts {0.59 0.61 1.2 0.0} {probe::direction $volts 1.2}
-} -result {push draw draw push}
+# nwm1 has only n+ (write-stack NMOS), pwm1 only p+ (write-stack PMOS),
+# m1 both, and D reaches only gates.
+test probe-2.3 {a hit drives a net as its diffusions allow, a mixed net against its level} -body {
+    set diffusions [timecell::qcrit::read_netlist $circuit dfrbp_dice_1]
+    list [lmap volts {0.0 0.6 1.2} {probe::directions $diffusions nwm1 $volts 1.2}] \
+        [lmap volts {0.0 0.6 1.2} {probe::directions $diffusions pwm1 $volts 1.2}] \
+        [lmap volts {0.0 0.359 0.361 0.6 0.839 0.841 1.2} {probe::directions $diffusions m1 $volts 1.2}] \
+        [probe::directions $diffusions D 0.0 1.2] [probe::directions $diffusions Q_N 1.2 1.2]
+} -result {{draw draw draw} {push push push} {push push {draw push} {draw push} {draw push} draw draw} {} draw}
 
 test probe-2.4 {a node left undecided or at the other level is a flip} -body {
     set expected {m1 1 m2 0}
@@ -224,6 +242,34 @@ test probe-2.11 {a small negative number prints as zero} -body {
     list [probe::number %.3f -0.0004] [probe::number %.2f -0.004] [probe::number %.2f -0.006] [probe::number %.3f 0.0]
 } -result {0.000 0.00 -0.01 0.000}
 
+test probe-2.12 {a CDL copy gives each net the diffusions of the circuit} -body {
+    set cir [timecell::qcrit::read_netlist $circuit dfrbp_dice_1]
+    set cdl [timecell::qcrit::read_netlist [cdl_copy kinds.cdl] dfrbp_dice_1]
+    list [expr {[dict get $cdl kinds] eq [dict get $cir kinds]}] [dict get $cdl kinds pwm1] [dict get $cdl kinds dns1]
+} -result {1 p n}
+
+test probe-2.13 {a floating mixed net takes two named jobs, a gate-only net none} -body {
+    set diffusions [timecell::qcrit::read_netlist $circuit dfrbp_dice_1]
+    set levels {high-q1-equal {pre_m1 0.6 pre_nwm1 0.6 pre_d 1.2} low-q0-equal {pre_m1 1.2 pre_nwm1 0.0 pre_d 0.0}}
+    lassign [probe::hit_jobs {m1 D nwm1} {high-q1-equal low-q0-equal} $levels $diffusions 1.2 build] jobs order unhit
+    list $order $unhit [lmap job $jobs {list [dict get $job direction] [dict get $job folder]}]
+} -result {{m1/high-q1-equal/draw m1/high-q1-equal/push m1/low-q0-equal D nwm1/high-q1-equal nwm1/low-q0-equal} D {{draw build/m1/high-q1-equal/draw} {push build/m1/high-q1-equal/push} {draw build/m1/low-q0-equal} {draw build/nwm1/high-q1-equal} {draw build/nwm1/low-q0-equal}}}
+
+# The hit run must see its net at a level that gives the directions of the
+# reference run; the case just inside goes on to the charge check.
+test probe-2.14 {a hit net at another level than in its reference run fails the case} -body {
+    set probe::vdd 1.2
+    set probe::diffusions [timecell::qcrit::read_netlist $circuit dfrbp_dice_1]
+    set probe::levels {high-q1-equal {pre_ckm1 0.35}}
+    set folder [file join $work otherlevel]
+    file mkdir $folder
+    set job [dict create name ckm1/high-q1-equal folder $folder net ckm1 case high-q1-equal direction push \
+        wanted {pre_m1 pre_ckm1 charge_hit low_hit high_hit} expected {m1 1}]
+    set figures "pre_m1 = 1.2\ncharge_hit = 5e-12\nlow_hit = 0.0\nhigh_hit = 2.0\n"
+    list [expect_fail probe::finish $job "${figures}pre_ckm1 = 0.361\n" 0 {}] \
+        [expect_fail probe::finish $job "${figures}pre_ckm1 = 0.359\n" 0 {}]
+} -result {{ckm1/high-q1-equal: ckm1 is at 0.361 V before the hit, the reference run had 0.350 V} {ckm1/high-q1-equal: integrated charge 5.0000 pC differs from FWHM x peak 6.0000 pC by more than 1 %}}
+
 # SIMULATED
 
 # shard probe-3.1
@@ -260,5 +306,17 @@ test probe-3.4 {an ngspice failure fails the run on one line} -body {
         [string match "probe: ngspice exited with 1 on reference/high-q1-equal (*nokit_nmos*), see *run.log" $errors] \
         [string match "*cases, * flips*" $output]
 } -result {2 1 1 0}
+
+# D reaches only gates inside the cell, so a storage list that names it
+# gets a reference run and no hit.
+# shard probe-3.5
+test probe-3.5 {a net with no drain or source is printed as not hit and runs no case} -body {
+    set storage [write [file join $work gates storage.tcl] \
+        "latches {master {m1 m2 m3 m4} slave {s1 s2 s3 s4}}\nnets {input {D}}\n"]
+    lassign [probe_cli $circuit -storage $storage -nets D -cases high-q1-equal -build [file join $work gates]] \
+        code output errors
+    list $code [lindex [split $output \n] 0] [string match "D *not hit*" [case_line $output D "every"]] \
+        [lindex [split $output \n] end] [file exists [file join $work gates D]] $errors
+} -result {0 {dfrbp_dice_1 probe of dfrbp_dice_1.cir, 0 cases, 1 reference runs, 1 jobs} 1 {dfrbp_dice_1: 0 cases, 0 flips} 0 {}}
 
 cleanupTests

@@ -75,6 +75,9 @@ proc probe::read_storage {file} {
     }
     set result [dict create nets {}]
     foreach latch {master slave} {
+        if {[llength [dict get $latches $latch]] != 4} {
+            timecell::fail "storage list $file: latch $latch has [llength [dict get $latches $latch]] nodes, not the 4 of a DICE latch"
+        }
         dict set result $latch [dict get $latches $latch]
         foreach node [dict get $latches $latch] {
             dict lappend result nets $node $latch
@@ -276,9 +279,10 @@ proc probe::level {volts vdd} {
     return mid
 }
 
-# Current is drawn out of a net at 1 and pushed into a net at 0.
-proc probe::direction {volts vdd} {
-    return [expr {$volts >= $vdd / 2.0 ? "draw" : "push"}]
+# Directions of a hit by the diffusions on the net and its level, as
+# timecell qcrit strikes it; none for a net that reaches only gates.
+proc probe::directions {diffusions net volts vdd} {
+    return [timecell::qcrit::directions [timecell::qcrit::kinds_of $diffusions $net] $volts $vdd]
 }
 
 proc probe::charge_agrees {integrated nominal} {
@@ -357,9 +361,47 @@ proc probe::case_line {result} {
     return $line
 }
 
+proc probe::unhit_line {net} {
+    return [format "%-6s %-17s  not hit, no drain or source on the net" $net "every case"]
+}
+
 proc probe::header {} {
     return [format "%-6s %-17s %12s  %-4s %11s %11s  %13s  %s" \
         net case before dir integrated FWHMxpeak "hit net swing" result]
+}
+
+# HIT JOBS
+
+# A job for each direction of a hit on each net in each case, with the
+# level of the net in the reference run of the case. Jobs of a net with
+# two directions carry the direction in their names. Returns the jobs,
+# the print order and the nets that no strike reaches.
+proc probe::hit_jobs {nets cases levels diffusions vdd build} {
+    set jobs {}
+    set order {}
+    set unhit {}
+    foreach net $nets {
+        if {![llength [timecell::qcrit::kinds_of $diffusions $net]]} {
+            lappend order $net
+            lappend unhit $net
+            continue
+        }
+        foreach case $cases {
+            set volts [dict get $levels $case pre_[string tolower $net]]
+            set both [directions $diffusions $net $volts $vdd]
+            foreach direction $both {
+                set name $net/$case
+                set folder [file join $build $net $case]
+                if {[llength $both] > 1} {
+                    append name /$direction
+                    set folder [file join $folder $direction]
+                }
+                lappend jobs [dict create name $name folder $folder net $net case $case direction $direction]
+                lappend order $name
+            }
+        }
+    }
+    return [list $jobs $order $unhit]
 }
 
 # RUNNING
@@ -405,6 +447,7 @@ proc probe::finish {job text status options} {
     variable levels
     variable results
     variable vdd
+    variable diffusions
     set folder [dict get $job folder]
     set log [file join $folder run.log]
     timecell::write_file $log $text
@@ -432,7 +475,7 @@ proc probe::finish {job text status options} {
     set label pre_[string tolower $net]
     set reference [dict get $levels $case $label]
     set now [dict get $figures $label]
-    if {($now >= $vdd / 2.0) != ($reference >= $vdd / 2.0)} {
+    if {[directions $diffusions $net $now $vdd] ne [directions $diffusions $net $reference $vdd]} {
         timecell::fail "$where: $net is at [format %.3f $now] V before the hit, the reference run had [format %.3f $reference] V"
     }
     set nominal [expr {[peak] * [fwhm] * ([dict get $job direction] eq "push" ? 1 : -1)}]
@@ -459,36 +502,28 @@ proc probe::print_ready {} {
     variable order
     variable printed
     variable results
-    while {$printed < [llength $order] && [dict exists $results [lindex $order $printed]]} {
-        puts [case_line [dict get $results [lindex $order $printed]]]
+    variable unhit
+    while {$printed < [llength $order]} {
+        set name [lindex $order $printed]
+        if {$name in $unhit} {
+            puts [unhit_line $name]
+        } elseif {[dict exists $results $name]} {
+            puts [case_line [dict get $results $name]]
+        } else {
+            break
+        }
         flush stdout
         incr printed
     }
 }
 
-# A hit job waits for the reference run of its case, which sets the
-# direction of its current.
 proc probe::launch {} {
     variable queue
     variable running
     variable jobs
-    variable levels
     variable finished
-    while {[dict size $running] < $jobs} {
-        set ready -1
-        set index 0
-        foreach job $queue {
-            if {[dict get $job net] eq "" || [dict exists $levels [dict get $job case]]} {
-                set ready $index
-                break
-            }
-            incr index
-        }
-        if {$ready < 0} {
-            break
-        }
-        set job [lindex $queue $ready]
-        set queue [lreplace $queue $ready $ready]
+    while {[dict size $running] < $jobs && [llength $queue]} {
+        set queue [lassign $queue job]
         start [prepare $job]
     }
     if {![dict size $running] && ![llength $queue]} {
@@ -496,20 +531,26 @@ proc probe::launch {} {
     }
 }
 
+# runs the queue to its end
+proc probe::run_queue {} {
+    variable finished
+    set finished 0
+    launch
+    if {!$finished} {
+        vwait ::probe::finished
+    }
+}
+
 proc probe::prepare {job} {
-    variable levels
     variable template
     variable corner
     variable netlistFile
     variable netlist
     variable storage
-    variable vdd
     set net [dict get $job net]
     set settings [case_settings [dict get $job case]]
     set hitLines ""
     if {$net ne ""} {
-        set level [dict get $levels [dict get $job case] pre_[string tolower $net]]
-        dict set job direction [direction $level $vdd]
         set hitLines [hit_lines $net $netlist [dict get $job direction]]
     }
     lassign [measures $storage $netlist $net] measureLines wanted
@@ -545,17 +586,18 @@ proc probe::main {argv} {
     variable corner
     variable netlistFile
     variable netlist
+    variable diffusions
     variable storage
     variable vdd
     variable ngspice
     variable queue
     variable order
+    variable unhit
     variable jobs
     variable running
     variable levels
     variable results
     variable printed
-    variable finished
 
     set options [timecell::options $argv [list build [file join build probe $cell] jobs 1 nets "" cases "" \
         storage [timecell::path cells $cell storage.tcl] corner tt]]
@@ -574,6 +616,7 @@ proc probe::main {argv} {
     set storage [read_storage [file normalize [dict get $options storage]]]
     set source [file normalize [lindex [dict get $options args] 0]]
     set netlist [read_netlist $source]
+    set diffusions [timecell::qcrit::read_netlist $source $cell]
     check_nets $storage $netlist $source
 
     set nets {}
@@ -602,33 +645,30 @@ proc probe::main {argv} {
     set netlistFile [file join $build netlist.spice]
     timecell::write_file $netlistFile "[dict get $netlist text]\n"
 
+    # reference runs ahead of every hit
     set queue {}
-    set order {}
     foreach case $cases {
         lappend queue [dict create name reference/$case folder [file join $build reference $case] net "" case $case]
     }
-    foreach net $nets {
-        foreach case $cases {
-            lappend queue [dict create name $net/$case folder [file join $build $net $case] net $net case $case]
-            lappend order $net/$case
-        }
-    }
-
-    puts "$cell probe of [file tail $source], [llength $order] cases, [llength $cases] reference runs, $jobs jobs"
-    puts [header]
+    set order {}
+    set unhit {}
     set running {}
     set levels {}
     set results {}
     set printed 0
-    set finished 0
-    launch
-    vwait ::probe::finished
+    run_queue
+
+    lassign [hit_jobs $nets $cases $levels $diffusions $vdd $build] queue order unhit
+    puts "$cell probe of [file tail $source], [llength $queue] cases, [llength $cases] reference runs, $jobs jobs"
+    puts [header]
+    print_ready
+    run_queue
 
     set flips 0
     set middle 0
     set lowest 0.0
     set highest $vdd
-    foreach name $order {
+    foreach name [dict keys $results] {
         set result [dict get $results $name]
         if {[llength [dict get $result judgement flips]]} {
             incr flips
@@ -641,7 +681,10 @@ proc probe::main {argv} {
     }
     puts "cases whose hit net sat between 0.3 and 0.7 VDD before the hit: $middle"
     puts "hit net swing over every case: [number %.2f $lowest] V to [number %.2f $highest] V"
-    puts "$cell: [llength $order] cases, $flips flips"
+    if {[llength $unhit]} {
+        puts "nets not hit, with no drain or source: [join $unhit {, }]"
+    }
+    puts "$cell: [dict size $results] cases, $flips flips"
     return [expr {$flips ? 1 : 0}]
 }
 
