@@ -373,4 +373,19 @@ test qcrit-9.5 {ngspice missing from PATH fails} -body {
     list $result [string match "*missing tool: ngspice is not on PATH*" $output]
 } -result {1 1}
 
+# RESULT IN THE NOTES
+
+# The full run's figures in doc/dfrbp_dice_1.md hold only for the netlist
+# they ran on, so a changed cell cannot keep an old result.
+test qcrit-10.1 {the full run in the notes ran on the netlist that the build extracts} -body {
+    set doc [timecell::read_file [timecell::path doc dfrbp_dice_1.md]]
+    set hashes [regexp -all -inline {extracted netlist sha256 ([0-9a-f]{64})} $doc]
+    set netlist [timecell::path build extracted dfrbp_dice_1.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist is missing: run make cells first"
+    }
+    list [expr {[llength $hashes] > 0}] [lsort -unique [lmap {all hash} $hashes {set hash}]] \
+        [timecell::qcrit::sha256_file $netlist]
+} -match regexp -result {^1 ([0-9a-f]{64}) \1$}
+
 cleanupTests

@@ -116,8 +116,9 @@ proc timecell::layout::schematic_nets {cdl cell} {
     return [lsort -unique [timecell::storage::netlist_nets $cdl $cell]]
 }
 
-# BUILD/layout/CELL.nodes: drain diffusions of each storage node and the
-# least spacing of each pair in one latch, for a cell with a storage list.
+# BUILD/layout/CELL.nodes: drain diffusions of each storage node by kind and
+# the spacing of each pair in one latch for each pair of kinds, for a cell
+# with a storage list.
 # The list is checked against the cell's netlist first, so a node that the
 # schematic lost fails here rather than as a missing label.
 proc timecell::layout::write_nodes {cell gds build} {

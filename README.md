@@ -9,7 +9,7 @@ timecell-sizer is a small library of timing cells for IHP SG13G2 and `timecell`,
 | tdc_dly_1 | delay stage, X = A | A, X | sg13g2_buf_1 | drawn, in sign-off, views |
 | inv_gr_4 | clock inverter, Y = !A | A, Y | sg13g2_inv_4 | drawn, in sign-off, views |
 | dco_stage_1 | inverting delay stage, three binary-weighted trim inputs | A, T0, T1, T2, Y | sg13g2_inv_1 | drawn, in sign-off, views |
-| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | drawn, in sign-off; no bench and no views yet |
+| dfrbp_dice_1 | DICE flip-flop, rising edge, active-low reset | CLK, D, RESET_B, Q, Q_N | sg13g2_dfrbp_1 | drawn, in sign-off, critical-charge bench; no timing bench and no views yet |
 
 `views/` holds the committed Liberty at tt and ss (`views/lib/`), the Verilog models, the LEF abstracts and a datasheet for each cell with views (`views/datasheet/CELL.md`), each beside its kit reference.
 
@@ -25,11 +25,12 @@ make measure  # the above, then timecell measure for every cell at every corner
 make characterise  # the cells, then timecell views into build/views and build/kit_reference
 make views    # the above, then copies build/views into the committed views/
 make test     # all of it but make views, then the unit tests, the guard deck, the plan check and both sign-off runs
+make qcrit    # the full critical-charge run of dfrbp_dice_1 and sg13g2_dfrbp_1 at every corner, into build/qcrit
 ```
 
 `make` first checks its tools and stops with a message that names a missing tool, an unset `PDK_ROOT` or a missing Tcl package. Everything it writes goes under `build/`. `make test` prints the wall time of each step, then `signoff/pending`, and fails when any step fails. The unit tests run `JOBS` at a time (`make test JOBS=4`, default all cores). A test file may split its slow tests into jobs of their own with `# shard PATTERN` lines, and each job writes under its own `build/tests/JOB/`. CI runs `.ci/run`, which installs the Debian packages the tests need (tcl, tcllib, make, patch) and calls `make test` with an empty HOME.
 
-`timecell qcrit` and `loop` are not built yet. `make views` is the only target that writes outside `build/`, and CI never runs it. After a change to a cell or to the characteriser, run `make views` and commit `views/`, or sign-off's rebuilt check fails.
+`timecell loop` is not built yet. `make views` is the only target that writes outside `build/`, and CI never runs it. After a change to a cell or to the characteriser, run `make views` and commit `views/`, or sign-off's rebuilt check fails.
 
 ## Sign-off
 
@@ -45,7 +46,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 | KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader, storage node spacings | 0.30.8 |
 | Netgen | signoff's lvs | 1.5.321 |
 | signoff | sign-off | 1.6c |
-| ngspice | `timecell measure` and `views`, signoff's spec benches and model checks | 45 |
+| ngspice | `timecell measure`, `views` and `qcrit` (in pipe mode), signoff's spec benches and model checks | 45 |
 | Python 3.11 in `$PYTHON_EXE` | reads the TOML files for `timecell plan` and `timecell measure` (tomllib) | 3.11 |
 | GNU make | the build, and the job list of `timecell views` | 4.4.1 |
 | OpenSTA, Yosys, Icarus | signoff's liberty and logic checks of the views | 3.1.0, 0.69, 13.0 |
@@ -64,10 +65,13 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
 | `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side |
 | `timecell views CELL ... [-jobs N] [-build DIR]` | characterises the cells and their kit references at every corner and writes Liberty, Verilog, LEF and datasheets into `build/views/`, as the notes Characterisation and views describe |
+| `timecell qcrit CELL -pulse trap\|dexp\|trap,dexp [-run full\|short] [-corner C] [-jobs N] [-netlist F] [-header F -vdd V] [-storage F] [-nodes F]` | hits the nets of the cell's storage list on the extracted netlist with current pulses that follow each net's diffusions, and prints one line a case, the least charge per node and pair, and the figures of the `dice_*` rows; signoff's bench `qcrit_dfrbp_dice_1` runs it with `-run short` |
 
-## Hit probe of dfrbp_dice_1
+## Critical charge of dfrbp_dice_1
 
-`make probe` hits every net of `cells/dfrbp_dice_1/storage.tcl` with a 6 pC current pulse on the schematic netlist at tt, one net and one case at a time, in `JOBS` ngspice runs side by side. It takes a few minutes, so CI runs only its short tests (`tests/probe.test`). `doc/dfrbp_dice_1.md` gives the last result.
+`timecell qcrit` runs each case and pulse as one ngspice session in pipe mode, fed one hit at a time, so that a ladder ends at its first flip and a bisection picks its next charge from the last result. CI runs it only as signoff's bench, the short run: every listed net at 20 fC, 500 fC and 6 pC and every pair of the holding latch at 6 pC, stopping at the first lone flip. `make qcrit` is the full run (every rung of the 1-2-5 ladder, the pair and cross-pair bisections with their spacings, and the kit flip-flop), too long for CI; `doc/dfrbp_dice_1.md` gives its result with the hash of the netlist it ran on, and a unit test fails when the built netlist differs.
+
+`make probe` is the pre-layout probe: 6 pC on every net of `cells/dfrbp_dice_1/storage.tcl` on the schematic netlist at tt after a real clock sequence, with the same strike directions as qcrit. CI runs only its short tests (`tests/probe.test`).
 
 ## Measurement
 

@@ -66,14 +66,14 @@ The sg13g2_fill cells carry an n+ Activ stem up to 1.03 um, 0.16 um (fill_1) to 
 
 ## Storage nodes
 
-A DICE cell lists its storage nodes in `cells/CELL/storage.tcl`, four to a latch, beside the other internal nets that qcrit hits. Each storage node carries a plain Metal1 label with its schematic name on Metal1 of that net. Magic streams a plain label, like a port's, as text on GDS layer 8/25 (Metal1.text), and a port adds only a Metal1.pin box on 8/2. When a cell has a storage list, `timecell layout` first checks every name in it against the cell's netlist `build/cdl/CELL.cdl`, then runs `lib/klayout/nodes.py` on the new GDS and writes `build/layout/CELL.nodes`.
+A DICE cell lists its storage nodes in `cells/CELL/storage.tcl`, four to a latch, beside the other internal nets that qcrit hits, the nodes in phase with Q and the write controls of each node. Each storage node carries a plain Metal1 label with its schematic name on Metal1 of that net. Magic streams a plain label, like a port's, as text on GDS layer 8/25 (Metal1.text), and a port adds only a Metal1.pin box on 8/2. When a cell has a storage list, `timecell layout` first checks every name in it against the cell's netlist `build/cdl/CELL.cdl`, then runs `lib/klayout/nodes.py` on the new GDS and writes `build/layout/CELL.nodes`.
 
-A node's net is followed from its label through Metal1, Cont, Via1 and Metal2, and also through GatPoly and source/drain Activ, since either can join two pieces of Metal1. Its drains are the pieces of Activ outside GatPoly that the net contacts and that touch a channel, so the ring and tap Activ is never one. The file has one line for each drain and one for each pair of nodes in a latch.
+A node's net is followed from its label through Metal1, Cont, Via1 and Metal2, and also through GatPoly and source/drain Activ, since either can join two pieces of Metal1. Its drains are the pieces of Activ outside GatPoly that the net contacts and that touch a channel, so the ring and tap Activ is never one. Each drain is n (NMOS, Activ outside pSD) or p (PMOS, Activ under pSD); Magic generates pSD from pdiff when it writes the GDS, and a drain only partly under pSD fails. The file has one line for each drain and one for each pair of nodes in a latch and each pair of kinds that both nodes have, because a strike can only draw current out of an NMOS drain and push it into a PMOS drain, so a pair's hit strikes the NMOS drains of a node at 1 and the PMOS drains of a node at 0.
 
 | Line | Fields |
 |---|---|
-| `node LATCH NODE X0 Y0 X1 Y1` | bounding box of one drain, um |
-| `pair LATCH NODE NODE SPACING` | least edge-to-edge distance between any drain of one node and any drain of the other, um |
+| `node LATCH NODE KIND X0 Y0 X1 Y1` | bounding box of one drain of kind n or p, um |
+| `pair LATCH NODE NODE KIND KIND SPACING` | least edge-to-edge distance between the drains of the first kind of one node and those of the second kind of the other, um, in the order n n, n p, p n, p p |
 
 The run fails when a node has no label, a label lies on no Metal1, a node reaches no drain, two labels of one name sit on different nets, or two nodes are one net. Labels count only in the top cell, because Magic gives a label in a subcell a hierarchical name.
 
