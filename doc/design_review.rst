@@ -7,7 +7,9 @@ cases for the DICE flip-flop (S1 and S2). Findings made while the first cells we
 kept as D rows. The first review of the landed work (the two ringed cells,
 the row template, the guard deck and the plan check) gave rows L1 to L4.
 Rows D10 to D14 and S3 come from drawing and probing dfrbp_dice_1, and rows
-D15 to D18 from building ``timecell views``. Each row gives the failing case, its severity, the fix or
+D15 to D18 from building ``timecell views``. Rows Q1 to Q5 are the review of
+the critical-charge plan after the register was drawn, and rows D19 to D21
+come from building ``timecell qcrit``. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -124,11 +126,14 @@ not built yet, the row names the pending row that holds it.
        inverters, and qcrit hits every internal clock, reset and data node
        with D opposite to the stored value, counting any flip in
        ``single_node_flips``.
-     - The pre-layout probe (``make probe`` on main at 098d755, in
-       ``doc/dfrbp_dice_1.md``) hits every internal clock, reset, data and
-       write-stack net in both clock phases with D equal to and opposite to
-       the stored value: no flip. The qcrit bench that counts
-       ``single_node_flips`` is not built yet: ``plan:case:dice_clock_node_hit``.
+     - Signoff's bench ``qcrit_dfrbp_dice_1`` hits every internal clock,
+       reset, data, write-stack and output net at 20 fC, 500 fC and 6 pC in
+       both clock phases with D equal to and opposite to the stored value,
+       and counts ``single_node_flips``: 0 at tt. At ss a hit on m4, a
+       storage node, counts 1 (row D21, ``timecell:spec:dice_single_node``).
+       The full run (``make qcrit`` on 6814e31) found no lone flip on any
+       listed net at tt. The probe (``make probe JOBS=4`` on bc3f774): no
+       flip.
    * - S2
      - With D left at the stored value, a hit that drags a shared write wire
        below VSS is opposed by the driver, so the hardest hold state is never
@@ -136,11 +141,10 @@ not built yet, the row names the pending row that holds it.
      - high
      - Every hit runs with D equal to and opposite to the stored value, the
        transparent latch settled to D first.
-     - The pre-layout probe runs every case with D equal to and opposite
-       to the stored value, the transparent latch settled to D. The write
-       paths are clocked inverters, so no write wire is shared by two nodes
-       through a switch. The qcrit bench is not built yet:
-       ``plan:case:dice_d_opposite``.
+     - Signoff's bench ``qcrit_dfrbp_dice_1`` and the probe run every case
+       with D equal to and opposite to the stored value, the transparent
+       latch settled to D. The write paths are clocked inverters, so no
+       write wire is shared by two nodes through a switch.
    * - S3
      - The second revision of dfrbp_dice_1 reset m2, m4, s1 and s3 through an
        NMOS in series with their DICE NMOS. 6 pC pushed into that series net
@@ -152,7 +156,75 @@ not built yet, the row names the pending row that holds it.
        each through its own NMOS driven by its own inverter of RESET_B, so no
        reset device is in series with a DICE device and no reset net reaches
        two nodes of a latch. The pulse was left as it is.
-     - ``make probe`` on main at 098d755: 400 cases, 0 flips.
+     - ``make probe`` on main at 098d755: 400 cases, 0 flips. The second
+       revision's flips came from pushes into nets with only n+ diffusion,
+       which no strike can make (row Q1). Probed again with strikes that
+       follow the diffusions (``probe.tcl`` of fc212e6 on the CDL of
+       a8e213d, 2 jobs), the second revision also holds: 400 cases, 0 flips.
+       The third revision is kept, since it has no reset device in series
+       with a DICE device and holds as well.
+   * - Q1
+     - The pre-layout probe took the current direction from the level alone.
+       It pushed 6 pC into nets with only n+ diffusion (dns, nwm, nws, up to
+       55 V) and drew it from nets with only p+ diffusion (pwm, pws, down to
+       -91 V), which no strike can do, and never ran the draw from an n+-only
+       net at 0 V or floating or the push into a p+-only net.
+     - high
+     - ``timecell::qcrit::directions`` takes each net's diffusion kinds from
+       the netlist: n+ only is drawn from, p+ only pushed into, a net with
+       both struck against its level and both ways between 0.3 and 0.7 VDD,
+       a gate-only net not hit. qcrit and the probe call the same procedure.
+     - ``qcrit-5.1`` to ``qcrit-5.3`` on a case netlist with an n+-only, a
+       p+-only, a mixed and a gate-only net; ``probe-2.3`` and
+       ``probe-2.13``; the probe run ``make probe JOBS=4`` on bc3f774: 400
+       cases, 0 flips.
+   * - Q2
+     - Only same-value pairs were thought able to flip. The opposite pair
+       m2, m3 flips at about 11.5 fC when m2's PMOS drain and m3's NMOS
+       drain are struck, and the node file's spacing (0.64 um) lay between
+       two PMOS drains that a strike can only pull the same way.
+     - high
+     - Every pair of the holding latch is bisected, each node in its own
+       direction, and its spacing is read between the drains that its hit
+       strikes: the NMOS drains of a node at 1, the PMOS drains of a node at
+       0. ``lib/klayout/nodes.py`` writes each kind apart.
+     - The pair table of the full run in ``doc/dfrbp_dice_1.md``;
+       ``nodes-2.12`` to ``nodes-2.20`` and ``nodes-4.9`` (case layouts with
+       known spacings by kind, and Magic's own pSD); ``qcrit-7.1``.
+   * - Q3
+     - Every rung on every net, case, pulse and corner is about 1,600 ladders
+       of 13 hits, 80 to 280 core-minutes, against about 50 left on two
+       cores.
+     - high
+     - Signoff's bench is the short run (20 fC, 500 fC, 6 pC and the pairs at
+       6 pC, stopping at the first lone flip). ``make qcrit`` is the full
+       run; its result in ``doc/dfrbp_dice_1.md`` carries the hash of the
+       netlist it read.
+     - ``doc/budget.md`` (both runs timed); ``qcrit-10.1`` fails when the
+       built netlist's hash differs from the one in the notes.
+   * - Q4
+     - A storage node hit together with a clock or write-stack net of
+       another node of its latch (m2 with ckm3 or nwm3) is the same
+       two-node upset as the pair m2, m3, and no pair list held it.
+     - medium
+     - Cross pairs: each storage node of the holding latch with each
+       clock, write-stack and data net of the other three write paths
+       (``controls`` in the storage list), at 6 pC and bisected where they
+       flip, in the full run.
+     - The cross-pair table of the full run in ``doc/dfrbp_dice_1.md``.
+   * - Q5
+     - A cut-coupling fault that leaves a gate open floats it, so the run
+       ends in an ngspice error or a node off its level, which is no catch;
+       and ``largest_charge_pc`` printed the top rung as written, whatever
+       ran.
+     - medium
+     - The patch moves MNM1's gate from m2 to m4, the other node of the same
+       value, so the latch still holds both states. The short run stops at
+       the first lone flip. ``largest_charge_pc`` is the least, over lone
+       cases that did not flip, of the highest charge read, and a case never
+       run counts as 0.
+     - Signoff's faults check; ``qcrit-4.3`` (a ladder cut at 500 fC gives
+       0.5) and ``qcrit-4.4`` (a run stopped early gives 0).
    * - D1
      - The kit's NWell-band pSD reaches 0.16 um past a side from 1.76 um up;
        a p+ ring top higher than 1.42 um near the side breaks pSD.b.
@@ -295,6 +367,46 @@ not built yet, the row names the pending row that holds it.
      - medium
      - A second method: the rise energy plus CV2 against a plain one-edge run.
      - ``views-second-1.1``.
+   * - D19
+     - ngspice's EXP source left the first step after the pulse start to
+       step control, which on a quiet node stepped over most of the 5 ps
+       rise: the integrated charge of the double exponential was 2.3 to
+       5.4 % short, depending on the largest step. The 1 % check of the
+       first bench run failed on it.
+     - medium
+     - The double-exponential decks carry a dummy source with corners 1 to
+       32 ps after the pulse start, which forces steps on the rise, and run
+       at a largest step of 15 ps, which leaves the tail's trapezoidal
+       integration 0.3 % high. The trapezoid is piecewise linear and
+       integrates exactly at 50 ps.
+     - The 1 % charge check of every hit; ``qcrit-6.3``; ``qcrit-8.4``
+       (ngspice's EXP source with the hit's vector: 0.100 ns wide, charge
+       within 1 % of the analytic value at 0.1 ps steps).
+   * - D20
+     - Signoff runs a bench command with ``OMP_NUM_THREADS=1``, and GNU nproc
+       reports that as the core count, so the first bench run used one job a
+       corner on an 8-core machine.
+     - low
+     - The bench takes half of ``env -u OMP_NUM_THREADS nproc`` for each of
+       its two corners, which signoff runs side by side. Signoff still counts
+       the command as one core.
+     - The bench's first line in ``command.log`` prints the job count.
+   * - D21
+     - With CLK high the slave is transparent and all four of its write
+       paths read m4. 6 pC of the double exponential drawn from m4 at ss
+       (CLK high, Q = 0) keeps m4 below its level for about 1 ns, and 2 ns
+       after the pulse the slave nodes sit between 0.3 and 0.7 VDD, which
+       counts as a flip. They settle to their levels by 3 ns; the master
+       keeps its value.
+     - high
+     - None in this revision. The slave's write paths could read two master
+       nodes of the same value, or the master recover faster at ss; the
+       fourth revision of dfrbp_dice_1 takes it up.
+     - Signoff's bench: ``single_node_flips`` 1 at ss
+       (``timecell:spec:dice_single_node``) and ``largest_charge_pc`` 0 at
+       ss, since the short run stops there
+       (``timecell:spec:dice_largest_charge``). The full run at ss in
+       ``doc/dfrbp_dice_1.md``.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

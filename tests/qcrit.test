@@ -233,6 +233,14 @@ test qcrit-5.9 {a storage list without in_phase fails} -body {
     expect_fail timecell::qcrit::expected $storage [timecell::qcrit::case_settings high-q0-equal]
 } -result {the storage list has no in_phase, so the level of each node is unknown}
 
+test qcrit-5.10 {in_phase and controls must name storage nodes, and controls nets of a group} -body {
+    set cdl [timecell::path build extracted dfrbp_dice_1.spice]
+    list [expect_fail timecell::storage::load [file join $cases phase_stray.tcl] dfrbp_dice_1 $cdl] \
+        [expect_fail timecell::storage::load [file join $cases controls_stray.tcl] dfrbp_dice_1 $cdl] \
+        [expect_fail timecell::storage::load [file join $cases controls_net.tcl] dfrbp_dice_1 $cdl] \
+        [dict get [timecell::storage::load [file join $cases controls_good.tcl] dfrbp_dice_1 $cdl] controls]
+} -match glob -result {{*in_phase names nwm1, which is no storage node} {*controls names m9, which is no storage node} {*control nwm2 of m1 is in no net group} {*m1 {nwm1}*}}
+
 # PARSING AND JUDGING
 
 test qcrit-6.1 {measures behind the prompt are read; an ngspice error fails with the case} -body {

@@ -59,6 +59,16 @@ proc timecell::storage::load {file cell {cdl ""}} {
         }
     }
 
+    # AGAINST THE NETLIST
+    if {$cdl ne ""} {
+        set nets [netlist_nets $cdl $cell]
+        dict for {member place} $owner {
+            if {$member ni $nets} {
+                timecell::fail "$where: $member of $place is not a net of $cell in $cdl"
+            }
+        }
+    }
+
     # NODES IN PHASE WITH Q
     set storageNodes [concat {*}[dict values [dict get $result latches]]]
     if {[dict exists $text in_phase]} {
@@ -98,15 +108,6 @@ proc timecell::storage::load {file cell {cdl ""}} {
         dict set result controls $controls
     }
 
-    # AGAINST THE NETLIST
-    if {$cdl ne ""} {
-        set nets [netlist_nets $cdl $cell]
-        dict for {member place} $owner {
-            if {$member ni $nets} {
-                timecell::fail "$where: $member of $place is not a net of $cell in $cdl"
-            }
-        }
-    }
     return $result
 }
 
