@@ -17,6 +17,7 @@ need klayout "KLayout 0.30, runs the guard deck"
 need netgen "Netgen, used by signoff's lvs"
 need ngspice "ngspice 45, runs the benches"
 need signoff "the machine's sign-off command"
+need stdbuf "coreutils, keeps ngspice's pipe to timecell qcrit line-buffered"
 
 if [ -z "${PDK_ROOT:-}" ]; then
     echo "PDK_ROOT is not set; it must hold ihp-sg13g2" >&2
@@ -27,8 +28,8 @@ elif [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
 fi
 
 if command -v tclsh >/dev/null 2>&1; then
-    if ! echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1; then
-        echo "missing Tcl packages: tcltest and tcllib's json (apt install tcllib)" >&2
+    if ! echo 'package require tcltest; package require json; package require sha256' | tclsh >/dev/null 2>&1; then
+        echo "missing Tcl packages: tcltest and tcllib's json and sha256 (apt install tcllib)" >&2
         missing=1
     fi
 fi
