@@ -40,7 +40,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/timecell.tom
 
 | Tool | Used for | Version here |
 |---|---|---|
-| tclsh 8.6 with tcllib | `timecell`, tests (tcltest, json) | 8.6.16, tcllib 2.0 |
+| tclsh 8.6 with tcllib | `timecell`, tests (tcltest, json, sha256) | 8.6.16, tcllib 2.0 |
 | xschem | CDL from the schematics | 3.4.7 (the plan names 3.4) |
 | Magic | layouts, with the kit's device generators | 8.3.629 |
 | KLayout, and its Python module in `$PYTHON_EXE` | guard deck, row template reader, storage node spacings | 0.30.8 |
