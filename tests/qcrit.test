@@ -362,13 +362,13 @@ test qcrit-9.3 {an ngspice error in the first case fails with that case named} -
     timecell::write_file $netlist [regsub {sg13_lv_nmos} $text sg13_lv_nmosx]
     lassign [timecell_cli qcrit dfrbp_dice_1 -pulse trap -netlist $netlist -storage [file join $cases one_net.tcl] \
         -build [file join $work broken]] code output
-    list $code [string match "*timecell: high-q0-equal trap: *ngspice*" $output]
+    list $code [string match "*timecell: high-q0-equal trap pairs: *ngspice*" $output]
 } -result {1 1}
 
 test qcrit-9.4 {storage nodes set against the circuit fail before any hit, with the case named} -body {
     lassign [timecell_cli qcrit dfrbp_dice_1 -pulse trap -netlist [timecell::path build extracted dfrbp_dice_1.spice] \
         -storage [file join $cases slave_swapped.tcl] -build [file join $work swapped]] code output
-    list $code [regexp {timecell: high-q0-equal trap: storage nodes (off their level before the pulse|do not hold without a hit): s\d} $output]
+    list $code [regexp {timecell: high-q0-equal trap pairs: storage nodes (off their level before the pulse|do not hold without a hit): s\d} $output]
 } -result {1 1}
 
 test qcrit-9.5 {ngspice missing from PATH fails} -body {

@@ -811,10 +811,15 @@ proc timecell::qcrit::run {args} {
         header $header vdd $vdd run $run spacings $spacings]
     set work [file join $build qcrit $cell $corner]
     file delete -force $work
+    # Pairs run before any lone hit, so that a short run which stops at its
+    # first lone flip has hit every pair whatever the job count.
     set groups {}
-    foreach case [case_names] {
-        foreach shape $shapes {
-            lappend groups [dict create case $case shape $shape folder [file join $work $case-$shape]]
+    foreach part {pairs lone} {
+        foreach case [case_names] {
+            foreach shape $shapes {
+                lappend groups [dict create case $case shape $shape part $part \
+                    folder [file join $work $case-$shape-$part]]
+            }
         }
     }
 
@@ -839,7 +844,7 @@ proc timecell::qcrit::execute {state groups jobs} {
     set exec [dict create state $state queue $groups running {} jobs $jobs results {} \
         hits 0 stopped 0 error "" finished 0 order {}]
     foreach group $groups {
-        dict lappend exec order "[dict get $group case] [dict get $group shape]"
+        dict lappend exec order [group_key $group]
     }
     launch
     if {![dict get $exec finished]} {
@@ -854,14 +859,29 @@ proc timecell::qcrit::execute {state groups jobs} {
     return $exec
 }
 
+proc timecell::qcrit::group_key {group} {
+    return "[dict get $group case] [dict get $group shape] [dict get $group part]"
+}
+
 proc timecell::qcrit::launch {} {
     variable exec
     while {[dict size [dict get $exec running]] < [dict get $exec jobs] && [llength [dict get $exec queue]]
             && ![dict get $exec stopped]} {
         set group [lindex [dict get $exec queue] 0]
+        if {[dict get $group part] eq "lone"} {
+            set waiting 0
+            dict for {channel other} [dict get $exec running] {
+                if {[dict get $other part] eq "pairs"} {
+                    set waiting 1
+                }
+            }
+            if {$waiting} {
+                break
+            }
+        }
         dict set exec queue [lrange [dict get $exec queue] 1 end]
         if {[catch {open_session $group} message options]} {
-            stop "[dict get $group case] [dict get $group shape]: $message"
+            stop "[group_key $group]: $message"
             return
         }
     }
@@ -932,7 +952,7 @@ proc timecell::qcrit::collect {channel} {
                 if {[lindex [dict get $options -errorcode] 0] ne "TIMECELL"} {
                     set message "internal error: [dict get $options -errorinfo]"
                 }
-                stop "[dict get $group case] [dict get $group shape]: $message, see [file join [dict get $group folder] run.log]"
+                stop "[group_key $group]: $message, see [file join [dict get $group folder] run.log]"
                 return
             }
             if {![dict exists $exec running $channel]} {
@@ -945,7 +965,7 @@ proc timecell::qcrit::collect {channel} {
         dict set exec running $channel buffer [dict get $group buffer]
     }
     if {[eof $channel]} {
-        stop "[dict get $group case] [dict get $group shape]: ngspice ended in the middle of a run, see [file join [dict get $group folder] run.log]"
+        stop "[group_key $group]: ngspice ended in the middle of a run, see [file join [dict get $group folder] run.log]"
     }
 }
 
@@ -956,7 +976,7 @@ proc timecell::qcrit::answer {channel text} {
     set group [dict get $exec running $channel]
     set vdd [dict get $state vdd]
     set expected [dict get $group expected]
-    set label "[dict get $group case] [dict get $group shape]"
+    set label [group_key $group]
 
     if {[dict get $group pending] eq "reference"} {
         set figures [parse $text [dict get $group wanted] "$label reference"]
@@ -976,6 +996,11 @@ proc timecell::qcrit::answer {channel text} {
         }
         lassign [case_tasks [dict get $state storage] [dict get $state netlist] $levels \
             [dict get $group settings] $vdd [dict get $state run]] tasks skipped
+        set lone [expr {[dict get $group part] eq "lone"}]
+        set tasks [lmap task $tasks {expr {([dict get $task kind] eq "lone") == $lone ? $task : [continue]}}]
+        if {!$lone} {
+            set skipped {}
+        }
         dict set group levels $levels
         dict set group tasks $tasks
         dict set group skipped $skipped
@@ -1050,7 +1075,7 @@ proc timecell::qcrit::next_hit {channel} {
 proc timecell::qcrit::finish_group {channel} {
     variable exec
     set group [dict get $exec running $channel]
-    dict set exec results "[dict get $group case] [dict get $group shape]" \
+    dict set exec results [group_key $group] \
         [dict create case [dict get $group case] shape [dict get $group shape] tasks [dict get $group tasks] \
             skipped [dict get $group skipped] expected [dict get $group expected] \
             complete [expr {[dict get $group current] >= [llength [dict get $group tasks]]}]]
