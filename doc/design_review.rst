@@ -393,11 +393,12 @@ not built yet, the row names the pending row that holds it.
      - The bench's first line in ``command.log`` prints the job count.
    * - D21
      - With CLK high the slave is transparent and all four of its write
-       paths read m4. 6 pC of the double exponential drawn from m4 at ss
-       (CLK high, Q = 0) keeps m4 below its level for about 1 ns, and 2 ns
-       after the pulse the slave nodes sit between 0.3 and 0.7 VDD, which
-       counts as a flip. They settle to their levels by 3 ns; the master
-       keeps its value.
+       paths read m4. The double exponential drawn from m4 at ss (CLK high,
+       Q = 0) keeps m4 below its level for about 1 ns, and 2 ns after the
+       pulse s1 is still below 0.7 VDD, which counts as a flip: from
+       902 fC in the full run, and at 6 pC in the short bench, also from
+       nwm4 at 5 pC. The slave settles by 3 ns and the master keeps its
+       value. The trapezoid holds.
      - high
      - None in this revision. The slave's write paths could read two master
        nodes of the same value, or the master recover faster at ss; the

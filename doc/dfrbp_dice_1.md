@@ -74,37 +74,37 @@ The short run is 16 sessions of 157 transients a corner (one reference run, 150 
 
 ### Results
 
-The full run is `make qcrit JOBS=6` on 6814e31, on the 8-core development machine shared with other work. It read the extracted netlist sha256 e14e45264f21d815271338be253f51d3694120d6909c8c0a8fa35351c3a31783, and the unit test `qcrit-10.1` fails when the netlist that the build extracts differs from it. At tt it took 14566 transients, 1934 s of wall time and 120 core-min with 6 jobs.
+The full run is `make qcrit JOBS=6` on 6814e31, on the 8-core development machine shared with other work. It read the extracted netlist sha256 e14e45264f21d815271338be253f51d3694120d6909c8c0a8fa35351c3a31783, and the unit test `qcrit-10.1` fails when the netlist that the build extracts differs from it. At tt it took 14566 transients, 1934 s of wall time and 120 core-min with 6 jobs, and at ss 14820 transients, 1948 s and 119 core-min.
 
 | Figure | tt | ss |
 |---|---|---|
-| single_node_flips | 0 | @SS_SINGLE@ |
-| pair_flips | 12 | @SS_PAIRS@ |
-| pair_min_fc | 9.997 (s2, s3) | @SS_PAIRMIN@ |
-| least cross pair (fC) | 14.04 (s2 with nws3, s3 with pws2) | @SS_CROSSMIN@ |
-| largest_charge_pc | 6 | @SS_LARGEST@ |
-| lone cases | 800 | @SS_LONE@ |
+| single_node_flips | 0 | 2 (m4 and nwm4, double exponential only) |
+| pair_flips | 12 | 12 |
+| pair_min_fc | 9.997 (s2, s3) | 7.948 (s2, s3) |
+| least cross pair (fC) | 14.04 (s2 with nws3, s3 with pws2) | 11.65 (s3 with cks2) |
+| largest_charge_pc | 6 | 6 |
+| lone cases | 800 | 800 |
 
 At tt no lone hit on any of the 50 listed nets flips a storage node up to 6 pC, with either pulse, in any of the eight cases. Every pair of the holding latch flips, and at charges close to those of the kit's unhardened flip-flop below. Same-value pairs (m1, m3 at 24.2 fC) are no harder than opposite ones (m2, m3 at 11.5 fC), so the text's earlier claim that only same-value pairs could flip does not hold (review row Q2). The simulation has no model of how charge spreads in the substrate, so the spacing is what separates two struck drains: a single track must reach both. The spacing is taken between the drains that the pair's hit strikes in its least case, the NMOS drains of a node at 1 and the PMOS drains of a node at 0.
 
-Pairs at tt:
+Pairs at both corners:
 
-| Pair | Stores | Least charge (fC) | Case, pulse | Spacing struck (um) |
-|---|---|---|---|---|
-| m1, m2 | opposite | 15.29 | high-q0-equal, trap | 9.651 |
-| m1, m3 | same | 24.19 | high-q1-equal, trap | 13.7 |
-| m1, m4 | opposite | 19.39 | high-q1-equal, trap | 22.181 |
-| m2, m3 | opposite | 11.45 | high-q1-equal, trap | 3.748 |
-| m2, m4 | same | 23.58 | high-q0-equal, trap | 14.18 |
-| m3, m4 | opposite | 17.51 | high-q0-equal, trap | 5.208 |
-| s1, s2 | opposite | 13.23 | low-q1-equal, trap | 6.847 |
-| s1, s3 | same | 19.23 | low-q0-equal, trap | 12.57 |
-| s1, s4 | opposite | 14.9 | low-q0-equal, trap | 17.372 |
-| s2, s3 | opposite | 9.997 | low-q0-equal, trap | 7.843 |
-| s2, s4 | same | 17.22 | low-q1-equal, trap | 9.35 |
-| s3, s4 | opposite | 10.98 | low-q1-equal, trap | 4.769 |
+| Pair | Stores | tt: least charge (fC) | tt: case, pulse | ss: least charge (fC) | ss: case, pulse | Spacing struck in the least case (um) |
+|---|---|---|---|---|---|---|
+| m1, m2 | opposite | 15.29 | high-q0-equal, trap | 11.85 | high-q0-equal, trap | 9.651 |
+| m1, m3 | same | 24.19 | high-q1-equal, trap | 19.56 | high-q0-equal, trap | 13.7 at tt, 14.08 at ss |
+| m1, m4 | opposite | 19.39 | high-q1-equal, trap | 15.03 | high-q1-equal, trap | 22.181 |
+| m2, m3 | opposite | 11.45 | high-q1-equal, trap | 9.028 | high-q1-equal, trap | 3.748 |
+| m2, m4 | same | 23.58 | high-q0-equal, trap | 19.73 | high-q0-equal, trap | 14.18 |
+| m3, m4 | opposite | 17.51 | high-q0-equal, trap | 13.69 | high-q0-equal, trap | 5.208 |
+| s1, s2 | opposite | 13.23 | low-q1-equal, trap | 10.08 | low-q1-equal, trap | 6.847 |
+| s1, s3 | same | 19.23 | low-q0-equal, trap | 16.23 | low-q0-equal, trap | 12.57 |
+| s1, s4 | opposite | 14.9 | low-q0-equal, trap | 11.55 | low-q0-equal, trap | 17.372 |
+| s2, s3 | opposite | 9.997 | low-q0-equal, trap | 7.948 | low-q0-equal, trap | 7.843 |
+| s2, s4 | same | 17.22 | low-q1-equal, trap | 14.16 | low-q1-equal, trap | 9.35 |
+| s3, s4 | opposite | 10.98 | low-q1-equal, trap | 8.58 | low-q1-equal, trap | 4.769 |
 
-Cross pairs that flipped at tt, with their least charge in fC (the other cross pairs held to 6 pC):
+Cross pairs that flipped at tt, with their least charge in fC (the other cross pairs held to 6 pC). At ss the same cross pairs flip at charges 10 to 30 % lower, and m4 with nine more nets of the other write paths (dn1, dns1, pwm1, dn2, dns2, dr2, ckm3, dn3, dns3) from 590 fC, all with the double exponential; these are the lone flip of m4 below.
 
 | Storage node | Nets of the other write paths that flipped with it |
 |---|---|
@@ -119,29 +119,39 @@ Cross pairs that flipped at tt, with their least charge in fC (the other cross p
 
 ### The kit flip-flop
 
-The same full run hit the four storage nodes of the extracted sg13g2_dfrbp_1 (lone hits bisected where they flip, and the one pair of each latch). It took 1034 transients and 48 s with 6 jobs at tt.
+The same full run hit the four storage nodes of the extracted sg13g2_dfrbp_1 (lone hits bisected where they flip, and the one pair of each latch). It took 1034 transients and 48 s with 6 jobs at tt, and 1038 transients and 54 s at ss. Its pairs flip from 5.854 fC at tt and 4.423 fC at ss.
 
-| Node | tt: least lone charge (fC), case, pulse | ss |
+| Node | tt: least lone charge (fC), case, pulse | ss: least lone charge (fC), case, pulse |
 |---|---|---|
-| net6 (master) | 9.946, high-q0-equal, trap | @KSS_NET6@ |
-| net4 (master) | 44.91, high-q1-equal, trap | @KSS_NET4@ |
-| net5 (slave) | 11.64, low-q1-equal, trap | @KSS_NET5@ |
-| net2 (slave) | 11.64, low-q1-equal, trap | @KSS_NET2@ |
+| net6 (master) | 9.946, high-q0-equal, trap | 8.052, high-q0-equal, trap |
+| net4 (master) | 44.91, high-q1-equal, trap | 39.48, high-q1-equal, trap |
+| net5 (slave) | 11.64, low-q1-equal, trap | 9.68, low-q1-equal, trap |
+| net2 (slave) | 11.64, low-q1-equal, trap | 8.364, low-q1-equal, trap |
 
 A lone hit of 10 fC flips the kit's flip-flop, and none up to 6 pC flips dfrbp_dice_1 at tt, while a shared hit on two nodes of one DICE latch flips it from 10 fC. The thesis's 0.18 um figures are context only.
 
 ### The lone flip at ss
 
-@SSFLIP@
+At ss the full run found lone flips on two nets, both with the double exponential and CLK high, Q = 0: m4 drawn from at 902.2 fC (high-q0-equal) and 927 fC (high-q0-opposite), and nwm4 drawn from at 5 pC (high-q0-equal). The trapezoid flips nothing up to 6 pC at ss. In every one of them the only storage node off its level is s1, at 0.755 V against the 0.756 V of 0.7 VDD, 2 ns after the pulse. s1 is a node of the slave, which is transparent with CLK high and whose four write paths all read m4. The tail of the double exponential (fall constant 117 ps) keeps m4 below its level for about a nanosecond, longer at ss, and the slave is still settling at the read time. The session deck that the short bench wrote for high-q0-equal with the double exponential at ss (`deck.sp` of that case under `build/signoff/timecell/spec/qcrit_dfrbp_dice_1/ss/`) was run again in ngspice's pipe mode with 2, 5 and 6 pC drawn from m4 and the nodes read until 6 ns:
+
+| Charge on m4 | m4 at 1 ns (V) | m4 at 2.22 ns (V) | s1 at 2.22 ns (V) | s1 at 3 ns (V) | m1 at 3 ns (V) |
+|---|---|---|---|---|---|
+| 2 pC | -0.12 | 1.09 | 0.56 | 1.08 | 0.00 |
+| 5 pC | -0.26 | 1.04 | 0.36 | 1.08 | 0.00 |
+| 6 pC | -0.29 | 1.03 | 0.33 | 1.08 | 0.00 |
+
+Every slave node is back at its level by 3 ns and the master keeps its value, so the stored value survives, but Q follows the slave, and by the flip rule this is a flip. The short bench in signoff finds the same flip at 6 pC and stops there, so `dice_single_node` (1) and `dice_largest_charge` (0 pC) miss at ss and stand in `signoff/pending` (review row D21). At tt every lone hit holds.
 
 ### The cut-coupling fault
 
 The planted fault `tests/faults/cut_dice_coupling.patch` gates MNM1 from m4 in place of m2, in the schematic and the layout script, so m1 becomes a plain inverter of m4 and the latch still holds both states. Signoff's faults check ran the short bench on the patched copy: at tt and ss a push of 500 fC into m1 with CLK high and Q = 0 flips it, where the intact cell holds every lone hit to 6 pC at tt.
 
-| Cell | Least lone charge at tt (short run rungs) |
+The full run of the storage nodes alone (`benches/qcrit/dfrbp_dice_1.nodes_only.tcl`) on the cut cell at tt bisects its lone flips. It was run in a copy of 54e0d90 with the patch applied, after `timecell netlist`, `timecell layout` and `signoff extract` of the cell there, as `timecell qcrit dfrbp_dice_1 -pulse trap,dexp -corner tt -jobs 2 -storage benches/qcrit/dfrbp_dice_1.nodes_only.tcl` (2608 transients, 1013 s).
+
+| Cell | Least lone charge at tt (fC) |
 |---|---|
-| dfrbp_dice_1 | none to 6 pC |
-| dfrbp_dice_1 with the coupling cut | 500 fC (m1, high-q0-equal, trapezoid; 20 fC held) |
+| dfrbp_dice_1 | none to 6 pC, on every listed net |
+| dfrbp_dice_1 with the coupling cut | m1 43.33 (pushed, high-q0-equal, trapezoid), m4 48.94 (pushed, high-q1-opposite, trapezoid), m3 545.3 (drawn, high-q1-equal, double exponential); the slave's nodes and m2 none to 6 pC |
 
 Signoff cannot count the catch while `dice_single_node` already fails at ss on the intact cell, so the fault stands in `signoff/pending`.
 
