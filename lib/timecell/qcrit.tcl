@@ -624,14 +624,8 @@ proc timecell::qcrit::hit_commands {targets sources charge shape storageNodes po
         lappend commands "alter @ihit$index\[$function\] = \[ [join $vector] \]"
     }
     lappend commands "tran 1p $stop 0 $step"
-    set index 0
-    foreach name $storageNodes {
-        set voltage v([node $name $ports])
-        lappend commands "meas tran pre_s$index FIND $voltage AT=$ahead" \
-            "meas tran post_s$index FIND $voltage AT=$read"
-        lappend wanted pre_s$index post_s$index
-        incr index
-    }
+    lassign [storage_measures $storageNodes $ports] nodeCommands wanted
+    lappend commands {*}$nodeCommands
     set index 0
     foreach target $targets {
         lassign $target net way
@@ -670,6 +664,19 @@ proc timecell::qcrit::reference_commands {nets storageNodes ports shape} {
         lappend wanted level_n$index
         incr index
     }
+    lassign [storage_measures $storageNodes $ports] nodeCommands nodeNames
+    lappend commands {*}$nodeCommands "destroy all"
+    return [list $commands [concat $wanted $nodeNames]]
+}
+
+# Every storage node before the pulse and at the read time.
+proc timecell::qcrit::storage_measures {storageNodes ports} {
+    variable before
+    variable start
+    set read [read_time]
+    set ahead [expr {$start - $before}]
+    set commands {}
+    set wanted {}
     set index 0
     foreach name $storageNodes {
         set voltage v([node $name $ports])
@@ -678,7 +685,6 @@ proc timecell::qcrit::reference_commands {nets storageNodes ports shape} {
         lappend wanted pre_s$index post_s$index
         incr index
     }
-    lappend commands "destroy all"
     return [list $commands $wanted]
 }
 

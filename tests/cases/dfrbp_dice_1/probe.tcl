@@ -25,26 +25,15 @@ proc probe::usage {} {
 
 # CASES
 
-# case names in print order
+# the cases of timecell qcrit, in its order
 proc probe::case_names {} {
-    set names {}
-    foreach phase {high low} {
-        foreach stored {0 1} {
-            foreach relation {equal opposite} {
-                lappend names $phase-q$stored-$relation
-            }
-        }
-    }
-    return $names
+    return [timecell::qcrit::case_names]
 }
 
 # CLK, stored value and D at the hit
 proc probe::case_settings {name} {
-    if {![regexp {^(high|low)-q([01])-(equal|opposite)$} $name -> phase stored relation]} {
-        timecell::fail "unknown case '$name' (cases are [join [case_names] {, }])"
-    }
-    set dhit [expr {$relation eq "equal" ? $stored : 1 - $stored}]
-    return [dict create clkhit [expr {$phase eq "high"}] stored $stored dhit $dhit]
+    set settings [timecell::qcrit::case_settings $name]
+    return [dict create clkhit [dict get $settings clock] stored [dict get $settings stored] dhit [dict get $settings dhit]]
 }
 
 # Logic value of every storage node before the hit. The master holds the

@@ -58,7 +58,29 @@ Per job, on 8 and 2 cores at 303daaa (s):
 
 The 2-core run's widest-finger jobs took twice as long as at 64854ad. A short run of the views tests (about 10 s on two jobs) on the same machine overlapped the 2-core run, which accounts for only part of that. These runs do not explain the rest.
 
-The full hit probe of dfrbp_dice_1 (`make probe`, 408 ngspice runs) is not part of CI. On main at 098d755 it took 227 s wall and 22.5 core-min with 6 jobs.
+The full hit probe of dfrbp_dice_1 (`make probe`, 408 ngspice runs) is not part of CI. On main at 098d755 it took 227 s wall and 22.5 core-min with 6 jobs, and on bc3f774, with strikes that follow the diffusions, 510 s and 32.5 core-min with 4 jobs on a shared machine.
+
+## Critical charge
+
+The qcrit bench is signoff's bench `qcrit_dfrbp_dice_1`, the short run, at tt and ss side by side, each with half the cores. A corner is 16 sessions for the pairs (one reference run and 6 pair hits each) and 16 for the lone hits (one reference run and 150 hits each), 2528 transients when nothing flips. A session holds one ngspice in pipe mode, so the kit's models are read once a session. A transient costs about 0.3 s of one core with the trapezoid (50 ps largest step) and 0.5 to 0.6 s with the double exponential (15 ps), timed alone on the development machine, so a corner is about 20 core-min. At ss the run stops at its first lone flip (review row D21), after the 112 transients of the pair sessions and a few lone hits, so today ss costs about a minute and tt carries the bench.
+
+| Run | Transients | Wall | CPU |
+|---|---|---|---|
+| `.ci/run` of e258371 on 8 cores: signoff's spec check (tt with 4 jobs, ss stopping at its flip) | 2720 (2528 at tt, 192 at ss) | 354 s | not measured apart |
+| the same run: signoff's faults check, the cut-coupling fault's build and bench at both corners with the other faults | 234 (118 at tt, 116 at ss) | 124 s | not measured apart |
+| @CI2SPEC@ | | | |
+| first bench run, 27c280d (one job a corner, review row D20), on a machine shared with the full run below | about 2,700 | 1511 s | |
+
+The full run, `make qcrit JOBS=6` on 6814e31 (the ss half with the storage-list reader of 34e135e), is not part of CI. It ran on the 8-core machine beside other work, so its wall times are long.
+
+| Cell and corner | Transients | Wall (s) | CPU, user and system (core-min) |
+|---|---|---|---|
+| dfrbp_dice_1, tt | 14566 | 1934 | 120.0 |
+| dfrbp_dice_1, ss | 14820 | 1948 | 118.6 |
+| sg13g2_dfrbp_1, tt | 1034 | 48 | 2.6 |
+| sg13g2_dfrbp_1, ss | 1038 | 54 | 2.3 |
+
+Of a dfrbp_dice_1 corner, the 13-rung ladder on 50 nets in 16 sessions is 10,400 transients; the pair and cross-pair bisections are the rest.
 
 ## Ten drawn cells
 
@@ -75,4 +97,4 @@ This is an extrapolation from the runs above, not a measurement, for ten cells, 
 | faults without simulation | about 5 s each, seven faults | 0.6 | 0.2 min | 0.5 min |
 | total before simulation | | about 23 to 27 | about 9 min | about 15 min |
 
-The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, and signoff's logic and arcs checks of them add under a minute of wall time on 8 cores and about 2 minutes on 2. The sequential arcs of dfrbp_dice_1, the qcrit bench, which runs the probe's 400 cases and more at two corners, and the cut-coupling fault are not built yet and are measured when they land. The probe alone costs 22.5 core-min at one corner, so the qcrit bench will need its own share of the budget.
+The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, and signoff's logic and arcs checks of them add under a minute of wall time on 8 cores and about 2 minutes on 2. The sequential arcs of dfrbp_dice_1 are not built yet. The qcrit bench is measured above: about 20 core-min a corner while nothing flips, which on two cores is about 20 minutes of wall time beside the rest of signoff.

@@ -54,7 +54,7 @@ The pulse starts at 100 ps. The trapezoid rises in 20 ps, stays flat for 80 ps a
 | pair | the six pairs of storage nodes of the holding latch, same and opposite values alike, each node in its own direction, equal charge | 1 fC and 6 pC, then bisected on a log scale to within 1 % (10 steps) |
 | cross | each storage node of the holding latch with each clock, write-stack and data net of the other three nodes' write paths | as for a pair |
 
-Each case and pulse is one ngspice session in pipe mode. The hits are sent one at a time with `alter` on the pulse vector of one current source for each listed net, so the kit's models are read once a session and each hit is read before the next is chosen. The largest time step is 50 ps for the trapezoid and 15 ps for the double exponential.
+Each case and pulse is two ngspice sessions in pipe mode, one for the pairs and cross pairs and one for the lone hits, and every pair session runs before any lone one. The hits are sent one at a time with `alter` on the pulse vector of one current source for each listed net, so the kit's models are read once a session and each hit is read before the next is chosen. The largest time step is 50 ps for the trapezoid and 15 ps for the double exponential.
 
 ### The two runs
 
@@ -63,7 +63,7 @@ Each case and pulse is one ngspice session in pipe mode. The hits are sent one a
 | short | signoff's bench `qcrit_dfrbp_dice_1`, in CI, at tt and ss, both pulses | 20 fC, 500 fC, 6 pC | at 6 pC | none | at the first lone flip |
 | full | `make qcrit` | the whole ladder, bisected where it flips | bisected | at 6 pC, bisected where they flip | never |
 
-The short run is 16 sessions of 157 transients a corner (one reference run, 150 lone hits and 6 pair hits). The full run adds the ladder's other ten rungs, the bisections and the cross pairs, and the kit flip-flop sg13g2_dfrbp_1, whose four storage nodes (net6 and net4 in the master, net5 and net2 in the slave, named in `benches/qcrit/sg13g2_dfrbp_1.storage.tcl`) take the same lone hits. The figures of the bench are:
+The short run is 32 sessions a corner, 16 of 7 transients for the pairs (a reference run and 6 pair hits) and 16 of 151 for the lone hits, 2528 transients in all. Because the pairs go first, a short run that stops at a lone flip has hit every pair whatever the job count. The full run adds the ladder's other ten rungs, the bisections and the cross pairs, and the kit flip-flop sg13g2_dfrbp_1, whose four storage nodes (net6 and net4 in the master, net5 and net2 in the slave, named in `benches/qcrit/sg13g2_dfrbp_1.storage.tcl`) take the same lone hits. The figures of the bench are:
 
 | Figure | Meaning |
 |---|---|
@@ -74,7 +74,7 @@ The short run is 16 sessions of 157 transients a corner (one reference run, 150 
 
 ### Results
 
-The full run is `make qcrit JOBS=6` on 6814e31, on the 8-core development machine shared with other work. It read the extracted netlist sha256 e14e45264f21d815271338be253f51d3694120d6909c8c0a8fa35351c3a31783, and the unit test `qcrit-10.1` fails when the netlist that the build extracts differs from it. At tt it took 14566 transients, 1934 s of wall time and 120 core-min with 6 jobs, and at ss 14820 transients, 1948 s and 119 core-min.
+The full run is `make qcrit JOBS=6` on 6814e31, on the 8-core development machine shared with other work. That commit ran one session a case and pulse, with the lone hits first; each hit starts from the same operating point, so the order of the hits does not change a figure. Its ss half ran with the storage-list reader of 34e135e, which only checks the names against the netlist before `in_phase` and `controls`. It read the extracted netlist sha256 e14e45264f21d815271338be253f51d3694120d6909c8c0a8fa35351c3a31783, and the unit test `qcrit-10.1` fails when the netlist that the build extracts differs from it. At tt it took 14566 transients, 1934 s of wall time and 120 core-min with 6 jobs, and at ss 14820 transients, 1948 s and 119 core-min.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -104,7 +104,7 @@ Pairs at both corners:
 | s2, s4 | same | 17.22 | low-q1-equal, trap | 14.16 | low-q1-equal, trap | 9.35 |
 | s3, s4 | opposite | 10.98 | low-q1-equal, trap | 8.58 | low-q1-equal, trap | 4.769 |
 
-Cross pairs that flipped at tt, with their least charge in fC (the other cross pairs held to 6 pC). At ss the same cross pairs flip at charges 10 to 30 % lower, and m4 with nine more nets of the other write paths (dn1, dns1, pwm1, dn2, dns2, dr2, ckm3, dn3, dns3) from 590 fC, all with the double exponential; these are the lone flip of m4 below.
+Cross pairs that flipped at tt, with their least charge in fC (the other cross pairs held to 6 pC). At ss the same 48 cross pairs flip, at 0.67 to 1.10 times their charge at tt, and ten more, all with the double exponential: m4 with nine nets of the other write paths (dn1, dns1, pwm1, dn2, dns2, dr2, ckm3, dn3, dns3) from 590 fC, and m1 with nwm4 at 5465 fC. These follow the lone flips of m4 and nwm4 at ss below.
 
 | Storage node | Nets of the other write paths that flipped with it |
 |---|---|
@@ -144,7 +144,7 @@ Every slave node is back at its level by 3 ns and the master keeps its value, so
 
 ### The cut-coupling fault
 
-The planted fault `tests/faults/cut_dice_coupling.patch` gates MNM1 from m4 in place of m2, in the schematic and the layout script, so m1 becomes a plain inverter of m4 and the latch still holds both states. Signoff's faults check ran the short bench on the patched copy: at tt and ss a push of 500 fC into m1 with CLK high and Q = 0 flips it, where the intact cell holds every lone hit to 6 pC at tt.
+The planted fault `tests/faults/cut_dice_coupling.patch` gates MNM1 from m4 in place of m2, in the schematic and the layout script, so m1 becomes a plain inverter of m4 and the latch still holds both states. Signoff's faults check in the 8-core CI run of e258371 ran the short bench on the patched copy: at tt and ss a push of 500 fC into m1 with CLK high and Q = 0 flips it, where the intact cell holds every lone hit to 6 pC at tt.
 
 The full run of the storage nodes alone (`benches/qcrit/dfrbp_dice_1.nodes_only.tcl`) on the cut cell at tt bisects its lone flips. It was run in a copy of 54e0d90 with the patch applied, after `timecell netlist`, `timecell layout` and `signoff extract` of the cell there, as `timecell qcrit dfrbp_dice_1 -pulse trap,dexp -corner tt -jobs 2 -storage benches/qcrit/dfrbp_dice_1.nodes_only.tcl` (2608 transients, 1013 s).
 
