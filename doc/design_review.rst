@@ -188,8 +188,9 @@ not built yet, the row names the pending row that holds it.
        direction, and its spacing is read between the drains that its hit
        strikes: the NMOS drains of a node at 1, the PMOS drains of a node at
        0. ``lib/klayout/nodes.py`` writes each kind apart.
-     - The pair table of the full run in ``doc/dfrbp_dice_1.md``;
-       ``nodes-2.12`` to ``nodes-2.20`` and ``nodes-4.9`` (case layouts with
+     - The pair table of the full run in ``doc/dfrbp_dice_1.md``, and
+       ``qcrit-11.1`` (a plain deck holds m2, m3 at 11.2 fC and flips it at
+       11.7 fC); ``nodes-2.12`` to ``nodes-2.20`` and ``nodes-4.9`` (case layouts with
        known spacings by kind, and Magic's own pSD); ``qcrit-7.1``.
    * - Q3
      - Every rung on every net, case, pulse and corner is about 1,600 ladders

@@ -381,6 +381,30 @@ test qcrit-9.5 {ngspice missing from PATH fails} -body {
     list $result [string match "*missing tool: ngspice is not on PATH*" $output]
 } -result {1 1}
 
+# SECOND METHOD
+
+# The full run bisects m2, m3 at tt to 11.45 fC (high-q1-equal, trapezoid)
+# at a 50 ps step. A plain deck of its own, at a 5 ps step, must hold 2 %
+# below that and flip 2 % above, so a factor of two, a swapped direction or
+# a step too coarse fails here.
+proc pair_after {charge} {
+    set folder [file join $::work pair[string map {. p} $charge]]
+    set deck [string map [list @KIT@ [file join [timecell::pdk_root] ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        @NETLIST@ [timecell::path build extracted dfrbp_dice_1.spice] @CHARGE@ ${charge}e-15] \
+        [timecell::read_file [file join $::cases pair_m2_m3.sp]]]
+    timecell::measure::run_folder $folder $deck
+    set here [pwd]
+    cd $folder
+    catch {exec env PDK_ROOT=[timecell::pdk_root] PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>@1}
+    cd $here
+    set figures [timecell::measure::parse_figures [file join $folder run.log] {m2_after m3_after}]
+    expr {[dict get $figures m2_after] > 0.36 || [dict get $figures m3_after] < 0.84}
+}
+
+test qcrit-11.1 {a plain deck holds m2, m3 at 11.2 fC and flips them at 11.7 fC} -body {
+    list [pair_after 11.2] [pair_after 11.7]
+} -result {0 1}
+
 # RESULT IN THE NOTES
 
 # The full run's figures in doc/dfrbp_dice_1.md hold only for the netlist

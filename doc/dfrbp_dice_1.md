@@ -85,7 +85,7 @@ The full run is `make qcrit JOBS=6` on 6814e31, on the 8-core development machin
 | largest_charge_pc | 6 | 6 |
 | lone cases | 800 | 800 |
 
-At tt no lone hit on any of the 50 listed nets flips a storage node up to 6 pC, with either pulse, in any of the eight cases. Every pair of the holding latch flips, and at charges close to those of the kit's unhardened flip-flop below. Same-value pairs (m1, m3 at 24.2 fC) are no harder than opposite ones (m2, m3 at 11.5 fC), so the text's earlier claim that only same-value pairs could flip does not hold (review row Q2). The simulation has no model of how charge spreads in the substrate, so the spacing is what separates two struck drains: a single track must reach both. The spacing is taken between the drains that the pair's hit strikes in its least case, the NMOS drains of a node at 1 and the PMOS drains of a node at 0.
+At tt no lone hit on any of the 50 listed nets flips a storage node up to 6 pC, with either pulse, in any of the eight cases. Every pair of the holding latch flips, and at charges close to those of the kit's unhardened flip-flop below. Same-value pairs (m1, m3 at 24.2 fC) are no harder than opposite ones (m2, m3 at 11.5 fC), so the text's earlier claim that only same-value pairs could flip does not hold (review row Q2). The simulation has no model of how charge spreads in the substrate, so the spacing is what separates two struck drains: a single track must reach both. The spacing is taken between the drains that the pair's hit strikes in its least case, the NMOS drains of a node at 1 and the PMOS drains of a node at 0. As a second method, a plain deck of its own (`tests/cases/qcrit/pair_m2_m3.sp`, 5 ps largest step) holds m2, m3 at 11.2 fC and flips it at 11.7 fC in the least case at tt, around the 11.45 fC of the bisection (`qcrit-11.1`).
 
 Pairs at both corners:
 
