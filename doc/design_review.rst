@@ -408,7 +408,8 @@ not built yet, the row names the pending row that holds it.
        (``timecell:spec:dice_single_node``) and ``largest_charge_pc`` 0 at
        ss, since the short run stops there
        (``timecell:spec:dice_largest_charge``). The full run at ss in
-       ``doc/dfrbp_dice_1.md``.
+       ``doc/dfrbp_dice_1.md``, and ``qcrit-11.2``, a plain deck at ss
+       with 2 pC on m4.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

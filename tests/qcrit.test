@@ -405,6 +405,24 @@ test qcrit-11.1 {a plain deck holds m2, m3 at 11.2 fC and flips them at 11.7 fC}
     list [pair_after 11.2] [pair_after 11.7]
 } -result {0 1}
 
+# The full run flips the slave at ss from 902 fC drawn from m4 with the
+# double exponential (review row D21). A plain deck at a 2 ps step shows it
+# at 2 pC: s1 below 0.7 VDD at the read time and back at its level by 3 ns.
+test qcrit-11.2 {a plain deck at ss leaves s1 below 0.7 VDD 2 ns after 2 pC on m4, and back by 3 ns} -body {
+    set folder [file join $work m4_recovery]
+    set deck [string map [list @KIT@ [file join [timecell::pdk_root] ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] \
+        @NETLIST@ [timecell::path build extracted dfrbp_dice_1.spice] @CHARGE@ 2e-12] \
+        [timecell::read_file [file join $cases m4_recovery.sp]]]
+    timecell::measure::run_folder $folder $deck
+    set here [pwd]
+    cd $folder
+    catch {exec env PDK_ROOT=[timecell::pdk_root] PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>@1}
+    cd $here
+    set figures [timecell::measure::parse_figures [file join $folder run.log] {s1_read s1_3ns m1_3ns drawn}]
+    list [expr {[dict get $figures s1_read] < 0.7 * 1.08}] [expr {[dict get $figures s1_3ns] > 0.7 * 1.08}] \
+        [expr {[dict get $figures m1_3ns] < 0.3 * 1.08}] [expr {abs([dict get $figures drawn] - 2e-12) <= 0.01 * 2e-12}]
+} -result {1 1 1 1}
+
 # RESULT IN THE NOTES
 
 # The full run's figures in doc/dfrbp_dice_1.md hold only for the netlist

@@ -132,7 +132,7 @@ A lone hit of 10 fC flips the kit's flip-flop, and none up to 6 pC flips dfrbp_d
 
 ### The lone flip at ss
 
-At ss the full run found lone flips on two nets, both with the double exponential and CLK high, Q = 0: m4 drawn from at 902.2 fC (high-q0-equal) and 927 fC (high-q0-opposite), and nwm4 drawn from at 5 pC (high-q0-equal). The trapezoid flips nothing up to 6 pC at ss. In every one of them the only storage node off its level is s1, at 0.755 V against the 0.756 V of 0.7 VDD, 2 ns after the pulse. s1 is a node of the slave, which is transparent with CLK high and whose four write paths all read m4. The tail of the double exponential (fall constant 117 ps) keeps m4 below its level for about a nanosecond, longer at ss, and the slave is still settling at the read time. The session deck that the short bench wrote for high-q0-equal with the double exponential at ss (`deck.sp` of that case under `build/signoff/timecell/spec/qcrit_dfrbp_dice_1/ss/`) was run again in ngspice's pipe mode with 2, 5 and 6 pC drawn from m4 and the nodes read until 6 ns:
+At ss the full run found lone flips on two nets, both with the double exponential and CLK high, Q = 0: m4 drawn from at 902.2 fC (high-q0-equal) and 927 fC (high-q0-opposite), and nwm4 drawn from at 5 pC (high-q0-equal). The trapezoid flips nothing up to 6 pC at ss. In every one of them the only storage node off its level is s1, at 0.755 V against the 0.756 V of 0.7 VDD, 2 ns after the pulse. s1 is a node of the slave, which is transparent with CLK high and whose four write paths all read m4. The tail of the double exponential (fall constant 117 ps) keeps m4 below its level for about a nanosecond, longer at ss, and the slave is still settling at the read time. A plain deck of its own (`tests/cases/qcrit/m4_recovery.sp`, the high-q0-equal case at ss with the double exponential drawn from m4, 2 ps largest step, read until 3.2 ns) shows the recovery; `qcrit-11.2` runs it at 2 pC:
 
 | Charge on m4 | m4 at 1 ns (V) | m4 at 2.22 ns (V) | s1 at 2.22 ns (V) | s1 at 3 ns (V) | m1 at 3 ns (V) |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ At ss the full run found lone flips on two nets, both with the double exponentia
 | 5 pC | -0.26 | 1.04 | 0.36 | 1.08 | 0.00 |
 | 6 pC | -0.29 | 1.03 | 0.33 | 1.08 | 0.00 |
 
-Every slave node is back at its level by 3 ns and the master keeps its value, so the stored value survives, but Q follows the slave, and by the flip rule this is a flip. The short bench in signoff finds the same flip at 6 pC and stops there, so `dice_single_node` (1) and `dice_largest_charge` (0 pC) miss at ss and stand in `signoff/pending` (review row D21). At tt every lone hit holds.
+s1 is back at its level by 3 ns and the master keeps its value, so the stored value survives, but Q follows the slave, and by the flip rule this is a flip. The short bench in signoff finds the same flip at 6 pC and stops there, so `dice_single_node` (1) and `dice_largest_charge` (0 pC) miss at ss and stand in `signoff/pending` (review row D21). At tt every lone hit holds.
 
 ### The cut-coupling fault
 
