@@ -435,7 +435,7 @@ proc timecell::qcrit::case_tasks {storage netlist levels settings vdd run} {
         foreach second [lrange $nodes [expr {[lsearch $nodes $first] + 1}] end] {
             set targets {}
             foreach node [list $first $second] {
-                lappend targets [list $node [directions {n p} [dict get $levels $node] $vdd]]
+                lappend targets [list $node [directions [kinds_of $netlist $node] [dict get $levels $node] $vdd]]
             }
             lappend tasks [task pair $targets $pairRungs $refine]
         }
@@ -443,7 +443,7 @@ proc timecell::qcrit::case_tasks {storage netlist levels settings vdd run} {
 
     if {$run eq "full" && [dict exists $storage controls]} {
         foreach node $nodes {
-            set nodeWay [directions {n p} [dict get $levels $node] $vdd]
+            set nodeWay [directions [kinds_of $netlist $node] [dict get $levels $node] $vdd]
             foreach other $nodes {
                 if {$other eq $node || ![dict exists $storage controls $other]} {
                     continue
