@@ -62,14 +62,19 @@ The full hit probe of dfrbp_dice_1 (`make probe`, 408 ngspice runs) is not part 
 
 ## Critical charge
 
-The qcrit bench is signoff's bench `qcrit_dfrbp_dice_1`, the short run, at tt and ss side by side, each with half the cores. A corner is 16 sessions for the pairs (one reference run and 6 pair hits each) and 16 for the lone hits (one reference run and 150 hits each), 2528 transients when nothing flips. A session holds one ngspice in pipe mode, so the kit's models are read once a session. A transient costs about 0.3 s of one core with the trapezoid (50 ps largest step) and 0.5 to 0.6 s with the double exponential (15 ps), timed alone on the development machine, so a corner is about 20 core-min. At ss the run stops at its first lone flip (review row D21), after the 112 transients of the pair sessions and a few lone hits, so today ss costs about a minute and tt carries the bench.
+The qcrit bench is signoff's bench `qcrit_dfrbp_dice_1`, the short run, at tt and ss side by side, each with half the cores. A corner is 16 sessions for the pairs (one reference run and 6 pair hits each) and 16 for the lone hits (one reference run and 150 hits each), 2528 transients when nothing flips. A session holds one ngspice in pipe mode, so the kit's models are read once a session. A transient costs about 0.3 s of one core with the trapezoid (50 ps largest step) and 0.5 to 0.6 s with the double exponential (15 ps), timed alone on the development machine, and a whole corner at tt took 21.6 core-min (below). At ss the run stops at its first lone flip (review row D21), after the 112 transients of the pair sessions and a few lone hits, so today ss costs about a minute and tt carries the bench.
 
 | Run | Transients | Wall | CPU |
 |---|---|---|---|
 | `.ci/run` of e258371 on 8 cores: signoff's spec check (tt with 4 jobs, ss stopping at its flip) | 2720 (2528 at tt, 192 at ss) | 354 s | not measured apart |
 | the same run: signoff's faults check, the cut-coupling fault's build and bench at both corners with the other faults | 234 (118 at tt, 116 at ss) | 124 s | not measured apart |
-| @CI2SPEC@ | | | |
+| `.ci/run` of 4a5486a on 2 cores (`taskset -c 0,1`): signoff's spec check (tt with 1 job, ss stopping at its flip) | 2804 (2528 at tt, 276 at ss) | 1197 s | not measured apart |
+| the same run: signoff's faults check | 230 (115 at each corner) | 230 s | not measured apart |
+| the short run alone, `timecell qcrit dfrbp_dice_1 -pulse trap,dexp -run short -corner tt -jobs 6` on d2d85bd, on 6 cores left free | 2528 | 283 s | 1295 s, 21.6 core-min |
+| the same at ss, which stops at its first lone flip | 228 | 23 s | 100 s, 1.7 core-min |
 | first bench run, 27c280d (one job a corner, review row D20), on a machine shared with the full run below | about 2,700 | 1511 s | |
+
+With the bench, `.ci/run` in a clean clone with an empty HOME took 669 s on 8 cores (e258371) and 2001 s on 2 cores (4a5486a, under `taskset -c 0,1`, 45.4 core-min of user and system time). The steps, 8 cores / 2 cores, in seconds: build 9 / 14, measure 24 / 51, views 47 / 143, unit tests 92 / 338, guard 14 / 17, plan 0 / 0, signoff 479 / 1429, kit references 4 / 9. On 2 cores the bench gives each corner one job, and once ss stops at its flip one core idles while tt runs on, so signoff there is bound by tt's 2528 transients on one core. The hour holds on 2 cores with 27 minutes to spare; if ss stops flipping, both corners run side by side and the bench's wall time stays about the same.
 
 The full run, `make qcrit JOBS=6` on 6814e31 (the ss half with the storage-list reader of 34e135e), is not part of CI. It ran on the 8-core machine beside other work, so its wall times are long.
 
