@@ -3,7 +3,29 @@ namespace eval timecell::measure {
     variable trimFigures {trim_delay_ps_0 trim_delay_ps_1 trim_delay_ps_2 trim_delay_ps_3
                           trim_delay_ps_4 trim_delay_ps_5 trim_delay_ps_6 trim_delay_ps_7
                           trim_monotonic trim_step_error_pct}
-    variable prefixed {ps fj}   ;# units whose figures must not come in the base unit
+    # a register bench prints these in a plain run; the search adds setup
+    # and hold, and the worse of each pair of edges
+    variable registerFigures {clk_q_rise_ps clk_q_fall_ps q_trans_rise_ps q_trans_fall_ps
+                              reset_q_clk_low_ps reset_q_clk_high_ps clk_charge_ff d_charge_ff
+                              energy_toggle_fj energy_const_fj leak_q0_nw leak_q1_nw}
+    variable searchFigures {setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps}
+    variable worstFigures {clk_q_ps {clk_q_rise_ps clk_q_fall_ps}
+                           setup_ps {setup_rise_ps setup_fall_ps}
+                           hold_ps {hold_rise_ps hold_fall_ps}}
+    # Each trial: the parameter that places its D edge, its bracket, the
+    # CLK-to-Q it may push out by 10 % at most, and Q after the capture.
+    variable trials {
+        setup_rise {param ts_rise bracket setup reference clk_q_rise_ps q 1}
+        setup_fall {param ts_fall bracket setup reference clk_q_fall_ps q 0}
+        hold_rise  {param th_rise bracket hold reference clk_q_fall_ps q 0}
+        hold_fall  {param th_fall bracket hold reference clk_q_rise_ps q 1}
+    }
+    variable pushout 1.1
+    variable resolution 2e-12          ;# a search ends once its bracket is this narrow (s)
+    # the leakage registers, and the Q each holds
+    variable leakRegisters {xlk0 0 xlk1 1}
+    variable trialRuns                 ;# trial runs so far, by run folder
+    variable prefixed {ps fj ff nw}   ;# units whose figures must not come in the base unit
     variable differences {mismatch_ps}   ;# may round to zero, so no prefix check
 }
 
@@ -35,11 +57,49 @@ proc timecell::measure::run {args} {
     }
     set result [measure $cell $corner $build $bench]
     puts [table $result]
-    timecell::write_file [file join $build measure $cell [dict get $corner name] table.txt] "[table $result]\n"
+    set folder [file join $build measure $cell [dict get $corner name]]
+    timecell::write_file [file join $folder table.txt] "[table $result]\n"
+    timecell::write_file [file join $folder figures.txt] [figure_lines $result]
+}
+
+# One line a figure, "NAME FIGURE VALUE", for the cell and its reference.
+proc timecell::measure::figure_lines {result} {
+    set text ""
+    foreach name [list [dict get $result cell] [dict get $result reference]] {
+        dict for {figure value} [dict get $result $name] {
+            append text "$name $figure $value\n"
+        }
+    }
+    return $text
+}
+
+# Figures of one name from a figures file that timecell measure wrote.
+proc timecell::measure::read_figure_lines {file name} {
+    if {![file isfile $file]} {
+        timecell::fail "figures file $file is missing: run timecell measure first"
+    }
+    set values {}
+    foreach line [split [timecell::read_file $file] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+            timecell::fail "garbled line in $file: $line"
+        }
+        if {[lindex $line 0] eq $name} {
+            dict set values [lindex $line 1] [lindex $line 2]
+        }
+    }
+    if {![dict size $values]} {
+        timecell::fail "$file holds no figure of $name"
+    }
+    return $values
 }
 
 # Measures a cell and its kit reference at one corner. Returns a dict:
 # cell, reference, corner, and figures of each (a dict figure -> value).
+# A bench that sets the trial parameters (ts_rise ...) is a register bench:
+# its plain run gives the register figures and the search adds setup and hold.
 proc timecell::measure::measure {cell corner build bench} {
     variable figures
     variable trimFigures
@@ -48,6 +108,7 @@ proc timecell::measure::measure {cell corner build bench} {
         timecell::fail "no bench for $cell: $bench is missing"
     }
     set lines [read_bench $bench]
+    set register [register_bench $lines]
 
     # a bench that prints the trim figures must print the whole table
     set trimmed [expr {[lsearch -glob $lines {*trim_monotonic*}] >= 0}]
@@ -55,30 +116,61 @@ proc timecell::measure::measure {cell corner build bench} {
     set folder [file join $build measure $cell [dict get $corner name]]
     set result [dict create cell $cell reference $reference corner $corner]
     foreach name [list $cell $reference] {
-        set netlist [file join $build extracted $name.spice]
-        if {![file isfile $netlist]} {
-            timecell::fail "no extracted netlist for $name: $netlist is missing (signoff extract signoff/timecell.toml $name)"
+        # the extracted netlist of every cell that the deck holds
+        set held [instanced $lines]
+        if {$name ne $cell} {
+            set held [lsearch -all -inline -exact -not $held $cell]
         }
-        set layout [file join $build layout $name.gds]
-        if {[file isfile $layout] && [file mtime $layout] > [file mtime $netlist]} {
-            timecell::fail "the extracted netlist of $name is older than its layout: run signoff extract signoff/timecell.toml $name"
+        set netlists {}
+        foreach used [lsort -unique [list $name {*}$held]] {
+            lappend netlists [extracted $used $build]
         }
         set area [area $name $build]
         set wanted $figures
         if {$name eq $cell} {
-            set deck [deck $lines $corner $netlist]
+            set deck [deck $lines $corner $netlists]
             if {$trimmed} {
                 lappend wanted {*}$trimFigures
             }
         } else {
-            set deck [reference_deck $lines $corner $netlist $cell $reference [file join $build extracted $cell.spice]]
+            set deck [reference_deck $lines $corner $netlists $cell $reference [file join $build extracted $cell.spice]]
         }
-        set log [simulate [file join $folder $name] $deck]
-        set values [parse_figures $log $wanted]
+        if {$register} {
+            set storage [timecell::storage::load [storage_file $name] $name [file join $build extracted $name.spice]]
+            set values [measure_register [file join $folder $name] $deck $storage [dict get $corner vdd]]
+        } else {
+            set log [simulate [file join $folder $name] $deck]
+            set values [parse_figures $log $wanted]
+        }
         dict set values area_um2 $area
         dict set result $name $values
     }
     return $result
+}
+
+# The extracted netlist of a cell, which must be newer than its layout.
+proc timecell::measure::extracted {name build} {
+    set netlist [file join $build extracted $name.spice]
+    if {![file isfile $netlist]} {
+        timecell::fail "no extracted netlist for $name: $netlist is missing (signoff extract signoff/timecell.toml $name)"
+    }
+    set layout [file join $build layout $name.gds]
+    if {[file isfile $layout] && [file mtime $layout] > [file mtime $netlist]} {
+        timecell::fail "the extracted netlist of $name is older than its layout: run signoff extract signoff/timecell.toml $name"
+    }
+    return $netlist
+}
+
+# Names of the subcircuits that the bench instantiates.
+proc timecell::measure::instanced {lines} {
+    set names {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x} [lindex $words 0]] && [llength $words] > 2} {
+            lappend names [lindex $words end]
+        }
+    }
+    return [lsort -unique $names]
 }
 
 # CORNERS AND REFERENCES
@@ -164,15 +256,17 @@ proc timecell::measure::read_bench {file} {
     return $lines
 }
 
-# The bench's own corner lines give way to the corner and netlist given here.
-proc timecell::measure::deck {lines corner netlist} {
+# The bench's own corner lines give way to the corner and netlists given here.
+proc timecell::measure::deck {lines corner netlists} {
     set kit [file join [timecell::pdk_root] ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     set header [list \
         "* corner [dict get $corner name]: process [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C" \
         ".lib $kit mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]" \
-        ".include [file normalize $netlist]"]
+        ".param vdd=[dict get $corner vdd]"]
+    foreach netlist $netlists {
+        lappend header ".include [file normalize $netlist]"
+    }
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.(lib|include|inc|temp)(\s|$)} $line]} {
@@ -189,9 +283,17 @@ proc timecell::measure::deck {lines corner netlist} {
 # The same bench with every instance of the cell replaced by the kit
 # reference, pins matched by name. Pins the reference lacks (the trim
 # inputs) are left open, and the trim measures are dropped with them.
-proc timecell::measure::reference_deck {lines corner netlist cell reference cellNetlist} {
+proc timecell::measure::reference_deck {lines corner netlists cell reference cellNetlist} {
     set cellPorts [ports $cellNetlist $cell]
-    set referencePorts [ports $netlist $reference]
+    # the reference's own netlist is the one named after it, or the only one
+    set own [lsearch -inline -glob $netlists */$reference.spice]
+    if {$own eq "" && [llength $netlists] == 1} {
+        set own [lindex $netlists 0]
+    }
+    if {$own eq ""} {
+        timecell::fail "no netlist named $reference.spice among [join $netlists {, }]"
+    }
+    set referencePorts [ports $own $reference]
     foreach port $referencePorts {
         if {$port ni $cellPorts} {
             timecell::fail "$reference has pin $port, which $cell lacks"
@@ -226,7 +328,7 @@ proc timecell::measure::reference_deck {lines corner netlist cell reference cell
     if {!$replaced} {
         timecell::fail "the bench has no instance of $cell"
     }
-    return [deck $rewritten $corner $netlist]
+    return [deck $rewritten $corner $netlists]
 }
 
 # Port names of a subcircuit in a netlist, continuation lines joined.
@@ -280,17 +382,48 @@ proc timecell::measure::simulate {folder deck} {
     return $log
 }
 
+# The measure that line K of a log reports as failed, or "". An error line
+# that names no measure belongs to the failed measure on the next line
+# that is not blank, as ngspice prints "no such vector".
+proc timecell::measure::failed_measure {lines index} {
+    set line [lindex $lines $index]
+    if {[regexp -nocase {^\s*error:?\s+measure\s+(\w+)} $line -> name]
+        || [regexp {^\s*\.meas\w*\s+\w+\s+(\w+)\s.*\sfailed!?\s*$} $line -> name]
+        || [regexp {^\s*(\w+)\s*=\s*failed\s*$} $line -> name]} {
+        return $name
+    }
+    if {[regexp -nocase {^\s*error\M} $line]} {
+        for {set next [expr {$index + 1}]} {$next < [llength $lines]} {incr next} {
+            set following [lindex $lines $next]
+            if {[string trim $following] ne ""} {
+                if {[regexp {^\s*\.meas\w*\s+\w+\s+(\w+)\s.*\sfailed!?\s*$} $following -> name]} {
+                    return $name
+                }
+                break
+            }
+        }
+    }
+    return ""
+}
+
 # Figures of a run log as a dict. An ngspice error, a failed measure, or a
 # wanted figure that is missing, printed twice with two values, not a
-# number or in the base unit all fail.
-proc timecell::measure::parse_figures {log wanted} {
+# number or in the base unit all fail. The failures of measures named in
+# ignored (another part of the bench's) are skipped.
+proc timecell::measure::parse_figures {log wanted {ignored {}}} {
     variable prefixed
     variable differences
     if {![file isfile $log]} {
         timecell::fail "run log $log is missing"
     }
     set found [dict create]
-    foreach line [split [timecell::read_file $log] \n] {
+    set lines [split [timecell::read_file $log] \n]
+    set index -1
+    foreach line $lines {
+        incr index
+        if {[llength $ignored] && [failed_measure $lines $index] in $ignored} {
+            continue
+        }
         if {[regexp -nocase {^\s*error\M} $line]} {
             timecell::fail "ngspice error in $log: [string trim $line]"
         }
@@ -328,11 +461,340 @@ proc timecell::measure::parse_figures {log wanted} {
     return $found
 }
 
+# REGISTER BENCHES
+
+# 1 when the bench sets the trial parameters, 0 when it sets none of them;
+# a bench that sets some fails.
+proc timecell::measure::register_bench {lines} {
+    variable trials
+    set needed {trials setup_lo setup_hi hold_lo hold_hi tstop trial_stop}
+    dict for {trial info} $trials {
+        lappend needed [dict get $info param]
+    }
+    set found {}
+    foreach name $needed {
+        if {[param_lines $lines $name] ne ""} {
+            lappend found $name
+        }
+    }
+    if {![llength $found]} {
+        return 0
+    }
+    set missing [lmap name $needed {expr {$name in $found ? [continue] : $name}}]
+    if {[llength $missing]} {
+        timecell::fail "the register bench sets no [join $missing {, }]"
+    }
+    return 1
+}
+
+# Indices of the .param lines that set a name.
+proc timecell::measure::param_lines {lines name} {
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s} $line] && [regexp "(^|\\s)$name\\s*=" $line]} {
+            lappend found $index
+        }
+        incr index
+    }
+    return $found
+}
+
+# The value of a parameter that the deck sets once, as a number.
+proc timecell::measure::param_value {deck name} {
+    set lines [split $deck \n]
+    set found [param_lines $lines $name]
+    if {[llength $found] != 1} {
+        timecell::fail "the bench sets $name [expr {[llength $found] ? "[llength $found] times" : "nowhere"}]"
+    }
+    if {![regexp "(?:^|\\s)$name\\s*=\\s*(\\S+)" [lindex $lines [lindex $found 0]] -> text]} {
+        timecell::fail "cannot read $name in the bench"
+    }
+    return [spice_number $text]
+}
+
+# The deck with parameters set to new values, each on the one line that sets it.
+proc timecell::measure::set_params {deck values} {
+    set lines [split $deck \n]
+    dict for {name value} $values {
+        set found [param_lines $lines $name]
+        if {[llength $found] != 1} {
+            timecell::fail "the bench sets $name [expr {[llength $found] ? "[llength $found] times" : "nowhere"}]"
+        }
+        set index [lindex $found 0]
+        lset lines $index [regsub "(^|\\s)$name\\s*=\\s*\\S+" [lindex $lines $index] "\\1$name=[format %.6g $value]"]
+    }
+    return [join $lines \n]
+}
+
+# A SPICE number with an optional scale suffix, such as 1.2n or -200p.
+proc timecell::measure::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])[a-z]*$} $text -> number suffix]} {
+        return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    timecell::fail "'$text' is not a number"
+}
+
+# The storage list that sets the leakage registers' state: the cell's own,
+# or ours for a kit cell.
+proc timecell::measure::storage_file {name} {
+    foreach file [list [timecell::path cells $name storage.tcl] [timecell::path benches qcrit $name.storage.tcl]] {
+        if {[file isfile $file]} {
+            return $file
+        }
+    }
+    timecell::fail "no storage list for $name (cells/$name/storage.tcl or benches/qcrit/$name.storage.tcl): the leakage registers need it"
+}
+
+# .ic lines that put each leakage register in its state: CLK low, D equal
+# to Q, so the master holds D and the slave Q.
+proc timecell::measure::leakage_ics {storage vdd} {
+    variable leakRegisters
+    set lines {}
+    foreach {instance q} $leakRegisters {
+        set levels [timecell::qcrit::expected $storage [timecell::qcrit::case_settings low-q$q-equal]]
+        dict for {node level} $levels {
+            lappend lines ".ic v($instance.$node)=[expr {$level * $vdd}]"
+        }
+    }
+    return $lines
+}
+
+# The deck with lines added before its .end.
+proc timecell::measure::add_lines {deck added} {
+    set lines [split $deck \n]
+    set end [lsearch -regexp $lines {^\s*\.end\s*$}]
+    if {$end < 0} {
+        timecell::fail "the bench has no .end line"
+    }
+    return [join [linsert $lines $end {*}$added] \n]
+}
+
+# Runs a register bench: a plain run of the main and leakage registers, then
+# the search for setup and hold with the trial registers alone. Returns its
+# figures.
+proc timecell::measure::measure_register {folder deck storage vdd} {
+    variable registerFigures
+    variable leakRegisters
+    variable trials
+    variable worstFigures
+    variable resolution
+    variable trialRuns
+    file delete -force $folder
+    set trialRuns($folder) 0
+    foreach name [list {*}[lmap {name value} $leakRegisters {set name}] xff xsr xsf xhr xhf] {
+        if {![regexp -nocase -line "^\\s*$name\\s" $deck]} {
+            timecell::fail "the register bench has no instance $name"
+        }
+    }
+    set brackets {}
+    dict for {trial info} $trials {
+        set bracket [dict get $info bracket]
+        dict set brackets $trial [list [param_value $deck ${bracket}_lo] [param_value $deck ${bracket}_hi]]
+    }
+
+    # the plain run: the main and leakage registers
+    set plainDeck [add_lines [set_params $deck {trials 0}] [leakage_ics $storage $vdd]]
+    set log [simulate [file join $folder plain] $plainDeck]
+    set values [parse_figures $log [list {*}$registerFigures leak_state_q0_v leak_state_q1_v] [trial_measures]]
+    foreach {state q} {leak_state_q0_v 0 leak_state_q1_v 1} {
+        set level [dict get $values $state]
+        if {($q && $level < 0.9 * $vdd) || (!$q && $level > 0.1 * $vdd)} {
+            timecell::fail "the leakage register meant to hold Q = $q reads Q = $level V in $log"
+        }
+        dict unset values $state
+    }
+
+    # the trials, alone and short
+    set trialDeck [set_params $deck [dict create trials 1 tstop [param_value $deck trial_stop]]]
+    set evaluate [list [namespace current]::run_trials $folder $trialDeck $values $vdd]
+    set found [search $brackets $evaluate $resolution]
+    dict for {trial time} $found {
+        dict set values ${trial}_ps [expr {$time * 1e12}]
+    }
+    foreach {name pair} $worstFigures {
+        dict set values $name [worst [lmap figure $pair {dict get $values $figure}]]
+    }
+    return $values
+}
+
+# The greater of a list of figures: the worse of two edges.
+proc timecell::measure::worst {values} {
+    if {![llength $values]} {
+        timecell::fail "no figure to take the worst of"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Evaluates trials at the times given (trial -> s) in a run of the trials
+# alone, in a folder named by its count. Returns trial -> 1 when it
+# captured in time, else 0.
+proc timecell::measure::run_trials {folder deck values vdd times} {
+    variable trials
+    variable trialRuns
+    set count [incr trialRuns($folder)]
+    set params {}
+    dict for {trial time} $times {
+        dict set params [dict get $trials $trial param] $time
+    }
+    set log [simulate [file join $folder [format trial%02d $count]] [set_params $deck $params]]
+    return [trial_outcomes [parse_trials $log] $values $vdd $log]
+}
+
+# Names of the trials' measures.
+proc timecell::measure::trial_measures {} {
+    variable trials
+    set names {}
+    dict for {trial info} $trials {
+        lappend names try_${trial}_s end_${trial}_v
+    }
+    return $names
+}
+
+# Whether each trial captured in time: Q crossed 50 % no later than the
+# pushout times the plain run's CLK-to-Q for that edge, and stands on the
+# captured side of 10 % or 90 % of VDD when read.
+proc timecell::measure::trial_outcomes {parsed values vdd log} {
+    variable trials
+    variable pushout
+    set outcomes {}
+    dict for {trial info} $trials {
+        set delay [dict get $parsed $trial delay]
+        set level [dict get $parsed $trial level]
+        set limit [expr {$pushout * [dict get $values [dict get $info reference]] * 1e-12}]
+        set settled [expr {[dict get $info q] ? $level >= 0.9 * $vdd : $level <= 0.1 * $vdd}]
+        dict set outcomes $trial [expr {$delay ne "" && $delay <= $limit && $settled}]
+    }
+    return $outcomes
+}
+
+# Each trial's CLK-to-Q in s ("" when Q never crossed) and Q at the read,
+# from a run log. Measures other than the trials' may fail: a trial run
+# stops before their windows. An ngspice error that is not a measure's, a
+# trial measure that is neither printed nor failed, or a garbled or doubled
+# value fails.
+proc timecell::measure::parse_trials {log} {
+    variable trials
+    if {![file isfile $log]} {
+        timecell::fail "run log $log is missing"
+    }
+    set names [trial_measures]
+    set found [dict create]
+    set failed {}
+    set lines [split [timecell::read_file $log] \n]
+    set index -1
+    foreach line $lines {
+        incr index
+        set name [failed_measure $lines $index]
+        if {$name ne ""} {
+            if {$name in $names} {
+                lappend failed $name
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            timecell::fail "ngspice error in $log: [string trim $line]"
+        }
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value] || $name ni $names} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            timecell::fail "garbled figure in $log: [string trim $line]"
+        }
+        if {[dict exists $found $name] && [dict get $found $name] != $value} {
+            timecell::fail "$name is printed twice in $log, as [dict get $found $name] and $value"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    set result {}
+    dict for {trial info} $trials {
+        set delay ""
+        if {[dict exists $found try_${trial}_s]} {
+            if {"try_${trial}_s" in $failed} {
+                timecell::fail "try_${trial}_s is both printed and failed in $log"
+            }
+            set delay [dict get $found try_${trial}_s]
+        } elseif {"try_${trial}_s" ni $failed} {
+            timecell::fail "the bench printed no try_${trial}_s in $log"
+        }
+        if {![dict exists $found end_${trial}_v]} {
+            timecell::fail "the bench printed no end_${trial}_v in $log"
+        }
+        dict set result $trial [dict create delay $delay level [dict get $found end_${trial}_v]]
+    }
+    return $result
+}
+
+# Bisects every trial's time between its bracket ends (trial -> {low high},
+# in s), all trials in each evaluation. A trial must fail at its low end and
+# pass at its high end. The step count is fixed by the widest bracket; the
+# result is the least passing time found (trial -> s), within resolution.
+# evaluate is a command prefix that takes trial -> time and returns
+# trial -> 0|1.
+proc timecell::measure::search {brackets evaluate resolution} {
+    set low {}
+    set high {}
+    set steps 0
+    dict for {trial bracket} $brackets {
+        lassign $bracket from to
+        if {![string is double -strict $from] || ![string is double -strict $to] || $from >= $to} {
+            timecell::fail "the bracket of $trial is not two rising numbers: $bracket"
+        }
+        dict set low $trial $from
+        dict set high $trial $to
+        set steps [expr {max($steps, int(ceil(log(($to - $from) / $resolution) / log(2))))}]
+    }
+    set outcomes [{*}$evaluate $high]
+    dict for {trial to} $high {
+        if {![dict get $outcomes $trial]} {
+            timecell::fail "$trial does not capture in time at its bracket's high end ([format %.4g [expr {$to * 1e12}]] ps)"
+        }
+    }
+    set outcomes [{*}$evaluate $low]
+    dict for {trial from} $low {
+        if {[dict get $outcomes $trial]} {
+            timecell::fail "$trial captures in time at its bracket's low end ([format %.4g [expr {$from * 1e12}]] ps)"
+        }
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set times {}
+        set open {}
+        dict for {trial from} $low {
+            set to [dict get $high $trial]
+            if {$to - $from > $resolution} {
+                dict set times $trial [expr {($from + $to) / 2.0}]
+                lappend open $trial
+            } else {
+                dict set times $trial $to
+            }
+        }
+        if {![llength $open]} {
+            break
+        }
+        set outcomes [{*}$evaluate $times]
+        foreach trial $open {
+            if {[dict get $outcomes $trial]} {
+                dict set high $trial [dict get $times $trial]
+            } else {
+                dict set low $trial [dict get $times $trial]
+            }
+        }
+    }
+    return $high
+}
+
 # TABLE
 
 proc timecell::measure::table {result} {
     variable figures
     variable trimFigures
+    variable registerFigures
+    variable searchFigures
+    variable worstFigures
     set cell [dict get $result cell]
     set reference [dict get $result reference]
     set corner [dict get $result corner]
@@ -340,7 +802,8 @@ proc timecell::measure::table {result} {
     set kit [dict get $result $reference]
     set lines [list "$cell at [dict get $corner name] ([dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C)"]
     lappend lines [format "%-20s %14s %14s %8s" figure $cell $reference ratio]
-    foreach name [list {*}$figures area_um2 {*}$trimFigures] {
+    set order [list {*}$figures {*}$registerFigures {*}$searchFigures {*}[dict keys $worstFigures] area_um2 {*}$trimFigures]
+    foreach name $order {
         if {![dict exists $ours $name]} {
             continue
         }
