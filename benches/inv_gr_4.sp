@@ -4,34 +4,52 @@ inv_gr_4: delay, rise and fall mismatch, VDD sensitivity and switching energy
 * signoff and timecell measure put their own corner and netlists in place of these lines
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/inv_gr_4.spice
+.include ../build/extracted/dfrbp_dice_1.spice
 .param vdd=1.2
 
 * STIMULUS AND LOAD
 * A is an ideal linear ramp, 0 to 100 % in 50 ps, rising at 200 ps and falling
-* at 1200 ps. The clock inverter drives the CLK inputs of four tap registers.
-* dfrbp_dice_1 is not drawn yet, so each CLK input is taken as 5.6 fF, twice
-* the CLK capacitance of the kit's sg13g2_dfrbp_1 in its tt Liberty (2.80 fF),
-* because each redundant write path has its own clock inverter.
-.param ramp=50p rise_at=200p fall_at=1200p cclk=22.4f
+* at 1200 ps. The clock inverter drives the CLK inputs of four tap registers,
+* each a dfrbp_dice_1 from its extracted netlist, as STOP does in the line.
+* RESET_B is low at 0 s and rises at 75 ps, so every register starts with
+* Q = 0; two hold D low and two D high, so the rising output, the capturing
+* edge, changes two of them. The registers run from the supply of their
+* inverter's copy but not from the source of the inverter under test, so the
+* energy holds the charge that the CLK pins draw and none of the registers'
+* own.
+.param ramp=50p rise_at=200p fall_at=1200p
 
 * NOMINAL SUPPLY
 * the inverter under test has a source of its own, whose charge gives the energy
 Vdut vdut 0 {vdd}
+Vnom vnom 0 {vdd}
 Vin a 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd} {fall_at} {vdd} {fall_at+ramp} 0)
+Vrb rb 0 pwl(0 0 {75p-ramp/2} 0 {75p+ramp/2} {vdd})
 Xdut a y vdut 0 inv_gr_4
-Cclk y 0 {cclk}
+Xreg0 y 0 rb qreg0 qnreg0 vnom 0 dfrbp_dice_1
+Xreg1 y 0 rb qreg1 qnreg1 vnom 0 dfrbp_dice_1
+Xreg2 y vnom rb qreg2 qnreg2 vnom 0 dfrbp_dice_1
+Xreg3 y vnom rb qreg3 qnreg3 vnom 0 dfrbp_dice_1
 
 * SUPPLY 5 % HIGH
 Vup vup 0 {vdd*1.05}
 Vinup aup 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*1.05} {fall_at} {vdd*1.05} {fall_at+ramp} 0)
+Vrbup rbup 0 pwl(0 0 {75p-ramp/2} 0 {75p+ramp/2} {vdd*1.05})
 Xdutup aup yup vup 0 inv_gr_4
-Cclkup yup 0 {cclk}
+Xregup0 yup 0 rbup qregup0 qnregup0 vup 0 dfrbp_dice_1
+Xregup1 yup 0 rbup qregup1 qnregup1 vup 0 dfrbp_dice_1
+Xregup2 yup vup rbup qregup2 qnregup2 vup 0 dfrbp_dice_1
+Xregup3 yup vup rbup qregup3 qnregup3 vup 0 dfrbp_dice_1
 
 * SUPPLY 5 % LOW
 Vdown vdown 0 {vdd*0.95}
 Vindown adown 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*0.95} {fall_at} {vdd*0.95} {fall_at+ramp} 0)
+Vrbdown rbdown 0 pwl(0 0 {75p-ramp/2} 0 {75p+ramp/2} {vdd*0.95})
 Xdutdown adown ydown vdown 0 inv_gr_4
-Cclkdown ydown 0 {cclk}
+Xregdown0 ydown 0 rbdown qregdown0 qnregdown0 vdown 0 dfrbp_dice_1
+Xregdown1 ydown 0 rbdown qregdown1 qnregdown1 vdown 0 dfrbp_dice_1
+Xregdown2 ydown vdown rbdown qregdown2 qnregdown2 vdown 0 dfrbp_dice_1
+Xregdown3 ydown vdown rbdown qregdown3 qnregdown3 vdown 0 dfrbp_dice_1
 
 .tran 0.5p 2200p
 

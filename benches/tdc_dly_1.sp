@@ -4,16 +4,18 @@ tdc_dly_1: delay, rise and fall mismatch, VDD sensitivity and switching energy
 * signoff and timecell measure put their own corner and netlists in place of these lines
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/tdc_dly_1.spice
+.include ../build/extracted/dfrbp_dice_1.spice
 .param vdd=1.2
 
 * STIMULUS AND LOAD
 * A is an ideal linear ramp, 0 to 100 % in 50 ps, rising at 200 ps and falling
 * at 1200 ps. Each stage drives the next stage of the line and the D input of
-* its tap register. dfrbp_dice_1 is not drawn yet, so that D input is taken as
-* 3.1 fF, twice the D capacitance of the kit's sg13g2_dfrbp_1 in its tt Liberty
-* (1.55 fF), because the DICE master takes D on two write paths. The next
-* stage carries the same register load.
-.param ramp=50p rise_at=200p fall_at=1200p cdreg=3.1f
+* its tap register, a dfrbp_dice_1 from its extracted netlist, waiting for
+* STOP as in the line: CLK low, RESET_B high, Q and Q_N open. The registers
+* run from the supply of their stage's copy but not from the source of the
+* stage under test, so the energy holds the charge that the D pin draws and
+* none of the register's own. The next stage carries the same register load.
+.param ramp=50p rise_at=200p fall_at=1200p
 
 * NOMINAL SUPPLY
 * the stage under test has a source of its own, whose charge gives the energy
@@ -22,24 +24,24 @@ Vnom vnom 0 {vdd}
 Vin a 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd} {fall_at} {vdd} {fall_at+ramp} 0)
 Xdut a x vdut 0 tdc_dly_1
 Xnext x y vnom 0 tdc_dly_1
-Creg x 0 {cdreg}
-Cnext y 0 {cdreg}
+Xreg 0 x vnom qreg qnreg vnom 0 dfrbp_dice_1
+Xregnext 0 y vnom qregnext qnregnext vnom 0 dfrbp_dice_1
 
 * SUPPLY 5 % HIGH
 Vup vup 0 {vdd*1.05}
 Vinup aup 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*1.05} {fall_at} {vdd*1.05} {fall_at+ramp} 0)
 Xdutup aup xup vup 0 tdc_dly_1
 Xnextup xup yup vup 0 tdc_dly_1
-Cregup xup 0 {cdreg}
-Cnextup yup 0 {cdreg}
+Xregup 0 xup vup qregup qnregup vup 0 dfrbp_dice_1
+Xregnextup 0 yup vup qregnextup qnregnextup vup 0 dfrbp_dice_1
 
 * SUPPLY 5 % LOW
 Vdown vdown 0 {vdd*0.95}
 Vindown adown 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*0.95} {fall_at} {vdd*0.95} {fall_at+ramp} 0)
 Xdutdown adown xdown vdown 0 tdc_dly_1
 Xnextdown xdown ydown vdown 0 tdc_dly_1
-Cregdown xdown 0 {cdreg}
-Cnextdown ydown 0 {cdreg}
+Xregdown 0 xdown vdown qregdown qnregdown vdown 0 dfrbp_dice_1
+Xregnextdown 0 ydown vdown qregnextdown qnregnextdown vdown 0 dfrbp_dice_1
 
 .tran 0.5p 2200p
 

@@ -13,12 +13,15 @@ proc write {file text} {
     return $file
 }
 
-# A build root holding stand-in netlists for a cell and its kit reference.
+# A build root holding stand-in netlists for a cell and its kit reference,
+# and the stand-in register that loads the delay stages in their benches
+# (5 fF on D, 7 fF on CLK).
 proc standin_root {name cell cellText reference referenceText} {
     set root [file join $::work $name]
     file delete -force $root
     write [file join $root extracted $cell.spice] $cellText
     write [file join $root extracted $reference.spice] $referenceText
+    write [file join $root extracted dfrbp_dice_1.spice] [standin_register dfrbp_dice_1]
     write [file join $root layout $cell.lef] [standin_lef $cell 4.32]
     return $root
 }
@@ -29,7 +32,8 @@ proc cell_figures {cell root corner {bench ""} {extra {}}} {
         set bench [file join $::projectRoot benches $cell.sp]
     }
     set lines [timecell::measure::read_bench $bench]
-    set deck [timecell::measure::deck $lines $corner [file join $root extracted $cell.spice]]
+    set deck [timecell::measure::deck $lines $corner [list [file join $root extracted $cell.spice] \
+        [file join $root extracted dfrbp_dice_1.spice]]]
     set log [timecell::measure::simulate [file join $root run $cell] $deck]
     return [timecell::measure::parse_figures $log [list {*}$timecell::measure::figures {*}$extra]]
 }
@@ -41,7 +45,8 @@ proc near {value expected tolerance} {
     return "$value, not $expected +- $tolerance"
 }
 
-# The built cell's extracted netlist and abstract, copied into a root of the test's own.
+# The built cell's extracted netlist and abstract, copied into a root of the
+# test's own, with the stand-in register as the bench's load.
 proc built_root {name cell reference} {
     set root [file join $::work $name]
     file delete -force $root
@@ -54,6 +59,7 @@ proc built_root {name cell reference} {
         file mkdir [file dirname [file join $root $to]]
         file copy $source [file join $root $to]
     }
+    write [file join $root extracted dfrbp_dice_1.spice] [standin_register dfrbp_dice_1]
     return $root
 }
 
@@ -308,13 +314,13 @@ test measure-5.8 {a code whose output never switches fails the measurement} -bod
 # ENERGY
 # shard measure-6.* measure-7.*
 
-# Switched capacitance of the stand-in plus the bench's register load on X
-# (3.1 fF), times VDD squared; the leakage resistors draw 4.8 uA that must
-# be taken off.
+# Switched capacitance of the stand-in plus the D pin of the stand-in
+# register on X (5 fF), times VDD squared; the leakage resistors draw 4.8 uA
+# that must be taken off.
 test measure-6.1 {energy of a switch stand-in is its node capacitance times VDD squared} -body {
     set root [standin_root energy tdc_dly_1 [standin_switches tdc_dly_1 {A X VDD VSS} 10f 8f 500k] \
         sg13g2_buf_1 [standin_switches sg13g2_buf_1 {X A VDD VSS} 10f 8f 500k]]
-    set expected [expr {(10 + 8 + 3.1) * 1.2 * 1.2}]
+    set expected [expr {(10 + 8 + 5) * 1.2 * 1.2}]
     near [dict get [cell_figures tdc_dly_1 $root $tt] energy_fj] $expected [expr {0.02 * $expected}]
 } -result ok
 

@@ -121,9 +121,11 @@ proc timecell::measure::measure {cell corner build bench} {
         if {$name ne $cell} {
             set held [lsearch -all -inline -exact -not $held $cell]
         }
-        set netlists {}
-        foreach used [lsort -unique [list $name {*}$held]] {
-            lappend netlists [extracted $used $build]
+        set netlists [list [extracted $name $build]]
+        foreach used $held {
+            if {$used ne $name} {
+                lappend netlists [extracted $used $build]
+            }
         }
         set area [area $name $build]
         set wanted $figures
@@ -421,8 +423,12 @@ proc timecell::measure::parse_figures {log wanted {ignored {}}} {
     set index -1
     foreach line $lines {
         incr index
-        if {[llength $ignored] && [failed_measure $lines $index] in $ignored} {
-            continue
+        set failed [failed_measure $lines $index]
+        if {$failed ne ""} {
+            if {$failed in $ignored} {
+                continue
+            }
+            timecell::fail "failed measure in $log: [string trim $line]"
         }
         if {[regexp -nocase {^\s*error\M} $line]} {
             timecell::fail "ngspice error in $log: [string trim $line]"
