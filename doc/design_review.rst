@@ -9,7 +9,9 @@ the row template, the guard deck and the plan check) gave rows L1 to L4.
 Rows D10 to D14 and S3 come from drawing and probing dfrbp_dice_1, and rows
 D15 to D18 from building ``timecell views``. Rows Q1 to Q5 are the review of
 the critical-charge plan after the register was drawn, and rows D19 to D21
-come from building ``timecell qcrit``. Each row gives the failing case, its severity, the fix or
+come from building ``timecell qcrit``. Rows D22 to D26 come from
+measuring dfrbp_dice_1 beside the kit flip-flop and loading the delay
+stages with it. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -410,6 +412,68 @@ not built yet, the row names the pending row that holds it.
        (``timecell:spec:dice_largest_charge``). The full run at ss in
        ``doc/dfrbp_dice_1.md``, and ``qcrit-11.2``, a plain deck at ss
        with 2 pC on m4.
+   * - D22
+     - With the drawn register's pins in place of the 3.1 fF and 5.6 fF
+       stand-ins, tdc_dly_1 drives 26.7 fF through one D pin and inv_gr_4
+       drives 64.4 fF through each of four CLK pins (tt). tdc_dly_1 then
+       misses its 3 % mismatch at both corners (7.02 % and 9.98 %), and
+       inv_gr_4 its 10 % at ss (18.21 %).
+     - high
+     - None in the stages: the loads come from the register, whose eight
+       clock inverters and four data gates load CLK 20 times and D 13 times
+       as much as the kit flip-flop's. The fourth revision of dfrbp_dice_1
+       lightens both; the rows stand pending with their figures
+       (``timecell:spec:tdc_dly_mismatch``,
+       ``timecell:spec:clock_inverter_mismatch``).
+     - Signoff's spec check on the same benches; ``make measure`` on
+       1816205 in the notes Measurements.
+   * - D23
+     - A leakage window 1.5 ns long, 1.5 ns after the last clock edge, read
+       6 to 60 nW for flip-flops whose operating point draws 0.4 to 0.8 nW:
+       floating stack nodes still settle tens of ns after an edge, and at a
+       10 ps step the trapezoid rings by 10 nA around them.
+     - medium
+     - Two leakage registers that never switch, their storage nodes set
+       with ``.ic`` from the cell's storage list, read 0.5 ns after the
+       operating point. ``.nodeset`` alone lost the state when ngspice
+       fell back to gmin stepping in the whole bench (the kit cell came up
+       Q = 0 in both registers at tt), so the bench also reads Q of each
+       and ``timecell measure`` fails one off its state.
+     - ``register-7.2`` (a DC operating point with ``.nodeset``, within
+       3 %), ``register-6.1`` (a stand-in with known leak resistors),
+       ``register-6.4`` (a storage list set against the cell).
+   * - D24
+     - The first hold bracket, -400 to 600 ps, passed at its low end for
+       dfrbp_dice_1: D reaches its master so late that D changed 400 ps
+       before the edge still leaves the old value captured. A RESET_B pulse
+       of 0.5 ns with CLK high ended before Q fell (966 ps at tt).
+     - medium
+     - The hold bracket reaches -1.2 ns, and the search fails when a
+       bracket end is on the wrong side rather than clipping to it. The
+       reset pulses are 1.5 ns.
+     - ``register-1.3`` to ``register-1.8``; the measure runs at tt and ss.
+   * - D25
+     - One bench run held the main, leakage and trial registers together,
+       so each of the 12 trial runs simulated 41.5 ns of seven registers:
+       about 5 core-min a corner for dfrbp_dice_1 and its reference.
+     - low
+     - ``.if (trials == 0)`` keeps the main and leakage registers in the
+       plain run and the four trial registers, to 6 ns, in the trial runs:
+       2.4 core-min a corner. Each part reads past the other part's failed
+       measures by name and fails on any other.
+     - ``register-4.1``, ``register-4.9``, ``register-4.10``.
+   * - D26
+     - The first stand-in register drove its master through a lossless
+       line from an ideal source into a switch and a capacitor; the
+       mismatched ends rang for the whole run and ngspice crawled through
+       the steps. Its switch elements changed state at the next time step,
+       not at the CLK crossing, which moved its setup by 7 ps.
+     - low
+     - The line starts behind 50 ohm and ends in 50 ohm read by a source,
+       and the master's gate is a smooth conductance. The bench's 10 ps
+       step still moves the stand-in's sharp capture by a few ps, so its
+       setup and hold are held to 6 ps.
+     - ``register-6.1`` to ``register-6.3``.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

@@ -219,6 +219,13 @@ test register-4.10 {the plain run fails on its own failed measure} -body {
         [expect_fail timecell::measure::parse_figures [trial_log plainfail $text] clk_q_rise_ps [timecell::measure::trial_measures]]
 } -result 1
 
+test register-4.11 {a charge in coulombs or a leakage in watts lacks its prefix and fails} -body {
+    list [string match "clk_charge_ff = 6.4e-14 in * seems to lack its unit's prefix (ff)" \
+            [expect_fail timecell::measure::parse_figures [trial_log coulomb "clk_charge_ff = 6.4e-14\n"] clk_charge_ff]] \
+        [string match "leak_q0_nw = 7.4e-10 in * seems to lack its unit's prefix (nw)" \
+            [expect_fail timecell::measure::parse_figures [trial_log watt "leak_q0_nw = 7.4e-10\n"] leak_q0_nw]]
+} -result {1 1}
+
 # BENCH PARAMETERS
 
 test register-5.1 {the register bench is one, the delay benches are not} -body {

@@ -63,7 +63,7 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 | `timecell guard CELL ... \| -gds FILE [-top NAME]` | runs the guard deck `rules/guard.drc`; any marker fails |
 | `timecell check CELL [-build DIR]` | the guard deck, then signoff's drc and lvs for that cell alone, reported in `build/check/CELL/` |
 | `timecell plan` | compares the `plan:` rows of `signoff/pending` with `signoff/plan.tcl` and the configuration |
-| `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side |
+| `timecell measure CELL -corner C [-vdd V] [-bench FILE] [-build DIR]` | runs `benches/CELL.sp` on the extracted cell and on its kit reference, and prints their figures side by side; a register bench adds the setup and hold search |
 | `timecell views CELL ... [-jobs N] [-build DIR]` | characterises the cells and their kit references at every corner and writes Liberty, Verilog, LEF and datasheets into `build/views/`, as the notes Characterisation and views describe |
 | `timecell qcrit CELL -pulse trap\|dexp\|trap,dexp [-run full\|short] [-corner C] [-jobs N] [-netlist F] [-header F -vdd V] [-storage F] [-nodes F]` | hits the nets of the cell's storage list on the extracted netlist with current pulses that follow each net's diffusions, and prints one line a case, the least charge per node and pair, and the figures of the `dice_*` rows; signoff's bench `qcrit_dfrbp_dice_1` runs it with `-run short` |
 
@@ -77,7 +77,9 @@ The kit is ihp-sg13g2 under `$PDK_ROOT`. The machine's default `$PDK` is sky130A
 
 A bench in `benches/` is a plain ngspice deck that serves both `timecell measure` and signoff's spec check, so each figure has one definition. It instantiates the cell by name, takes its supply from `{vdd}` and prints figures as `name = number`. Its first lines name a tt corner and the extracted netlist, so it also runs on its own from `benches/` beside a copy of the kit's `.spiceinit`.
 
-`timecell measure` reads the corner from the locked limits, puts the corner's models, temperature, supply and the netlist from `signoff extract` in place of those lines, and runs ngspice with one thread in `build/measure/CELL/CORNER/NAME/`. The kit reference runs the same bench with every instance of the cell replaced by the reference, pins matched by name. Trim pins, which the reference lacks, are left open and the trim measures are dropped from its deck. Any ngspice error, failed measure, missing or garbled figure, or a delay or energy printed without its unit's prefix fails the command. The table is also written to `table.txt` in the corner's folder. `doc/measurements.md` holds the figures of the last full run.
+`timecell measure` reads the corner from the locked limits, puts the corner's models, temperature, supply and the netlist from `signoff extract` in place of those lines, and runs ngspice with one thread in `build/measure/CELL/CORNER/NAME/`. The kit reference runs the same bench with every instance of the cell replaced by the reference, pins matched by name. Trim pins, which the reference lacks, are left open and the trim measures are dropped from its deck. Any ngspice error, failed measure, missing or garbled figure, or a delay, energy, charge or power printed without its unit's prefix fails the command. A bench that instantiates other cells of the library, as the delay benches load their outputs with dfrbp_dice_1, gets their extracted netlists too. The table is also written to `table.txt` in the corner's folder, and the figures one a line to `figures.txt`. `doc/measurements.md` holds the figures of the last full run.
+
+A register bench (`benches/dfrbp_dice_1.sp`) sets the trial parameters `ts_rise`, `ts_fall`, `th_rise`, `th_fall` and their brackets. `timecell measure` runs it once plainly (`trials=0`: CLK-to-Q, transitions, reset, pin charges, energy, and leakage from two registers whose storage nodes it sets with `.ic` from the cell's storage list), then with the trial registers alone (`trials=1`), bisecting setup and hold for D rising and falling together to 2 ps. A trial captures in time when Q crosses 50 % within 1.1 times the plain run's CLK-to-Q and settles past 90 % or 10 % of VDD. A bracket end on the wrong side, or a plain run whose register does not capture, fails the command.
 
 ## Layout of a ringed cell
 

@@ -31,6 +31,22 @@ Reset pulls down each node that is 0 after reset (m1 and m3 in the master, s2 an
 
 `cells/dfrbp_dice_1/storage.tcl` lists the storage nodes of each latch and every other internal net (clocks, reset, data, write-stack nodes, outputs) by schematic name. It also names the nodes that are high when Q is 1 (`in_phase`) and, for each node, the clock, write-stack and data nets of its own write path (`controls`), which qcrit pairs with the other nodes of the latch. The input pins D, CLK and RESET_B are left out. Inside the cell they reach only gates, so a strike in the cell finds no junction on them to collect charge. A glitch from their drivers outside the cell (a clock buffer, say) would open every write path of one latch at once, and this is not probed.
 
+## Beside the kit flip-flop
+
+`benches/dfrbp_dice_1.sp` measures the cell the way a library user compares it with sg13g2_dfrbp_1, on both extracted netlists with one deck; the notes Measurements (dfrbp_dice_1 beside sg13g2_dfrbp_1) give the method and both corners. At tt (`make measure` on 1816205):
+
+| Figure | dfrbp_dice_1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| CLK-to-Q, worse edge (ps) | 359.3 | 187.7 | 1.91 |
+| setup, worse edge (ps) | 577.9 | 162.3 | 3.56 |
+| hold, worse edge (ps) | -293.0 | -22.27 | |
+| charge into CLK over VDD (fF) | 64.38 | 3.30 | 19.5 |
+| charge into D over VDD (fF) | 26.68 | 2.06 | 13.0 |
+| energy a cycle, D toggling (fJ) | 300.0 | 72.85 | 4.12 |
+| area (um2) | 304.8 | 52.62 | 5.79 |
+
+The pins are what the TDC pays for: sixteen D pins on the delay line and sixteen CLK pins on the STOP inverters. With them in the delay benches tdc_dly_1 misses its mismatch at both corners and inv_gr_4 at ss (review row D22), so the fourth revision of the cell starts from its CLK and D loads, its setup and its area.
+
 ## Critical charge
 
 `timecell qcrit` hits the nets of the storage list on the netlist that `signoff extract` writes from the layout, so every charge below includes the drawn cell's parasitic capacitance.
