@@ -96,6 +96,23 @@ test register-1.10 {a bracket that does not rise fails} -body {
     expect_fail timecell::measure::search {t {1e-10 1e-10}} [list threshold_pass {t 0}] 2e-12
 } -result {the bracket of t is not two rising numbers: 1e-10 1e-10}
 
+# A trial that also captures in a window on the failing side, as a register
+# near metastability might: the least passing time is -60 ps, but the
+# bisection never tries a time inside the window and reports 300 ps. Listed
+# in tests/known_misses.
+proc window_pass {times} {
+    set outcomes {}
+    dict for {trial time} $times {
+        dict set outcomes $trial [expr {$time >= 300e-12 || ($time >= -60e-12 && $time <= -20e-12)}]
+    }
+    return $outcomes
+}
+
+test register-1.11 {a capture window on the failing side is found, not bisected past} -body {
+    set found [timecell::measure::search {t {-200e-12 1200e-12}} window_pass 2e-12]
+    within_step [expr {([dict get $found t] + 60e-12) * 1e12}]
+} -result ok
+
 # WORSE OF TWO EDGES
 
 test register-2.1 {the worse of two edges is the greater, in either order} -body {
