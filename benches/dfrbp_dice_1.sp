@@ -1,7 +1,8 @@
 dfrbp_dice_1: CLK-to-Q, Q transition, setup and hold trials, reset, pin charge, energy and leakage
 
 * STANDALONE CORNER
-* signoff and timecell measure put their own corner and netlists in place of these lines
+* timecell measure puts its own corner and netlists in place of these lines;
+* signoff does not run this bench
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/dfrbp_dice_1.spice
 .param vdd=1.2
@@ -76,8 +77,10 @@ Cqn qn 0 {cq}
 * and xlk1 Q = 1: timecell measure sets their storage nodes with .ic from
 * the cell's storage list, so the operating point that starts the transient
 * holds each state, and reads each supply's current at 0.5 ns, after the
-* nodes are let go. A window after the main register's last clock would
-* not do: its floating stack nodes still settle for tens of ns.
+* nodes are let go. Run on its own, the deck has no .ic and the two
+* registers hold whatever state the operating point finds. A window after
+* the main register's last clock would not do: its floating stack nodes
+* still settle for tens of ns.
 Vlk0 vlk0 0 {vdd}
 Vlk1 vlk1 0 {vdd}
 Vhigh high 0 {vdd}
