@@ -4,7 +4,38 @@ CI must end within 60 minutes on the smallest machine, so we keep the budget in 
 
 ## Measured runs
 
-Both runs are `.ci/run` in a clean clone of commit 303daaa with an empty HOME, on 2026-12-20, with the four central cells and the views of tdc_dly_1, inv_gr_4 and dco_stage_1. The 2-core run was under `taskset -c 0,1`, so that make, the tests (`JOBS` is the core count), ngspice and signoff saw two cores. The runs of 64854ad, before the views, are beside them.
+### 6dbde3a: the register bench and the loaded delay benches
+
+Both runs are `.ci/run` in a clean clone of commit 6dbde3a with an empty HOME, on 2026-12-20. Beside the earlier work they hold `timecell measure dfrbp_dice_1` at tt and ss (the register bench, each beside sg13g2_dfrbp_1), the delay benches of tdc_dly_1 and inv_gr_4 with dfrbp_dice_1 registers as their loads, in `make measure` and in signoff's spec check, and the register tests. The 2-core run was under `taskset -c 0,1`.
+
+| Step | 8 cores, wall (s) | 2 cores, wall (s) |
+|---|---|---|
+| build | 6 | 8 |
+| measure (4 cells, tt and ss, each beside its kit reference) | 242 | 568 |
+| views | 31 | 116 |
+| unit tests | 60 | 228 |
+| guard deck | 8 | 12 |
+| plan check | 0 | 0 |
+| signoff run, whole | 288 | 934 |
+| signoff run of the kit references | 3 | 5 |
+| all of `.ci/run` | 638 | 1871 |
+| CPU time of `.ci/run` (user + sys) | 2883 s, 48.0 core-min | 3287 s, 54.8 core-min |
+
+Signoff's check times from `build/signoff/timecell/report.json` of the same runs, 8 / 2 cores (s): drc 5.5 / 13.7, abutment 49.0 / 157.3, lvs 1.0 / 2.9, pex 0.9 / 2.9, logic 24.1 / 173.5, arcs 28.2 / 555.3, spec 214.3 / 779.1, faults 72.8 / 153.4, the rest under 1.5 each. The hour holds on 2 cores with 29 minutes to spare. The 2-core run of 4a5486a, before this work, took 2001 s with its spec check at 1197 s; the qcrit bench bounds that check on 2 cores, and the machine was shared then, so the two do not compare step by step.
+
+The measure step grew from 24 s to 242 s on 8 cores and from 51 s to 568 s on 2. `make measure` alone on 1816205 took 245 s of wall time and 16.7 core-min with 8 jobs. Each job is one cell at one corner, the cell and its kit reference one after the other; the single runs of the same sources, four side by side on the 8-core machine, took (wall, one core each):
+
+| Job | tt (s) | ss (s) | Runs |
+|---|---|---|---|
+| dfrbp_dice_1 and sg13g2_dfrbp_1 | 144 | 150 | a plain run (41.5 ns, three registers) and 12 trial runs (6 ns, four registers) each |
+| inv_gr_4 and sg13g2_inv_4 | 234 | 207 | one run each: 2.2 ns at a 0.5 ps largest step, 12 registers |
+| tdc_dly_1 and sg13g2_buf_1 | 122 | 112 | one run each, 6 registers |
+
+In the 8-core run above, the plain run of dfrbp_dice_1 took 23 s and each trial run 6 to 7 s; the kit cell's took 7 s and 2 s. A first version ran every register in every run, 41.5 ns each time, and took 292 s a corner (review row D25). The delay benches cost what their registers cost: 104 extracted devices each, against 3 to 8 in a delay stage, at the 0.5 ps step the benches had before.
+
+### 303daaa: the views
+
+These runs are `.ci/run` in a clean clone of commit 303daaa with an empty HOME, on 2026-12-20, with the four central cells and the views of tdc_dly_1, inv_gr_4 and dco_stage_1. The 2-core run was under `taskset -c 0,1`, so that make, the tests (`JOBS` is the core count), ngspice and signoff saw two cores. The runs of 64854ad, before the views, are beside them.
 
 | Step | 8 cores, wall (s) | 2 cores, wall (s) | 64854ad, 8 / 2 cores (s) |
 |---|---|---|---|
@@ -103,3 +134,5 @@ This is an extrapolation from the runs above, not a measurement, for ten cells, 
 | total before simulation | | about 23 to 27 | about 9 min | about 15 min |
 
 The drawn part thus fits inside the hour on two cores. The largest-width tests run as one job a cell, so on 8 cores they add wall time only past eight cells. Characterisation is measured above: 5 core-min for the three combinational cells and their references, and signoff's logic and arcs checks of them add under a minute of wall time on 8 cores and about 2 minutes on 2. The sequential arcs of dfrbp_dice_1 are not built yet. The qcrit bench is measured above: about 20 core-min a corner while nothing flips, which on two cores is about 20 minutes of wall time beside the rest of signoff.
+
+Measurement with registers: a register cell measured beside its kit reference costs about 2.5 core-min a corner, and a delay bench that carries registers as its load costs what the registers cost, 2 to 4 core-min a corner for the stages today, once in `make measure` and once in signoff's spec check. Ten cells with benches would add about 40 to 60 core-min at two corners unless the loads shrink (the fourth revision of dfrbp_dice_1) or the delay benches share one register set.
