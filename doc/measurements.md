@@ -143,7 +143,7 @@ The two missed rows stand in `signoff/pending` with these figures. Signoff's spe
 
 `tests/register.test` holds the search against stand-in pass functions (a threshold at and just inside each bracket end, one just past the high end, none in the bracket), the worse of two edges in both orders, failed, missing, garbled and doubled trial figures, and two checks that compare with something other than the bench:
 
-- A stand-in register of ideal elements (`tests/cases/measure/standins.tcl`) whose every figure is known by hand: CLK-to-Q 156.9 ps, transition 13.9 ps, pin charges 7 and 5 fF, toggling energy 24.48 fJ, leakage 1.2 and 1.8 nW, setup 100 ps and hold -100 ps. The whole bench and search read them within 1.5 ps, 1 ps, 0.05 fF, 0.1 fJ and 0.01 nW, and setup and hold within 6 ps, because the bench's 10 ps largest step moves the stand-in's sharp capture. A stand-in with a slower fall and one with a slower rise give the worse CLK-to-Q from each edge; one that never captures fails the run.
+- A stand-in register of ideal elements (`tests/cases/measure/standins.tcl`) whose every figure follows from its elements: CLK-to-Q 156.9 ps, transition 13.9 ps, pin charges 7 and 5 fF, toggling energy 24.48 fJ, leakage 1.2 and 1.8 nW, setup 100 ps and hold -100 ps. The whole bench and search read them within 1.5 ps, 1 ps, 0.05 fF, 0.1 fJ and 0.01 nW, and setup and hold within 6 ps, because the bench's 10 ps largest step moves the stand-in's sharp capture. A stand-in with a slower fall and one with a slower rise give the worse CLK-to-Q from each edge; one that never captures fails the run.
 - On the extracted dfrbp_dice_1 at tt, against the figures of the measure run: a plain deck of its own (`tests/cases/measure/capture_dfrbp.sp`) 5 ps inside each setup and hold captures in time and 5 ps outside does not, judged by Q's level at 1.1 times the CLK-to-Q after the edge; and a DC operating point with `.nodeset` gives both leakages within 3 %.
 
 ## Notes
