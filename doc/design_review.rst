@@ -429,7 +429,8 @@ not built yet, the row names the pending row that holds it.
        1816205 in the notes Measurements.
    * - D23
      - A leakage window 1.5 ns long, 1.5 ns after the last clock edge, read
-       6 to 60 nW for flip-flops whose operating point draws 0.4 to 0.8 nW:
+       6 to 60 nW at tt (the bench's first form, before 958c20e) for
+       flip-flops whose operating point draws 0.4 to 0.8 nW:
        floating stack nodes still settle tens of ns after an edge, and at a
        10 ps step the trapezoid rings by 10 nA around them.
      - medium

@@ -76,7 +76,7 @@ The delay is the mean of rise and fall at each trim code. The unit step is the d
 | leak_q0_nw, leak_q1_nw | nW | VDD times the supply current of a register holding Q = 0 or 1, CLK low and D equal to Q, read 0.5 ns after its operating point |
 | clk_q_ps, setup_ps, hold_ps | ps | the worse, the greater, of the two edges |
 
-A window after a clock edge does not give the leakage: the floating stack nodes of either register still settle tens of ns later, and the kit flip-flop drew 4 to 6 nA 3 ns after its last edge against 0.36 to 0.44 nA at its operating point. So `timecell measure` sets each leakage register's storage nodes with `.ic` from the cell's storage list (ours for the kit cell, `benches/qcrit/sg13g2_dfrbp_1.storage.tcl`) and checks that Q sits at the state meant.
+A window after a clock edge does not give the leakage: the floating stack nodes of either register still settle tens of ns later, and the kit flip-flop drew 4 to 6 nA 1.5 to 3 ns after its last edge against 0.36 to 0.44 nA at its operating point (tt; runs of the bench's first form, before 958c20e, outside the repository, with Gear integration so that the trapezoid's ringing did not hide the current; it was still 0.56 nA 160 ns on). So `timecell measure` sets each leakage register's storage nodes with `.ic` from the cell's storage list (ours for the kit cell, `benches/qcrit/sg13g2_dfrbp_1.storage.tcl`) and checks that Q sits at the state meant.
 
 ### At tt
 
