@@ -42,3 +42,35 @@ proc expect_fail {args} {
     }
     return "no error"
 }
+
+# The DC operating point of a deck: its transient and measures give way to
+# .op. Returns the current of every voltage source, lower case name -> A.
+proc operating_point {folder deck} {
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.meas} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.tran\s} $line]} {
+            set line .op
+        }
+        lappend lines $line
+    }
+    set log [timecell::measure::simulate $folder [join $lines \n]]
+    set currents [dict create]
+    foreach line [split [timecell::read_file $log] \n] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "ngspice error in $log: [string trim $line]"
+        }
+        if {[regexp {^\s*(\S+)#branch\s+(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "garbled current in $log: [string trim $line]"
+            }
+            dict set currents [string tolower $name] $value
+        }
+    }
+    if {![dict size $currents]} {
+        error "no source current in $log"
+    }
+    return $currents
+}

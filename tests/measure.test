@@ -352,4 +352,131 @@ test measure-7.1 {VDD sensitivity agrees with two plain delay runs} -body {
     list [expr {$bench < 0}] [near $bench $plain [expr {0.02 * abs($plain)}]]
 } -result {1 ok}
 
+# LEAKAGE OF THE DELAY BENCHES
+# shard measure-8.*
+# Against the runs of make measure, which the unit tests follow. Each delay
+# bench takes the leakage of each input state off its energy: it must be
+# the current of the stage's own source at the operating point of that
+# state, every source of the bench held at its level 10 ps before the input
+# edge that ends the state. A window of the transient that still carries
+# the loads' charge is off by orders of magnitude.
+
+# The deck's .param values, as text.
+proc deck_params {deck} {
+    set params [dict create]
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {
+            foreach {- name value} [regexp -all -inline {([A-Za-z_]\w*)\s*=\s*(\{[^\}]*\}|\S+)} $rest] {
+                dict set params [string tolower $name] $value
+            }
+        }
+    }
+    return $params
+}
+
+# A SPICE number, or an expression in braces over numbers and parameters.
+proc spice_value {text params} {
+    set text [string trim $text "{} "]
+    set tokens [regexp -all -inline {[A-Za-z_]\w*|[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?[A-Za-z]*|[-+*/()]|\S} $text]
+    set words {}
+    foreach token $tokens {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $params [string tolower $token]]} {
+                error "unknown parameter $token in $text"
+            }
+            lappend words ([spice_value [dict get $params [string tolower $token]] $params])
+        } elseif {[regexp {^[0-9.]} $token]} {
+            lappend words [timecell::measure::spice_number $token]
+        } elseif {$token in {+ - * / ( )}} {
+            lappend words $token
+        } else {
+            error "cannot read '$token' in $text"
+        }
+    }
+    return [expr [join $words]]
+}
+
+# Level of a pwl source at a time, held before its first point and after
+# its last.
+proc pwl_level {points params time} {
+    set values [lmap word [regexp -all -inline {\{[^\}]*\}|\S+} $points] {spice_value $word $params}]
+    if {[llength $values] < 2 || [llength $values] % 2} {
+        error "pwl with an odd count of values: $points"
+    }
+    set before [lrange $values 0 1]
+    foreach {at value} $values {
+        if {$at > $time} {
+            lassign $before from start
+            if {$at == $from} {
+                return $start
+            }
+            return [expr {$start + ($value - $start) * ($time - $from) / ($at - $from)}]
+        }
+        set before [list $at $value]
+    }
+    return [lindex $before 1]
+}
+
+# The deck with every pwl source held at its level at the time.
+proc state_deck {deck time} {
+    set params [deck_params $deck]
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*(v\S*\s+\S+\s+\S+)\s+pwl\s*\((.*)\)\s*$} $line -> head points]} {
+            set line "$head [pwl_level $points $params $time]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Each name the bench ran at tt and ss, each input state: ok when the
+# bench's leakage term is within 2 % of the operating point's current.
+proc leakage_against_op {cell} {
+    set result {}
+    foreach corner {tt ss} {
+        foreach name [list $cell [timecell::measure::reference $cell]] {
+            set folder [file join $::projectRoot build measure $cell $corner $name]
+            foreach file {deck.sp run.log} {
+                if {![file isfile [file join $folder $file]]} {
+                    error "[file join $folder $file] is missing: run make measure first"
+                }
+            }
+            set deck [timecell::read_file [file join $folder deck.sp]]
+            set bench [timecell::measure::parse_figures [file join $folder run.log] {leak_low leak_high}]
+            set params [deck_params $deck]
+            foreach {state edge} {low rise_at high fall_at} {
+                set time [expr {[spice_value $edge $params] - 10e-12}]
+                set op [dict get [operating_point [file join $::work op $cell $corner $name $state] [state_deck $deck $time]] vdut]
+                set term [dict get $bench leak_$state]
+                if {abs($term - $op) <= 0.02 * abs($op)} {
+                    lappend result $name-$corner-$state-ok
+                } else {
+                    lappend result [format "%s-%s-%s-%.4g-against-%.4g" $name $corner $state $term $op]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+test measure-8.1 {the helpers read parameters and hold a pwl at its level} -body {
+    set params [deck_params ".param vdd=1.2\n.param ramp=50p rise_at={100p+ramp}"]
+    set points {0 0 {rise_at} 0 {rise_at+ramp} {vdd}}
+    lmap value [list [spice_value {{rise_at+ramp/2}} $params] [pwl_level $points $params 0] \
+        [pwl_level $points $params 175e-12] [pwl_level $points $params 1e-9]] {format %.6g $value}
+} -result {1.75e-10 0 0.6 1.2}
+
+test measure-8.2 {inv_gr_4 and sg13g2_inv_4: the bench's leakage is the operating point's} -body {
+    leakage_against_op inv_gr_4
+} -result {inv_gr_4-tt-low-ok inv_gr_4-tt-high-ok sg13g2_inv_4-tt-low-ok sg13g2_inv_4-tt-high-ok inv_gr_4-ss-low-ok inv_gr_4-ss-high-ok sg13g2_inv_4-ss-low-ok sg13g2_inv_4-ss-high-ok}
+
+test measure-8.3 {tdc_dly_1 and sg13g2_buf_1: the bench's leakage is the operating point's} -body {
+    leakage_against_op tdc_dly_1
+} -result {tdc_dly_1-tt-low-ok tdc_dly_1-tt-high-ok sg13g2_buf_1-tt-low-ok sg13g2_buf_1-tt-high-ok tdc_dly_1-ss-low-ok tdc_dly_1-ss-high-ok sg13g2_buf_1-ss-low-ok sg13g2_buf_1-ss-high-ok}
+
+test measure-8.4 {dco_stage_1 and sg13g2_inv_1: the bench's leakage is the operating point's} -body {
+    leakage_against_op dco_stage_1
+} -result {dco_stage_1-tt-low-ok dco_stage_1-tt-high-ok sg13g2_inv_1-tt-low-ok sg13g2_inv_1-tt-high-ok dco_stage_1-ss-low-ok dco_stage_1-ss-high-ok sg13g2_inv_1-ss-low-ok sg13g2_inv_1-ss-high-ok}
+
 cleanupTests

@@ -414,4 +414,26 @@ test register-7.3 {a missing or garbled figures file fails} -body {
         [string match "garbled line in *" [expect_fail timecell::measure::read_figure_lines $garbled dfrbp_dice_1]]
 } -result {1 1}
 
+# The plain run at ss with measures of its own: Q where each RESET_B edge
+# of the main register crosses 90 % falling, read apart from the bench's
+# figures. A reset that starts while Q still rises from its capture gives a
+# RESET_B-to-Q that no settled register has.
+test register-7.4 {Q stands past 90 % of VDD when RESET_B falls, at ss} -body {
+    set ss [timecell::measure::corner $limits ss]
+    set vdd [dict get $ss vdd]
+    set storage [timecell::storage::read dfrbp_dice_1]
+    set deck [timecell::measure::deck [timecell::measure::read_bench $bench] $ss [list [built_netlist]]]
+    set deck [timecell::measure::set_params $deck {trials 0}]
+    set added [timecell::measure::leakage_ics $storage $vdd]
+    foreach count {1 2} {
+        lappend added ".meas tran q_at_reset_$count find v(q) when v(rb)=[expr {0.9 * $vdd}] fall=$count"
+    }
+    set log [timecell::measure::simulate [file join $work reset_ss] [timecell::measure::add_lines $deck $added]]
+    set v [timecell::measure::parse_figures $log {q_at_reset_1 q_at_reset_2} [timecell::measure::trial_measures]]
+    lmap count {1 2} {
+        set level [dict get $v q_at_reset_$count]
+        expr {$level >= 0.9 * $vdd ? "reset$count-settled" : "reset$count-at-[format %.3f [expr {$level / $vdd}]]-vdd"}
+    }
+} -result {reset1-settled reset2-settled}
+
 cleanupTests

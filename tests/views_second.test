@@ -92,4 +92,76 @@ test views-second-2.3 {the datasheet's pin capacitance is the Liberty's in fF} -
     expr {abs([lindex $row 3] - 1000.0 * $capacitance) < 0.006}
 } -result 1
 
+# LEAKAGE
+# Against the Liberty that timecell views wrote in this build, before the
+# unit tests: each state's leakage must be VDD times the current of every
+# source at the DC operating point of the characteriser's own leakage deck.
+# A read while the transient still moves away from that point is off.
+
+# shard views-second-3.*
+proc leakage_against_op {name corner} {
+    set limits [file join $::projectRoot signoff timecell.limits.toml]
+    set info [timecell::measure::corner $limits $corner]
+    set vdd [dict get $info vdd]
+    if {[string match sg13g2_* $name]} {
+        set functions [dict get [timecell::views::read_kit_functions [file join $::projectRoot signoff kit_reference.function.tcl]] $name]
+        set netlist [built [list build kit_reference extracted $name.spice]]
+        set liberty [built [list build kit_reference lib kit_reference_$corner.lib]]
+    } else {
+        set functions [timecell::views::read_functions [file join $::projectRoot cells $name function.tcl]]
+        set netlist [built [list build extracted $name.spice]]
+        set liberty [built [list build views lib timecell_$corner.lib]]
+    }
+    set description [timecell::views::describe $name $netlist $functions]
+    set currents [operating_point [file join $::work op $name $corner] [timecell::views::leakage_deck $description $info]]
+
+    set written [dict create]
+    set cell [timecell::liberty::group [timecell::read_file $liberty] cell $name]
+    foreach group [timecell::liberty::groups $cell leakage_power] {
+        if {![regexp {\mvalue\s*:\s*([^;\s]+)\s*;} $group -> value] || ![regexp {\mwhen\s*:\s*"([^"]*)"} $group -> when]} {
+            error "a leakage group of $name in $liberty lacks its value or when"
+        }
+        dict set written $when $value
+    }
+    set result {}
+    set index 0
+    foreach state [timecell::views::states [dict get $description inputs]] {
+        set when [timecell::views::when $state]
+        set current [dict get $currents vdd_$index]
+        if {[dict exists $currents vhigh_$index]} {
+            set current [expr {$current + [dict get $currents vhigh_$index]}]
+        }
+        set op [expr {-$current * $vdd * 1e12}]
+        if {![dict exists $written $when]} {
+            lappend result "$when-missing"
+        } elseif {abs([dict get $written $when] - $op) > 0.01 * abs($op)} {
+            lappend result [format "%s-%s-%.4g-against-%.4g" $corner $when [dict get $written $when] $op]
+        }
+        incr index
+    }
+    if {$index != [dict size $written]} {
+        lappend result "[dict size $written]-groups-for-$index-states"
+    }
+    return $result
+}
+
+test views-second-3.1 {tdc_dly_1: every state's leakage in the Liberty is the DC operating point's} -body {
+    concat [leakage_against_op tdc_dly_1 tt] [leakage_against_op tdc_dly_1 ss]
+} -result {}
+
+test views-second-3.2 {inv_gr_4 and dco_stage_1: every state's leakage is the DC operating point's} -body {
+    concat [leakage_against_op inv_gr_4 tt] [leakage_against_op inv_gr_4 ss] \
+        [leakage_against_op dco_stage_1 tt] [leakage_against_op dco_stage_1 ss]
+} -result {}
+
+test views-second-3.3 {the kit references: every state's leakage is the DC operating point's} -body {
+    set result {}
+    foreach name {sg13g2_buf_1 sg13g2_inv_4 sg13g2_inv_1} {
+        foreach corner {tt ss} {
+            lappend result {*}[lmap item [leakage_against_op $name $corner] {string cat $name- $item}]
+        }
+    }
+    set result
+} -result {}
+
 cleanupTests
