@@ -49,6 +49,15 @@ Vindown adown 0 pwl(0 0 {rise_at} 0 {rise_at+ramp} {vdd*0.95} {fall_at} {vdd*0.9
 Xdutdown adown 0 0 0 ydown vdown 0 dco_stage_1
 Xnextdown ydown 0 0 0 zdown vdown 0 dco_stage_1
 
+* LEAKAGE OF EACH INPUT STATE AT CODE 0
+* Each state's leakage is the current of the stage's own source at the
+* operating point, the transient's first point: with A low it is the
+* switching copy's own, and a copy of the stage and the next stage holds A
+* high.
+Vleakhigh vleakhigh 0 {vdd}
+Xleakhigh vnom 0 0 0 yhigh vleakhigh 0 dco_stage_1
+Xnexthigh yhigh 0 0 0 zhigh vnom 0 dco_stage_1
+
 .tran 0.5p 2200p
 
 * DELAYS, 50 % TO 50 %
@@ -78,8 +87,8 @@ Xnextdown ydown 0 0 0 zdown vdown 0 dco_stage_1
 * The window holds 1000 ps in each input state, so the leakage of each state
 * is taken off for 1000 ps.
 .meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
-.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
-.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+.meas tran leak_low find i(vdut) at=0
+.meas tran leak_high find i(vleakhigh) at=0
 
 * FIGURES AT CODE 0
 .meas tran delay_rise_ps param='rise_0_s*1e12'

@@ -26,13 +26,13 @@ dfrbp_dice_1: CLK-to-Q, Q transition, setup and hold trials, reset, pin charge, 
 .param trials=0
 .param ts_rise=1200p ts_fall=1200p th_rise=600p th_fall=600p
 .param setup_lo=-200p setup_hi=1200p hold_lo=-1200p hold_hi=600p
-.param tstop=41.5n trial_stop=6n
+.param tstop=46.5n trial_stop=6n
 
 .if (trials == 0)
 
 * MAIN REGISTER
 * Its own supply, CLK and D sources, so that their charges are its own.
-* CLK rises at 2, 6, ... 26 ns and at 38 ns and falls 2 ns later (at 41 ns
+* CLK rises at 2, 6, ... 26 ns and at 38 ns and falls 2 ns later (at 46 ns
 * the last time). D changes 0.6 ns after a falling CLK edge.
 *   2 ns       D = 1 since 1 ns, Q rises (first capture after reset)
 *   6 ns       D = 0, Q falls
@@ -45,7 +45,7 @@ dfrbp_dice_1: CLK-to-Q, Q transition, setup and hold trials, reset, pin charge, 
 *  31.5 ns     RESET_B falls with CLK low, Q falls; RESET_B rises at 33 ns
 *  33.5 ns     D falls
 *  38 ns       D = 1 since 37 ns, Q rises
-*  39 ns       RESET_B falls with CLK high, Q falls; RESET_B rises at 40.5 ns
+*  42 ns       RESET_B falls with CLK high, Q falls; RESET_B rises at 45 ns
 Vff vff 0 {vdd}
 Vclk clk 0 pwl(0 0
 + {2n-ramp/2} 0 {2n+ramp/2} {vdd} {4n-ramp/2} {vdd} {4n+ramp/2} 0
@@ -55,7 +55,7 @@ Vclk clk 0 pwl(0 0
 + {18n-ramp/2} 0 {18n+ramp/2} {vdd} {20n-ramp/2} {vdd} {20n+ramp/2} 0
 + {22n-ramp/2} 0 {22n+ramp/2} {vdd} {24n-ramp/2} {vdd} {24n+ramp/2} 0
 + {26n-ramp/2} 0 {26n+ramp/2} {vdd} {28n-ramp/2} {vdd} {28n+ramp/2} 0
-+ {38n-ramp/2} 0 {38n+ramp/2} {vdd} {41n-ramp/2} {vdd} {41n+ramp/2} 0)
++ {38n-ramp/2} 0 {38n+ramp/2} {vdd} {46n-ramp/2} {vdd} {46n+ramp/2} 0)
 Vd d 0 pwl(0 0
 + {1n-ramp/2} 0 {1n+ramp/2} {vdd}
 + {4.6n-ramp/2} {vdd} {4.6n+ramp/2} 0
@@ -67,7 +67,7 @@ Vd d 0 pwl(0 0
 Vrb rb 0 pwl(0 0
 + {0.5n-ramp/2} 0 {0.5n+ramp/2} {vdd}
 + {31.5n-ramp/2} {vdd} {31.5n+ramp/2} 0 {33n-ramp/2} 0 {33n+ramp/2} {vdd}
-+ {39n-ramp/2} {vdd} {39n+ramp/2} 0 {40.5n-ramp/2} 0 {40.5n+ramp/2} {vdd})
++ {42n-ramp/2} {vdd} {42n+ramp/2} 0 {45n-ramp/2} 0 {45n+ramp/2} {vdd})
 Xff clk d rb q qn vff 0 dfrbp_dice_1
 Cq q 0 {cq}
 Cqn qn 0 {cq}
@@ -134,8 +134,15 @@ Cqnhf qnhf 0 {cq}
 .meas tran tq_fall_s trig v(q) val={0.8*vdd} td=13.5n fall=1 targ v(q) val={0.2*vdd} td=13.5n fall=1
 
 * RESET_B TO Q
+* A reset must start from a settled Q = 1 and last until Q has cleared, at
+* ss too, where the capture at 38 ns takes about 1 ns; timecell measure
+* reads Q where RESET_B leaves 90 % and reaches 10 % of VDD.
 .meas tran rq_low_s trig v(rb) val={vdd/2} td=31n fall=1 targ v(q) val={vdd/2} td=31n fall=1
-.meas tran rq_high_s trig v(rb) val={vdd/2} td=38.5n fall=1 targ v(q) val={vdd/2} td=38.5n fall=1
+.meas tran rq_high_s trig v(rb) val={vdd/2} td=41.5n fall=1 targ v(q) val={vdd/2} td=41.5n fall=1
+.meas tran q_before_reset_low_v find v(q) when v(rb)={0.9*vdd} td=31n fall=1
+.meas tran q_after_reset_low_v find v(q) when v(rb)={0.1*vdd} td=31n rise=1
+.meas tran q_before_reset_high_v find v(q) when v(rb)={0.9*vdd} td=41.5n fall=1
+.meas tran q_after_reset_high_v find v(q) when v(rb)={0.1*vdd} td=41.5n rise=1
 
 * PIN CHARGE
 * drawn by CLK over its rising edge at 10 ns, and by D over its rising edge

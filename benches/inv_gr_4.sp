@@ -51,6 +51,21 @@ Xregdown1 ydown 0 rbdown qregdown1 qnregdown1 vdown 0 dfrbp_dice_1
 Xregdown2 ydown vdown rbdown qregdown2 qnregdown2 vdown 0 dfrbp_dice_1
 Xregdown3 ydown vdown rbdown qregdown3 qnregdown3 vdown 0 dfrbp_dice_1
 
+* LEAKAGE OF EACH INPUT STATE
+* Each state's leakage is the current of the stage's own source at an
+* operating point with the registers in reset, so that what they store, and
+* the current into their CLK pins with it, is set. RESET_B is low at the
+* transient's first point, the operating point: with A low it is the
+* switching copy's own, and a copy of the inverter and its registers holds
+* A high. A window of the switching copy does not give the leakage: the
+* CLK pins still draw tens of uA there.
+Vleakhigh vleakhigh 0 {vdd}
+Xleakhigh vnom yhigh vleakhigh 0 inv_gr_4
+Xreghigh0 yhigh 0 rb qreghigh0 qnreghigh0 vnom 0 dfrbp_dice_1
+Xreghigh1 yhigh 0 rb qreghigh1 qnreghigh1 vnom 0 dfrbp_dice_1
+Xreghigh2 yhigh vnom rb qreghigh2 qnreghigh2 vnom 0 dfrbp_dice_1
+Xreghigh3 yhigh vnom rb qreghigh3 qnreghigh3 vnom 0 dfrbp_dice_1
+
 .tran 0.5p 2200p
 
 * DELAYS, 50 % TO 50 %
@@ -66,8 +81,8 @@ Xregdown3 ydown vdown rbdown qregdown3 qnregdown3 vdown 0 dfrbp_dice_1
 * The window holds 1000 ps in each input state, so the leakage of each state
 * is taken off for 1000 ps.
 .meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
-.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
-.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+.meas tran leak_low find i(vdut) at=0
+.meas tran leak_high find i(vleakhigh) at=0
 
 * FIGURES
 .meas tran delay_rise_ps param='rise_s*1e12'

@@ -43,6 +43,22 @@ Xnextdown xdown ydown vdown 0 tdc_dly_1
 Xregdown 0 xdown vdown qregdown qnregdown vdown 0 dfrbp_dice_1
 Xregnextdown 0 ydown vdown qregnextdown qnregnextdown vdown 0 dfrbp_dice_1
 
+* LEAKAGE OF EACH INPUT STATE
+* Each state's leakage is the current of the stage's own source at an
+* operating point, the transient's first point, of a copy of the stage and
+* its load, the next stage and the tap register, with A held low or high.
+* Their registers are held in reset, so that what they store, and the
+* current into their D pins with it, is set. A window of the switching copy
+* does not give the leakage: at ss the D pin still draws uA there.
+Vleaklow vleaklow 0 {vdd}
+Xleaklow 0 xlow vleaklow 0 tdc_dly_1
+Xnextlow xlow ylow vnom 0 tdc_dly_1
+Xreglow 0 xlow 0 qreglow qnreglow vnom 0 dfrbp_dice_1
+Vleakhigh vleakhigh 0 {vdd}
+Xleakhigh vnom xhigh vleakhigh 0 tdc_dly_1
+Xnexthigh xhigh yhigh vnom 0 tdc_dly_1
+Xreghigh 0 xhigh 0 qreghigh qnreghigh vnom 0 dfrbp_dice_1
+
 .tran 0.5p 2200p
 
 * DELAYS, 50 % TO 50 %
@@ -57,8 +73,8 @@ Xregnextdown 0 ydown vdown qregnextdown qnregnextdown vdown 0 dfrbp_dice_1
 * The window holds 1000 ps in each input state, so the leakage of each state
 * is taken off for 1000 ps.
 .meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
-.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
-.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+.meas tran leak_low find i(vleaklow) at=0
+.meas tran leak_high find i(vleakhigh) at=0
 
 * FIGURES
 .meas tran delay_rise_ps param='rise_s*1e12'

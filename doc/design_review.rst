@@ -11,7 +11,8 @@ D15 to D18 from building ``timecell views``. Rows Q1 to Q5 are the review of
 the critical-charge plan after the register was drawn, and rows D19 to D21
 come from building ``timecell qcrit``. Rows D22 to D26 come from
 measuring dfrbp_dice_1 beside the kit flip-flop and loading the delay
-stages with it, and rows D27 to D36 from its fourth revision. Each row gives the failing case, its severity, the fix or
+stages with it, rows D27 to D36 from its fourth revision, and row D37 from figures read
+before the circuit had settled. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Where the part is
 not built yet, the row names the pending row that holds it.
 
@@ -572,6 +573,13 @@ not built yet, the row names the pending row that holds it.
      - low
      - Each storage node is paired with a shared net once.
      - ``qcrit-5.11``.
+   * - D37
+     - RESET_B-to-Q with CLK high at ss, the delay benches' leakage and one
+       Liberty leakage were read before the circuit settled.
+     - medium
+     - Resets start from a settled Q; leakage is read at operating points.
+     - ``register-4.12`` to ``4.15``, ``register-7.4``, ``measure-8.*``,
+       ``views-second-3.*``.
    * - L1
      - The plan check carried its own TOML parser, about 450 of its 900
        lines, beside ``timecell::read_toml``, so two readers could disagree

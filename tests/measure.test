@@ -358,8 +358,11 @@ test measure-7.1 {VDD sensitivity agrees with two plain delay runs} -body {
 # bench takes the leakage of each input state off its energy: it must be
 # the current of the stage's own source at the operating point of that
 # state, every source of the bench held at its level 10 ps before the input
-# edge that ends the state. A window of the transient that still carries
-# the loads' charge is off by orders of magnitude.
+# edge that ends the state and every register's RESET_B held low. The
+# current into a register's pins depends on what it stores, and in
+# inv_gr_4 at tt two operating points that differ only there were 28 %
+# apart. A window of the transient that still carries the loads' charge is
+# off by orders of magnitude.
 
 # The deck's .param values, as text.
 proc deck_params {deck} {
@@ -417,13 +420,22 @@ proc pwl_level {points params time} {
     return [lindex $before 1]
 }
 
-# The deck with every pwl source held at its level at the time.
+# The deck with every pwl source held at its level at the time, and the
+# RESET_B pin of every register tied low.
 proc state_deck {deck time} {
     set params [deck_params $deck]
+    set ports [timecell::measure::ports [file join $::projectRoot build extracted dfrbp_dice_1.spice] dfrbp_dice_1]
+    set reset [expr {[lsearch -exact $ports RESET_B] + 1}]
+    if {!$reset} {
+        error "dfrbp_dice_1 has no RESET_B pin"
+    }
     set lines {}
     foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} $line]
         if {[regexp -nocase {^\s*(v\S*\s+\S+\s+\S+)\s+pwl\s*\((.*)\)\s*$} $line -> head points]} {
             set line "$head [pwl_level $points $params $time]"
+        } elseif {[regexp -nocase {^x} [lindex $words 0]] && [lindex $words end] eq "dfrbp_dice_1"} {
+            set line [join [lreplace $words $reset $reset 0]]
         }
         lappend lines $line
     }

@@ -243,6 +243,33 @@ test register-4.11 {a charge in coulombs or a leakage in watts lacks its prefix 
             [expect_fail timecell::measure::parse_figures [trial_log watt "leak_q0_nw = 7.4e-10\n"] leak_q0_nw]]
 } -result {1 1}
 
+# RESET LEVELS
+# Q where each RESET_B edge starts must be past 90 % of VDD before the
+# reset and within 10 % after it, at VDD = 1.2 V.
+
+set levels {q_before_reset_low_v 1.2 q_after_reset_low_v 0.0
+            q_before_reset_high_v 1.2 q_after_reset_high_v 0.0 clk_q_rise_ps 300.0}
+
+test register-4.12 {levels just inside 90 % and 10 % pass and leave the figures} -body {
+    set just [dict merge $levels {q_before_reset_low_v 1.081 q_after_reset_low_v 0.119
+                                  q_before_reset_high_v 1.081 q_after_reset_high_v 0.119}]
+    timecell::measure::settled_resets $just 1.2 plain.log
+} -result {clk_q_rise_ps 300.0}
+
+test register-4.13 {Q just short of 90 % where RESET_B falls fails, with CLK high and with CLK low} -body {
+    list [expect_fail timecell::measure::settled_resets [dict replace $levels q_before_reset_high_v 1.079] 1.2 plain.log] \
+        [expect_fail timecell::measure::settled_resets [dict replace $levels q_before_reset_low_v 1.079] 1.2 plain.log]
+} -result {{Q is at 1.079 V where RESET_B falls with CLK high in plain.log, not above 90 % of VDD} {Q is at 1.079 V where RESET_B falls with CLK low in plain.log, not above 90 % of VDD}}
+
+test register-4.14 {Q just over 10 % where RESET_B rises fails} -body {
+    list [expect_fail timecell::measure::settled_resets [dict replace $levels q_after_reset_high_v 0.121] 1.2 plain.log] \
+        [expect_fail timecell::measure::settled_resets [dict replace $levels q_after_reset_low_v 0.121] 1.2 plain.log]
+} -result {{Q is at 0.121 V where RESET_B rises with CLK high in plain.log, not below 10 % of VDD} {Q is at 0.121 V where RESET_B rises with CLK low in plain.log, not below 10 % of VDD}}
+
+test register-4.15 {a missing level fails} -body {
+    expect_fail timecell::measure::settled_resets [dict remove $levels q_after_reset_low_v] 1.2 plain.log
+} -result {the bench printed no q_after_reset_low_v in plain.log}
+
 # BENCH PARAMETERS
 
 test register-5.1 {the register bench is one, the delay benches are not} -body {

@@ -8,6 +8,10 @@ namespace eval timecell::measure {
     variable registerFigures {clk_q_rise_ps clk_q_fall_ps q_trans_rise_ps q_trans_fall_ps
                               reset_q_clk_low_ps reset_q_clk_high_ps clk_charge_ff d_charge_ff
                               energy_toggle_fj energy_const_fj leak_q0_nw leak_q1_nw}
+    # Q where each reset's RESET_B leaves 90 % and reaches 10 % of VDD, and
+    # the Q it must stand at there
+    variable resetLevels {q_before_reset_low_v 1 q_after_reset_low_v 0
+                          q_before_reset_high_v 1 q_after_reset_high_v 0}
     variable searchFigures {setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps}
     variable worstFigures {clk_q_ps {clk_q_rise_ps clk_q_fall_ps}
                            setup_ps {setup_rise_ps setup_fall_ps}
@@ -653,6 +657,7 @@ proc timecell::measure::add_lines {deck added} {
 # figures.
 proc timecell::measure::measure_register {folder deck storage vdd} {
     variable registerFigures
+    variable resetLevels
     variable leakRegisters
     variable trials
     variable worstFigures
@@ -674,7 +679,9 @@ proc timecell::measure::measure_register {folder deck storage vdd} {
     # the plain run: the main and leakage registers
     set plainDeck [add_lines [set_params $deck {trials 0}] [leakage_ics $storage $vdd]]
     set log [simulate [file join $folder plain] $plainDeck]
-    set values [parse_figures $log [list {*}$registerFigures leak_state_q0_v leak_state_q1_v] [trial_measures]]
+    set values [parse_figures $log [list {*}$registerFigures {*}[dict keys $resetLevels] \
+        leak_state_q0_v leak_state_q1_v] [trial_measures]]
+    set values [settled_resets $values $vdd $log]
     foreach {state q} {leak_state_q0_v 0 leak_state_q1_v 1} {
         set level [dict get $values $state]
         if {($q && $level < 0.9 * $vdd) || (!$q && $level > 0.1 * $vdd)} {
@@ -692,6 +699,26 @@ proc timecell::measure::measure_register {folder deck storage vdd} {
     }
     foreach {name pair} $worstFigures {
         dict set values $name [worst [lmap figure $pair {dict get $values $figure}]]
+    }
+    return $values
+}
+
+# The plain run's figures without the reset levels, once each level is
+# past 90 % or 10 % of VDD as it must be. A reset that starts before Q has
+# settled, or ends before Q has cleared, gives no RESET_B-to-Q.
+proc timecell::measure::settled_resets {values vdd log} {
+    variable resetLevels
+    dict for {name q} $resetLevels {
+        if {![dict exists $values $name]} {
+            timecell::fail "the bench printed no $name in $log"
+        }
+        set level [dict get $values $name]
+        if {($q && $level < 0.9 * $vdd) || (!$q && $level > 0.1 * $vdd)} {
+            set edge [expr {[string match *before* $name] ? "falls" : "rises"}]
+            set clk [expr {[string match *high* $name] ? "high" : "low"}]
+            timecell::fail "Q is at [format %.4g $level] V where RESET_B $edge with CLK $clk in $log, not [expr {$q ? "above 90" : "below 10"}] % of VDD"
+        }
+        dict unset values $name
     }
     return $values
 }

@@ -607,7 +607,10 @@ proc timecell::views::pin_deck {description corner} {
     return [join $lines \n]\n
 }
 
-# Power from every source in each input state, outputs open.
+# Power from every source in each input state, outputs open, read at the
+# transient's first point, which is the DC operating point. The transient
+# can leave that point for a while after it starts, so a read a few ps in
+# is not the leakage.
 proc timecell::views::leakage_deck {description corner} {
     set name [dict get $description name]
     set lines [header "$name: leakage at [dict get $corner name]" $corner [dict get $description netlist]]
@@ -622,10 +625,10 @@ proc timecell::views::leakage_deck {description corner} {
         lappend lines "" "* [when $state]"
         lappend lines "Vdd_$index vdd_$index 0 {vdd}"
         lappend lines [instance Xcell_$index $description $nets]
-        lappend lines ".meas tran supply_$index find i(Vdd_$index) at=5p"
+        lappend lines ".meas tran supply_$index find i(Vdd_$index) at=0"
         if {$high} {
             lappend lines "Vhigh_$index high_$index 0 {vdd}"
-            lappend lines ".meas tran input_$index find i(Vhigh_$index) at=5p"
+            lappend lines ".meas tran input_$index find i(Vhigh_$index) at=0"
         }
         incr index
     }

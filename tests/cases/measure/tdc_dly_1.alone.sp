@@ -36,6 +36,16 @@ Xnextdown xdown ydown vdown 0 tdc_dly_1
 Cregdown xdown 0 {cd}
 Cregnextdown ydown 0 {cd}
 
+* LEAKAGE OF EACH INPUT STATE
+Vleaklow vleaklow 0 {vdd}
+Xleaklow 0 xlow vleaklow 0 tdc_dly_1
+Xnextlow xlow ylow vnom 0 tdc_dly_1
+Creglow xlow 0 {cd}
+Vleakhigh vleakhigh 0 {vdd}
+Xleakhigh vnom xhigh vleakhigh 0 tdc_dly_1
+Xnexthigh xhigh yhigh vnom 0 tdc_dly_1
+Creghigh xhigh 0 {cd}
+
 .tran 0.5p 2200p
 
 * DELAYS, 50 % TO 50 %
@@ -48,8 +58,8 @@ Cregnextdown ydown 0 {cd}
 
 * ENERGY
 .meas tran charge integ i(vdut) from={rise_at-50p} to={fall_at+950p}
-.meas tran leak_low avg i(vdut) from={rise_at-100p} to={rise_at-10p}
-.meas tran leak_high avg i(vdut) from={fall_at-100p} to={fall_at-10p}
+.meas tran leak_low find i(vleaklow) at=0
+.meas tran leak_high find i(vleakhigh) at=0
 
 * FIGURES
 .meas tran delay_rise_ps param='rise_s*1e12'
