@@ -45,13 +45,13 @@ library (timecell_ss) {
   }
   cell (tdc_dly_1) {
     area : 16.3296;
-    cell_leakage_power : 407.207;
+    cell_leakage_power : 437.871;
     leakage_power () {
       value : 478.1;
       when : "!A";
     }
     leakage_power () {
-      value : 336.314;
+      value : 397.643;
       when : "A";
     }
     pin (A) {
@@ -263,7 +263,7 @@ library (timecell_ss) {
       when : "!A&T0&!T1&!T2";
     }
     leakage_power () {
-      value : 402.562;
+      value : 402.561;
       when : "!A&T0&!T1&T2";
     }
     leakage_power () {
@@ -295,7 +295,7 @@ library (timecell_ss) {
       when : "A&T0&!T1&!T2";
     }
     leakage_power () {
-      value : 798.186;
+      value : 798.187;
       when : "A&T0&!T1&T2";
     }
     leakage_power () {
@@ -303,7 +303,7 @@ library (timecell_ss) {
       when : "A&T0&T1&!T2";
     }
     leakage_power () {
-      value : 512.579;
+      value : 512.581;
       when : "A&T0&T1&T2";
     }
     pin (A) {

@@ -45,13 +45,13 @@ library (timecell_tt) {
   }
   cell (tdc_dly_1) {
     area : 16.3296;
-    cell_leakage_power : 87.077;
+    cell_leakage_power : 87.1011;
     leakage_power () {
-      value : 94.7464;
+      value : 94.7463;
       when : "!A";
     }
     leakage_power () {
-      value : 79.4076;
+      value : 79.456;
       when : "A";
     }
     pin (A) {
@@ -143,9 +143,9 @@ library (timecell_tt) {
   }
   cell (inv_gr_4) {
     area : 19.9584;
-    cell_leakage_power : 216.533;
+    cell_leakage_power : 216.534;
     leakage_power () {
-      value : 128.27;
+      value : 128.271;
       when : "!A";
     }
     leakage_power () {
@@ -243,39 +243,39 @@ library (timecell_tt) {
     area : 38.1024;
     cell_leakage_power : 99.8818;
     leakage_power () {
-      value : 39.8114;
+      value : 39.8104;
       when : "!A&!T0&!T1&!T2";
     }
     leakage_power () {
-      value : 35.4233;
+      value : 35.4232;
       when : "!A&!T0&!T1&T2";
     }
     leakage_power () {
-      value : 37.6175;
+      value : 37.6167;
       when : "!A&!T0&T1&!T2";
     }
     leakage_power () {
-      value : 33.2293;
+      value : 33.2289;
       when : "!A&!T0&T1&T2";
     }
     leakage_power () {
-      value : 38.7143;
+      value : 38.7142;
       when : "!A&T0&!T1&!T2";
     }
     leakage_power () {
-      value : 34.3255;
+      value : 34.3259;
       when : "!A&T0&!T1&T2";
     }
     leakage_power () {
-      value : 36.5197;
+      value : 36.5204;
       when : "!A&T0&T1&!T2";
     }
     leakage_power () {
-      value : 32.1325;
+      value : 32.1314;
       when : "!A&T0&T1&T2";
     }
     leakage_power () {
-      value : 80.0799;
+      value : 80.0798;
       when : "A&!T0&!T1&!T2";
     }
     leakage_power () {
@@ -287,11 +287,11 @@ library (timecell_tt) {
       when : "A&!T0&T1&!T2";
     }
     leakage_power () {
-      value : 223.586;
+      value : 223.587;
       when : "A&!T0&T1&T2";
     }
     leakage_power () {
-      value : 103.997;
+      value : 103.998;
       when : "A&T0&!T1&!T2";
     }
     leakage_power () {
@@ -299,11 +299,11 @@ library (timecell_tt) {
       when : "A&T0&!T1&T2";
     }
     leakage_power () {
-      value : 151.834;
+      value : 151.833;
       when : "A&T0&T1&!T2";
     }
     leakage_power () {
-      value : 247.504;
+      value : 247.505;
       when : "A&T0&T1&T2";
     }
     pin (A) {

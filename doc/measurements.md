@@ -1,6 +1,6 @@
 # Measurements
 
-Every figure here comes from `make measure JOBS=4` on the sources of commit 09d9fa1 (its eight measure runs, after `make cells`), run on 2026-12-20 on the 8-core development machine while other work shared it (4 min 6 s of wall time, 14.3 core-min). It runs `timecell measure` for each configured cell at the two locked corners, tt (1.2 V, 25 C) and ss (1.08 V, 125 C). Both the cell and its kit reference are simulated on the netlist that `signoff extract` wrote from their layouts, with the same bench, so the two columns are comparable. Areas are from the abstracts: ours from the LEF that `timecell layout` wrote, the kit's from its LEF.
+Every figure here comes from `make measure JOBS=8` on commit 8b7b2b5 (its eight measure runs, after `make cells`), run on 2026-12-20 on the 8-core development machine (4 min 23 s of wall time, 19.3 core-min). It runs `timecell measure` for each configured cell at the two locked corners, tt (1.2 V, 25 C) and ss (1.08 V, 125 C). Both the cell and its kit reference are simulated on the netlist that `signoff extract` wrote from their layouts, with the same bench, so the two columns are comparable. Areas are from the abstracts: ours from the LEF that `timecell layout` wrote, the kit's from its LEF.
 
 ## Benches
 
@@ -23,7 +23,7 @@ The registers are the extracted dfrbp_dice_1, as each tap and each STOP inverter
 | mismatch_ps | 6.52 | 2.14 | 9.69 | 17.14 | 5.35 | 1.71 |
 | mismatch_pct | 6.39 | 2.30 | 10.47 | 19.49 | 11.12 | 6.50 |
 | vdd_sensitivity_pct (% per %) | -1.79 | -1.73 | -1.63 | -1.60 | -1.56 | -1.21 |
-| energy_fj | 45.26 | 45.98 | 216.3 | 217.2 | 20.07 | 7.68 |
+| energy_fj | 45.66 | 46.32 | 192.5 | 193.2 | 20.07 | 7.68 |
 | area_um2 | 16.33 | 7.26 | 19.96 | 10.89 | 38.10 | 5.44 |
 
 ## Delay cells at ss
@@ -35,7 +35,7 @@ The registers are the extracted dfrbp_dice_1, as each tap and each STOP inverter
 | mismatch_ps | 14.58 | 6.74 | 7.31 | 20.94 | 4.69 | 2.30 |
 | mismatch_pct | 9.46 | 4.85 | 5.17 | 15.73 | 6.66 | 6.65 |
 | vdd_sensitivity_pct (% per %) | -1.95 | -1.85 | -2.01 | -1.94 | -1.87 | -1.47 |
-| energy_fj | 29.09 | 30.08 | 189.1 | 189.8 | 16.24 | 6.26 |
+| energy_fj | 35.59 | 36.38 | 162.1 | 162.7 | 16.24 | 6.26 |
 
 ## Trim of dco_stage_1
 
@@ -59,7 +59,7 @@ The delay is the mean of rise and fall at each trim code. The unit step is the d
 
 `benches/dfrbp_dice_1.sp` is a register bench: it sets the trial parameters, and `timecell measure` runs it in two parts, chosen by the deck's `.if` on `trials`. Every input is a 50 ps linear ramp, and Q and Q_N carry 10 fF each. The kit flip-flop runs the same deck, pins matched by name.
 
-- The plain run (41.5 ns) clocks a main register every 4 ns, with D changing 0.6 ns after each falling CLK edge: CLK-to-Q and the 20-80 % transition of Q at the third and fourth edges, RESET_B-to-Q with CLK low and with CLK high, and the energy. Beside it, two leakage registers sit with CLK low, RESET_B high and D equal to Q, one holding Q = 0 and one Q = 1.
+- The plain run (46.5 ns) clocks a main register every 4 ns, with D changing 0.6 ns after each falling CLK edge: CLK-to-Q and the 20-80 % transition of Q at the third and fourth edges, RESET_B-to-Q with CLK low and with CLK high, and the energy. Beside it, two leakage registers sit with CLK low, RESET_B high and D equal to Q, one holding Q = 0 and one Q = 1.
 - The trial runs (6 ns) hold four trial registers alone, one a trial: setup with D rising and falling before the CLK edge at 4 ns, and hold with D rising and falling after it. A trial captures in time when Q crosses 50 % no later than 1.1 times the plain run's CLK-to-Q of that edge and stands past 90 % or 10 % of VDD at 5.9 ns. The search checks that every trial captures at its bracket's high end and fails at its low end, then bisects all four together, 10 steps, to 2 ps (setup from -200 to 1200 ps, hold from -1200 to 600 ps), and reports the least time that captured. A run that fails its plain measures, or a bracket end on the wrong side, fails the command.
 
 | Figure | Unit | Definition |
@@ -91,7 +91,7 @@ A window after a clock edge does not give the leakage: the floating stack nodes 
 | hold_rise_ps | -213.9 | -22.27 |  |
 | hold_fall_ps | -213.9 | -34.57 |  |
 | reset_q_clk_low_ps | 625.5 | 242.1 | 2.58 |
-| reset_q_clk_high_ps | 856.6 | 253 | 3.39 |
+| reset_q_clk_high_ps | 860.1 | 253.2 | 3.40 |
 | clk_charge_ff | 29.38 | 3.299 | 8.90 |
 | d_charge_ff | 21.27 | 2.056 | 10.35 |
 | energy_toggle_fj | 256.5 | 72.85 | 3.52 |
@@ -113,7 +113,7 @@ A window after a clock edge does not give the leakage: the floating stack nodes 
 | hold_rise_ps | -363.3 | -24.02 |  |
 | hold_fall_ps | -326.4 | -46.88 |  |
 | reset_q_clk_low_ps | 904.3 | 391.2 | 2.31 |
-| reset_q_clk_high_ps | 526.1 | 403.2 | 1.30 |
+| reset_q_clk_high_ps | 1293 | 403.8 | 3.20 |
 | clk_charge_ff | 29.27 | 3.195 | 9.16 |
 | d_charge_ff | 21.08 | 1.998 | 10.55 |
 | energy_toggle_fj | 212.1 | 58.85 | 3.61 |

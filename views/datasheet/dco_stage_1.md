@@ -2,7 +2,7 @@
 
 Inverting DCO stage with binary-weighted trim inputs T0, T1, T2.
 
-Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 4f79a1a`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
+Function: Y = !A (Liberty syntax). The kit reference is sg13g2_inv_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 8b7b2b5`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
 ## Pins
 

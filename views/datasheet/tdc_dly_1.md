@@ -2,7 +2,7 @@
 
 Delay stage of the TDC line, X = A.
 
-Function: X = A (Liberty syntax). The kit reference is sg13g2_buf_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 4f79a1a`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
+Function: X = A (Liberty syntax). The kit reference is sg13g2_buf_1, characterised by the same runs on its own layout, extracted the same way as ours. Figures come from `timecell views on 8b7b2b5`, on the extracted netlists at tt (1.2 V, 25 C) and ss (1.08 V, 125 C).
 
 ## Pins
 
@@ -36,8 +36,8 @@ Energy is the internal energy of one rise and one fall of the output (from the s
 
 | Corner | Energy (fJ) | sg13g2_buf_1 (fJ) | Leakage (pW) | sg13g2_buf_1 (pW) |
 |---|---|---|---|---|
-| tt | 10.47 | 11.34 | 87.1 (79.4 to 94.7) | 100.9 (97.0 to 104.9) |
-| ss | 8.50 | 9.32 | 407.2 (336.3 to 478.1) | 525.6 (488.1 to 563.1) |
+| tt | 10.47 | 11.34 | 87.1 (79.5 to 94.7) | 100.9 (97.0 to 104.9) |
+| ss | 8.50 | 9.32 | 437.9 (397.6 to 478.1) | 525.8 (488.5 to 563.1) |
 
 ## Table indices
 
