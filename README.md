@@ -82,7 +82,7 @@ A bench in `benches/` is a plain ngspice deck that serves both `timecell measure
 
 `timecell measure` reads the corner from the locked limits, puts the corner's models, temperature, supply and the netlist from `signoff extract` in place of those lines, and runs ngspice with one thread in `build/measure/CELL/CORNER/NAME/`. The kit reference runs the same bench with every instance of the cell replaced by the reference, pins matched by name. Trim pins, which the reference lacks, are left open and the trim measures are dropped from its deck. Any ngspice error, failed measure, missing or garbled figure, or a delay, energy, charge or power printed without its unit's prefix fails the command. A bench that instantiates other cells of the library, as the delay benches load their outputs with dfrbp_dice_1, gets their extracted netlists too. The table is also written to `table.txt` in the corner's folder, and the figures one a line to `figures.txt`. `doc/measurements.md` holds the figures of the last full run.
 
-A register bench (`benches/dfrbp_dice_1.sp`) sets the trial parameters `ts_rise`, `ts_fall`, `th_rise`, `th_fall` and their brackets. `timecell measure` runs it once plainly (`trials=0`: CLK-to-Q, transitions, reset, pin charges, energy, and leakage from two registers whose storage nodes it sets with `.ic` from the cell's storage list), then with the trial registers alone (`trials=1`), bisecting setup and hold for D rising and falling together to 2 ps. A trial captures in time when Q crosses 50 % within 1.1 times the plain run's CLK-to-Q and settles past 90 % or 10 % of VDD. A bracket end on the wrong side, or a plain run whose register does not capture, fails the command.
+A register bench (`benches/dfrbp_dice_1.sp`) sets the trial parameters `ts_rise`, `ts_fall`, `th_rise`, `th_fall` and their brackets. `timecell measure` runs it once plainly (`trials=0`: CLK-to-Q, transitions, reset, pin charges, energy, and leakage from two registers whose storage nodes it sets with `.ic` from the cell's storage list), then with the trial registers alone (`trials=1`), bisecting setup and hold for D rising and falling together to 2 ps. A trial captures in time when Q crosses 50 % within 1.1 times the plain run's CLK-to-Q and settles past 90 % or 10 % of VDD. A bracket end on the wrong side, a plain run whose register does not capture, or a reset that starts before Q has settled or ends before Q has cleared, fails the command.
 
 ## Layout of a ringed cell
 

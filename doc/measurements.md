@@ -4,7 +4,7 @@ Every figure here comes from `make measure JOBS=8` on commit 8b7b2b5 (its eight 
 
 ## Benches
 
-Each delay bench drives A with an ideal linear ramp, 0 to 100 % of VDD in 50 ps. Delays are taken from 50 % of the input to 50 % of the output. The energy is the charge drawn from the cell's own supply over one rise and one fall of the input, times VDD, less the leakage of each input state over its 1000 ps of the window.
+Each delay bench drives A with an ideal linear ramp, 0 to 100 % of VDD in 50 ps. Delays are taken from 50 % of the input to 50 % of the output. The energy is the charge drawn from the cell's own supply over one rise and one fall of the input, times VDD, less the leakage of each input state over its 1000 ps of the window. That leakage is the current of the cell's own supply at an operating point of the state, with the registers of the load in reset, because the current into a register's pins depends on what it stores.
 
 | Cell | Load on the output |
 |---|---|
@@ -59,7 +59,7 @@ The delay is the mean of rise and fall at each trim code. The unit step is the d
 
 `benches/dfrbp_dice_1.sp` is a register bench: it sets the trial parameters, and `timecell measure` runs it in two parts, chosen by the deck's `.if` on `trials`. Every input is a 50 ps linear ramp, and Q and Q_N carry 10 fF each. The kit flip-flop runs the same deck, pins matched by name.
 
-- The plain run (46.5 ns) clocks a main register every 4 ns, with D changing 0.6 ns after each falling CLK edge: CLK-to-Q and the 20-80 % transition of Q at the third and fourth edges, RESET_B-to-Q with CLK low and with CLK high, and the energy. Beside it, two leakage registers sit with CLK low, RESET_B high and D equal to Q, one holding Q = 0 and one Q = 1.
+- The plain run (46.5 ns) clocks a main register every 4 ns, with D changing 0.6 ns after each falling CLK edge: CLK-to-Q and the 20-80 % transition of Q at the third and fourth edges, RESET_B-to-Q with CLK low and with CLK high, and the energy. Each reset starts from a settled Q = 1 and lasts until Q has cleared: `timecell measure` fails unless Q stands above 90 % of VDD where RESET_B falls through 90 % and below 10 % where it rises through 10 %. Beside it, two leakage registers sit with CLK low, RESET_B high and D equal to Q, one holding Q = 0 and one Q = 1.
 - The trial runs (6 ns) hold four trial registers alone, one a trial: setup with D rising and falling before the CLK edge at 4 ns, and hold with D rising and falling after it. A trial captures in time when Q crosses 50 % no later than 1.1 times the plain run's CLK-to-Q of that edge and stands past 90 % or 10 % of VDD at 5.9 ns. The search checks that every trial captures at its bracket's high end and fails at its low end, then bisects all four together, 10 steps, to 2 ps (setup from -200 to 1200 ps, hold from -1200 to 600 ps), and reports the least time that captured. A run that fails its plain measures, or a bracket end on the wrong side, fails the command.
 
 | Figure | Unit | Definition |
@@ -124,7 +124,7 @@ A window after a clock edge does not give the leakage: the floating stack nodes 
 
 - The CLK pin draws 8.9 times the kit's charge and D 10 times. The fourth revision has four clock inverters and one data gate where the third had eight and four, but most of both charges is now the wiring of CLK and D across the 44.64 um cell (the notes dfrbp_dice_1, Where the delay goes).
 - CLK-to-Q is 2.5 to 3.8 times the kit's at tt and setup 3.5 to 4.2 times, both worse than the third revision's. The slave pulls its nodes down only, so a node that rises follows through one 0.30 um DICE PMOS, and s1, which drives Q, and m1 carry the most wiring. Hold is 214 ps negative at tt.
-- Reset with CLK high takes 856.6 ps at tt and 526.1 ps at ss, where every other delay is slower at ss. No run here explains it.
+- Reset takes 625.5 ps with CLK low and 860.1 ps with CLK high at tt, and 904.3 and 1293 ps at ss, 2.3 to 3.4 times the kit's.
 - Energy is 3.5 times the kit's with D toggling and 2.3 times with D constant. Leakage is within 15 % of the kit's at tt, and at ss 0.72 and 1.05 times.
 - The kit's Liberty (typical, 1.2 V, 25 C) gives 2.80 fF on CLK, 1.55 fF on D, setup 112 and 115 ps and hold -56 and -32 ps at its smallest slews (18.6 ps). The bench reads 3.30 fF and 2.06 fF, which hold the Miller charge of the pins' first stages, and setup 162 and 149 ps, hold -22 and -35 ps, with 30 ps (20-80 %) input slews and the 10 % push-out.
 
@@ -145,6 +145,9 @@ The two missed rows stand in `signoff/pending` with these figures. Signoff's spe
 
 - A stand-in register of ideal elements (`tests/cases/measure/standins.tcl`) whose every figure follows from its elements: CLK-to-Q 156.9 ps, transition 13.9 ps, pin charges 7 and 5 fF, toggling energy 24.48 fJ, leakage 1.2 and 1.8 nW, setup 100 ps and hold -100 ps. The whole bench and search read them within 1.5 ps, 1 ps, 0.05 fF, 0.1 fJ and 0.01 nW, and setup and hold within 6 ps, because the bench's 10 ps largest step moves the stand-in's sharp capture. A stand-in with a slower fall and one with a slower rise give the worse CLK-to-Q from each edge; one that never captures fails the run.
 - On the extracted dfrbp_dice_1 at tt, against the figures of the measure run: a plain deck of its own (`tests/cases/measure/capture_dfrbp.sp`) 5 ps inside each setup and hold captures in time and 5 ps outside does not, judged by Q's level at 1.1 times the CLK-to-Q after the edge; and a DC operating point with `.nodeset` gives both leakages within 3 %.
+- On the extracted dfrbp_dice_1 at ss, the plain run with measures of its own reads Q where each RESET_B edge leaves 90 % (`register-7.4`): Q must stand above 90 % of VDD there.
+
+`tests/measure.test` compares the leakage that each delay bench takes off its energy, ours and the kit references', at tt and ss, with the current of the switching copy at the DC operating point of the same deck, every source held at its level 10 ps before the edge that ends the state and every register's RESET_B tied low (`measure-8.*`, within 2 %).
 
 ## Notes
 

@@ -40,6 +40,6 @@ The range covers fast edges and light loads. At the last slew and load OpenSTA e
 ## What the views do not hold
 
 - The datasheets name the run that made them (commit and whether the tree had changes), so they are not held to the rebuilt ones. Their figures come from the same results as the Liberty, which is held.
-- Energy, capacitance and leakage are compared by sign-off only within a factor of 1.35. Our own bound for energy is the 3 % test above. Capacitance and leakage have no tighter check of ours.
+- Energy, capacitance and leakage are compared by sign-off only within a factor of 1.35. Our own bound for energy is the 3 % test above. Each state's leakage, in the Liberty of every cell and kit reference at both corners, must lie within 1 % of the DC operating point of its leakage deck (`views-second-3.*`). Capacitance has no tighter check of ours.
 - The Liberty function may use ! & | ^, parentheses, 0 and 1. Liberty's AND by a space, and the ' and + and * forms, are refused with a message rather than read.
 - Constraint tables, three-state pins and sequential arcs are not characterised yet.
