@@ -8,8 +8,8 @@ namespace eval timecell::measure {
     variable registerFigures {clk_q_rise_ps clk_q_fall_ps q_trans_rise_ps q_trans_fall_ps
                               reset_q_clk_low_ps reset_q_clk_high_ps clk_charge_ff d_charge_ff
                               energy_toggle_fj energy_const_fj leak_q0_nw leak_q1_nw}
-    # Q where each reset's RESET_B leaves 90 % and reaches 10 % of VDD, and
-    # the Q it must stand at there
+    # Q where each reset's RESET_B falls through 90 % and rises through 10 %
+    # of VDD, and the Q it must stand at there
     variable resetLevels {q_before_reset_low_v 1 q_after_reset_low_v 0
                           q_before_reset_high_v 1 q_after_reset_high_v 0}
     variable searchFigures {setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps}
