@@ -4,6 +4,27 @@ CI must end within 60 minutes on the smallest machine, so we keep the budget in 
 
 ## Measured runs
 
+### 14dafbd and b1a305d: settled resets and leakage at operating points
+
+Both runs are `.ci/run` in a clean clone with an empty HOME, on 2026-12-20: the 8-core run on 14dafbd, the 2-core run under `taskset -c 0,1` on b1a305d, which changes only two comments. Beside the work of 5e1f2d6 they hold a static copy of each delay stage and its load for the leakage of each input state (four more registers in the inv_gr_4 bench, two in the tdc_dly_1 bench), a register bench whose plain run is 46.5 ns, and the new tests (`measure-8.*`, 24 operating points of the delay benches, 95 to 104 s; `register-7.4`, one plain run at ss; `views-second-3.*`).
+
+| Step | 8 cores, wall (s) | 2 cores, wall (s) |
+|---|---|---|
+| build | 42 | 68 |
+| measure | 269 | 641 |
+| views | 52 | 164 |
+| unit tests | 404 | 887 |
+| guard deck | 18 | 18 |
+| plan check | 1 | 0 |
+| signoff run, whole | 430 | 1150 |
+| signoff run of the kit references | 4 | 10 |
+| all of `.ci/run` | 1220 | 2939 |
+| CPU time of `.ci/run` (user + sys) | 5447 s, 90.8 core-min | 5359 s, 89.3 core-min |
+
+Signoff's check times, 8 / 2 cores (s): drc 14.2 / 76.5, abutment 73.5 / 457.6, lvs 1.6 / 3.5, pex 1.6 / 3.5, logic 33.6 / 486.7, arcs 77.4 / 733.9, spec 252.5 / 844.0, faults 176.5 / 304.6, the rest under 2 each. The hour holds on 2 cores with 11 minutes to spare.
+
+Most of the growth over 5e1f2d6 is not this work. Tests that it does not touch took longer on the same 8 cores: the columns tests of dfrbp_dice_1 (`layout-8.*`) 378 s against 274 s, the access sweep `access-4.1` 252 s against 120 s. On the idle machine, one ngspice run of the inv_gr_4 bench at tt took 113 s in the form of 5e1f2d6 and 147 s in the new form, both on the extracted cells of 14dafbd. By that, the static copies, the longer register run and the new tests add some 7 to 8 core-minutes.
+
 ### 5e1f2d6: the fourth revision of dfrbp_dice_1
 
 Both runs are `.ci/run` in a clean clone of commit 5e1f2d6 with an empty HOME, on 2026-12-20, the 2-core run under `taskset -c 0,1`. Beside the earlier work they hold the fourth revision of dfrbp_dice_1, whose track plan z3 solves in about 40 s of one core each time the cell is laid out, the register bench alone as a signoff bench (`dfrbp_dice_1`, tt and ss), a qcrit bench that no longer stops at ss, the cut-coupling fault counted, and the new tests (pin access sweeps, the register bench on a given netlist, column case layouts).
