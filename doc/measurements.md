@@ -141,11 +141,11 @@ The two missed rows stand in `signoff/pending` with these figures. Signoff's spe
 
 ## Second methods
 
-`tests/register.test` holds the search against stand-in pass functions (a threshold at and just inside each bracket end, one just past the high end, none in the bracket), the worse of two edges in both orders, failed, missing, garbled and doubled trial figures, and two checks that compare with something other than the bench:
+`tests/register.test` holds the search against stand-in pass functions (a threshold at and just inside each bracket end, one just past the high end, none in the bracket), the worse of two edges in both orders, failed, missing, garbled and doubled trial figures, reset levels just inside and just past 90 % and 10 % of VDD, and checks that compare with something other than the bench:
 
 - A stand-in register of ideal elements (`tests/cases/measure/standins.tcl`) whose every figure follows from its elements: CLK-to-Q 156.9 ps, transition 13.9 ps, pin charges 7 and 5 fF, toggling energy 24.48 fJ, leakage 1.2 and 1.8 nW, setup 100 ps and hold -100 ps. The whole bench and search read them within 1.5 ps, 1 ps, 0.05 fF, 0.1 fJ and 0.01 nW, and setup and hold within 6 ps, because the bench's 10 ps largest step moves the stand-in's sharp capture. A stand-in with a slower fall and one with a slower rise give the worse CLK-to-Q from each edge; one that never captures fails the run.
 - On the extracted dfrbp_dice_1 at tt, against the figures of the measure run: a plain deck of its own (`tests/cases/measure/capture_dfrbp.sp`) 5 ps inside each setup and hold captures in time and 5 ps outside does not, judged by Q's level at 1.1 times the CLK-to-Q after the edge; and a DC operating point with `.nodeset` gives both leakages within 3 %.
-- On the extracted dfrbp_dice_1 at ss, the plain run with measures of its own reads Q where each RESET_B edge leaves 90 % (`register-7.4`): Q must stand above 90 % of VDD there.
+- On the extracted dfrbp_dice_1 at ss, the plain run with measures of its own reads Q where RESET_B falls through 90 % at each reset (`register-7.4`), and Q must stand above 90 % of VDD there.
 
 `tests/measure.test` compares the leakage that each delay bench takes off its energy, ours and the kit references', at tt and ss, with the current of the switching copy at the DC operating point of the same deck, every source held at its level 10 ps before the edge that ends the state and every register's RESET_B tied low (`measure-8.*`, within 2 %).
 
