@@ -135,8 +135,8 @@ Cqnhf qnhf 0 {cq}
 
 * RESET_B TO Q
 * A reset must start from a settled Q = 1 and last until Q has cleared, at
-* ss too, where the capture at 38 ns takes about 1 ns. timecell measure
-* reads Q where RESET_B falls through 90 % and rises through 10 % of VDD.
+* ss too, where the capture at 38 ns is slowest. timecell measure reads Q
+* where RESET_B falls through 90 % and rises through 10 % of VDD.
 .meas tran rq_low_s trig v(rb) val={vdd/2} td=31n fall=1 targ v(q) val={vdd/2} td=31n fall=1
 .meas tran rq_high_s trig v(rb) val={vdd/2} td=41.5n fall=1 targ v(q) val={vdd/2} td=41.5n fall=1
 .meas tran q_before_reset_low_v find v(q) when v(rb)={0.9*vdd} td=31n fall=1

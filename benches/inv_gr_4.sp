@@ -58,7 +58,7 @@ Xregdown3 ydown vdown rbdown qregdown3 qnregdown3 vdown 0 dfrbp_dice_1
 * transient's first point, the operating point: with A low it is the
 * switching copy's own, and a copy of the inverter and its registers holds
 * A high. A window of the switching copy does not give the leakage: the
-* CLK pins still draw tens of uA there.
+* CLK pins still draw charge there.
 Vleakhigh vleakhigh 0 {vdd}
 Xleakhigh vnom yhigh vleakhigh 0 inv_gr_4
 Xreghigh0 yhigh 0 rb qreghigh0 qnreghigh0 vnom 0 dfrbp_dice_1

@@ -49,7 +49,7 @@ Xregnextdown 0 ydown vdown qregnextdown qnregnextdown vdown 0 dfrbp_dice_1
 * its load, the next stage and the tap register, with A held low or high.
 * Their registers are held in reset, so that what they store, and the
 * current into their D pins with it, is set. A window of the switching copy
-* does not give the leakage: at ss the D pin still draws uA there.
+* does not give the leakage: at ss the D pin still draws charge there.
 Vleaklow vleaklow 0 {vdd}
 Xleaklow 0 xlow vleaklow 0 tdc_dly_1
 Xnextlow xlow ylow vnom 0 tdc_dly_1

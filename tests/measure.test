@@ -358,11 +358,10 @@ test measure-7.1 {VDD sensitivity agrees with two plain delay runs} -body {
 # bench takes the leakage of each input state off its energy: it must be
 # the current of the stage's own source at the operating point of that
 # state, every source of the bench held at its level 10 ps before the input
-# edge that ends the state and every register's RESET_B held low. The
-# current into a register's pins depends on what it stores, and in
-# inv_gr_4 at tt two operating points that differ only there were 28 %
-# apart. A window of the transient that still carries the loads' charge is
-# off by orders of magnitude.
+# edge that ends the state and every register's RESET_B held low, since
+# the current into a register's pins depends on what it stores. A window
+# of the transient that still carries the loads' charge is off by orders
+# of magnitude.
 
 # The deck's .param values, as text.
 proc deck_params {deck} {

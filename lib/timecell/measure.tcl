@@ -684,7 +684,7 @@ proc timecell::measure::measure_register {folder deck storage vdd} {
     set values [settled_resets $values $vdd $log]
     foreach {state q} {leak_state_q0_v 0 leak_state_q1_v 1} {
         set level [dict get $values $state]
-        if {($q && $level < 0.9 * $vdd) || (!$q && $level > 0.1 * $vdd)} {
+        if {![q_settled $level $q $vdd]} {
             timecell::fail "the leakage register meant to hold Q = $q reads Q = $level V in $log"
         }
         dict unset values $state
@@ -713,7 +713,7 @@ proc timecell::measure::settled_resets {values vdd log} {
             timecell::fail "the bench printed no $name in $log"
         }
         set level [dict get $values $name]
-        if {($q && $level < 0.9 * $vdd) || (!$q && $level > 0.1 * $vdd)} {
+        if {![q_settled $level $q $vdd]} {
             set edge [expr {[string match *before* $name] ? "falls" : "rises"}]
             set clk [expr {[string match *high* $name] ? "high" : "low"}]
             timecell::fail "Q is at [format %.4g $level] V where RESET_B $edge with CLK $clk in $log, not [expr {$q ? "above 90" : "below 10"}] % of VDD"
@@ -721,6 +721,11 @@ proc timecell::measure::settled_resets {values vdd log} {
         dict unset values $name
     }
     return $values
+}
+
+# 1 when Q stands past 90 % of VDD for q = 1, or below 10 % for q = 0.
+proc timecell::measure::q_settled {level q vdd} {
+    expr {$q ? $level >= 0.9 * $vdd : $level <= 0.1 * $vdd}
 }
 
 # The greater of a list of figures: the worse of two edges.
@@ -767,7 +772,7 @@ proc timecell::measure::trial_outcomes {parsed values vdd log} {
         set delay [dict get $parsed $trial delay]
         set level [dict get $parsed $trial level]
         set limit [expr {$pushout * [dict get $values [dict get $info reference]] * 1e-12}]
-        set settled [expr {[dict get $info q] ? $level >= 0.9 * $vdd : $level <= 0.1 * $vdd}]
+        set settled [q_settled $level [dict get $info q] $vdd]
         dict set outcomes $trial [expr {$delay ne "" && $delay <= $limit && $settled}]
     }
     return $outcomes

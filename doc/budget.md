@@ -23,7 +23,7 @@ Both runs are `.ci/run` in a clean clone with an empty HOME, on 2026-12-20: the 
 
 Signoff's check times, 8 / 2 cores (s): drc 14.2 / 76.5, abutment 73.5 / 457.6, lvs 1.6 / 3.5, pex 1.6 / 3.5, logic 33.6 / 486.7, arcs 77.4 / 733.9, spec 252.5 / 844.0, faults 176.5 / 304.6, the rest under 2 each. The hour holds on 2 cores with 11 minutes to spare.
 
-Most of the growth over 5e1f2d6 is not this work. Tests that it does not touch took longer on the same 8 cores: the columns tests of dfrbp_dice_1 (`layout-8.*`) 378 s against 274 s, the access sweep `access-4.1` 252 s against 120 s. On the idle machine, one ngspice run of the inv_gr_4 bench at tt took 113 s in the form of 5e1f2d6 and 147 s in the new form, both on the extracted cells of 14dafbd. By that, the static copies, the longer register run and the new tests add some 7 to 8 core-minutes.
+Most of the growth over 5e1f2d6 is not this work. Tests that it does not touch took longer on the same 8 cores: the columns tests of dfrbp_dice_1 (`layout-8.*`) 378 s against 274 s, the access sweep `access-4.1` 252 s against 120 s. On the idle machine, one ngspice run of the inv_gr_4 bench at tt took 113 s in the form of 5e1f2d6 and 147 s in the new form, both on the extracted cells that `make cells` built from 7cab331, whose layouts no later commit here changes. By that, the static copies, the longer register run and the new tests add some 7 to 8 core-minutes.
 
 ### 5e1f2d6: the fourth revision of dfrbp_dice_1
 
